@@ -1,0 +1,35 @@
+PAIL noise figure, 300 MHz to 1 GHz
+* ==============================================================================
+* noise.sp: noise figure from .noise, 290 K source reference
+* ==============================================================================
+
+.include ../netlist/pail.sp
+
+* supply through the bond wire
+Vpin  pin  0    {vdd}
+Lbond pin  wire 1n
+Rbond wire vdd  0.1
+
+* Both port resistors are noiseless, so inoise is the amplifier's own noise and
+* the noise figure can be referred to a 290 K source at any corner temperature.
+Vs  src   0     dc 0 ac 1
+Rs  src   rfin  50 noisy=0
+RL  rfout 0     50 noisy=0
+
+Xdut rfin rfout vdd 0 pail
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* spectrum, 50 MHz steps so that 400 and 900 MHz are points
+noise v(rfout) Vs lin 15 300meg 1g
+setplot noise1
+wrdata noise.txt inoise_spectrum
+
+* contributions in a narrow band at 300 MHz
+noise v(rfout) Vs lin 2 299.5meg 300.5meg 1
+print all > noise_parts.txt
+.endc
+
+.end

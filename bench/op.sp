@@ -1,0 +1,43 @@
+PAIL operating point, taken at the end of a transient
+* ==============================================================================
+* op.sp: Vds - Vdsat of every signal device and z's DC level
+* ==============================================================================
+
+.include ../netlist/pail.sp
+
+* supply through the bond wire
+Vpin  pin  0    {vdd}
+Lbond pin  wire 1n
+Rbond wire vdd  0.1
+
+* ports, input quiet
+Rs  rfin  0 50
+RL  rfout 0 50
+
+Xdut rfin rfout vdd 0 pail
+
+.control
+* Device data are read at the end of a 1 us transient rather than from .op,
+* which can fall back to a transient op silently and leave the reference in
+* any state.
+save v(xdut.z) v(xdut.vddi) v(xdut.y1) v(xdut.out)
+tran 1n 1u
+print @n.xdut.xin.xmn1.nsg13_lv_nmos[vds] @n.xdut.xin.xmn1.nsg13_lv_nmos[vdss] @n.xdut.xin.xmn1.nsg13_lv_nmos[ids] > op.txt
+print @n.xdut.xin.xmp1.nsg13_lv_pmos[vds] @n.xdut.xin.xmp1.nsg13_lv_pmos[vdss] @n.xdut.xin.xmp1.nsg13_lv_pmos[ids] >> op.txt
+print @n.xdut.xin.xmn2.nsg13_lv_nmos[vds] @n.xdut.xin.xmn2.nsg13_lv_nmos[vdss] @n.xdut.xin.xmn2.nsg13_lv_nmos[ids] >> op.txt
+print @n.xdut.xin.xmp2.nsg13_lv_pmos[vds] @n.xdut.xin.xmp2.nsg13_lv_pmos[vdss] @n.xdut.xin.xmp2.nsg13_lv_pmos[ids] >> op.txt
+print @n.xdut.xcomb.xmn.nsg13_lv_nmos[vds] @n.xdut.xcomb.xmn.nsg13_lv_nmos[vdss] @n.xdut.xcomb.xmn.nsg13_lv_nmos[ids] >> op.txt
+print @n.xdut.xcomb.xmp.nsg13_lv_pmos[vds] @n.xdut.xcomb.xmp.nsg13_lv_pmos[vdss] @n.xdut.xcomb.xmp.nsg13_lv_pmos[ids] >> op.txt
+print @n.xdut.xdrv.xmfol.nsg13_lv_nmos[vds] @n.xdut.xdrv.xmfol.nsg13_lv_nmos[vdss] @n.xdut.xdrv.xmfol.nsg13_lv_nmos[ids] >> op.txt
+print @n.xdut.xdrv.xmsink.nsg13_lv_nmos[vds] @n.xdut.xdrv.xmsink.nsg13_lv_nmos[vdss] @n.xdut.xdrv.xmsink.nsg13_lv_nmos[ids] >> op.txt
+meas tran z_dc    find v(xdut.z)    at=1u
+meas tran vddi_dc find v(xdut.vddi) at=1u
+meas tran y_dc    find v(xdut.y1)   at=1u
+meas tran out_dc  find v(xdut.out)  at=1u
+echo "v(xdut.z) = $&z_dc" >> op.txt
+echo "v(xdut.vddi) = $&vddi_dc" >> op.txt
+echo "v(xdut.y1) = $&y_dc" >> op.txt
+echo "v(xdut.out) = $&out_dc" >> op.txt
+.endc
+
+.end

@@ -1,0 +1,37 @@
+PAIL supply rejection, bond wire and bypass in
+* ==============================================================================
+* psrr.sp: in-band S21 against supply-to-output gain
+* ==============================================================================
+
+.include ../netlist/pail.sp
+
+* supply through the bond wire
+Vpin  pin  0    dc {vdd} ac 0
+Lbond pin  wire 1n
+Rbond wire vdd  0.1
+
+* ports
+Vs  src   0     dc 0 ac 1
+Rs  src   rfin  50
+RL  rfout 0     50
+
+Xdut rfin rfout vdd 0 pail
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* signal run
+ac dec 40 10meg 1.2g
+let gain = 2*v(rfout)/v(src)
+wrdata psrr_signal.txt gain
+
+* supply run
+alter @vs[acmag] = 0
+alter @vpin[acmag] = 1
+ac dec 40 10meg 1.2g
+let gain = v(rfout)/v(pin)
+wrdata psrr_supply.txt gain
+.endc
+
+.end

@@ -1,0 +1,28 @@
+PAIL settling after a 1 ns input pulse
+* ==============================================================================
+* settling.sp: output ringing after a 10 mV, 1 ns pulse
+* ==============================================================================
+
+.include ../netlist/pail.sp
+
+* supply through the bond wire
+Vpin  pin  0    {vdd}
+Lbond pin  wire 1n
+Rbond wire vdd  0.1
+
+* 10 mV, 1 ns pulse with 50 ps edges from 50 ohm
+Vs  src   0     pulse(0 10m 10n 50p 50p 1n 1)
+Rs  src   rfin  50
+RL  rfout 0     50
+
+Xdut rfin rfout vdd 0 pail
+
+.control
+save v(src) v(rfout)
+tran 5p 55n 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata settling.txt v(src) v(rfout)
+.endc
+
+.end

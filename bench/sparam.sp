@@ -1,0 +1,26 @@
+PAIL S-parameters, 10 MHz to 10 GHz
+* ==============================================================================
+* sparam.sp: two-port S-parameters with the bond wire
+* ==============================================================================
+
+.include ../netlist/pail.sp
+
+* supply through the bond wire
+Vpin  pin  0    {vdd}
+Lbond pin  wire 1n
+Rbond wire vdd  0.1
+
+* ports
+V1 rfin  0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+Xdut rfin rfout vdd 0 pail
+
+.control
+sp dec 40 10meg 10g
+set wr_singlescale
+set wr_vecnames
+wrdata sparam.txt s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+
+.end

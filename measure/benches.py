@@ -1,0 +1,280 @@
+# ==============================================================================
+# benches.py: figures of each PAIL testbench
+# ==============================================================================
+
+import numpy as np
+
+from .files import MeasureError, read_assignments, read_wrdata
+from .signals import REL_TOL, average, band, covered, crossing, db20, first_rise, resample, tone
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+R_SOURCE = 50.0
+
+BAND_LOW = 300e6
+BAND_HIGH = 1e9
+MHZ = 1e6
+NS = 1e-9
+US = 1e-6
+
+
+class Result:
+    def __init__(self):
+        self.figures = []
+        self.comments = []
+
+    def add(self, name, value):
+        self.figures.append((name, float(value)))
+
+
+# ==============================================================================
+# Small signal
+# ==============================================================================
+
+def sparam(folder):
+    path = folder / "sparam.txt"
+    table = read_wrdata(path, "frequency")
+    frequency = table.scale
+    s11, s21, s12, s22 = (table.complex(name) for name in ("s_1_1", "s_2_1", "s_1_2", "s_2_2"))
+
+    # stability factor mu
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mu = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+    mu_x, mu_y = band(frequency, mu, 10 * MHZ, 10e9, f"{path} mu")
+    worst = np.argmin(mu_y)
+
+    result = Result()
+    result.add("s21_min_db", band(frequency, db20(s21), BAND_LOW, BAND_HIGH, f"{path} S21")[1].min())
+    result.add("s11_max_db", band(frequency, db20(s11), BAND_LOW, BAND_HIGH, f"{path} S11")[1].max())
+    result.add("mu_min", mu_y[worst])
+    result.add("mu_min_freq_mhz", mu_x[worst] / MHZ)
+    result.add("s12_max_low_db", band(frequency, db20(s12), 10 * MHZ, 100 * MHZ, f"{path} S12")[1].max())
+    return result
+
+
+def noise(folder):
+    path = folder / "noise.txt"
+    table = read_wrdata(path, "frequency")
+    frequency = table.scale
+    inoise = table.real("inoise_spectrum")
+    nf = 10 * np.log10(1 + inoise ** 2 / (4 * BOLTZMANN * T0 * R_SOURCE))
+    x, y = band(frequency, nf, BAND_LOW, BAND_HIGH, f"{path} noise figure")
+
+    result = Result()
+    result.add("nf_max_db", y.max())
+    result.add("nf_400_db", np.interp(400 * MHZ, x, y))
+    result.add("nf_900_db", np.interp(900 * MHZ, x, y))
+    result.add("bias_noise_share_pct", bias_noise_share(folder / "noise_parts.txt"))
+    return result
+
+
+def bias_noise_share(path):
+    entries = [(name, value) for name, value in read_assignments(path)
+               if name.startswith("onoise_total")]
+    totals = [value for name, value in entries if name == "onoise_total"]
+    if len(totals) != 1:
+        raise MeasureError(f"{path}: expected one onoise_total line, found {len(totals)}")
+    total = totals[0] ** 2
+    if total <= 0:
+        raise MeasureError(f"{path}: onoise_total is zero")
+
+    # Sum the innermost entries, not the device totals. ngspice 45 prints a wrong
+    # integrated total for OSDI instances (rppd, PSP) while their sources are right.
+    # For built-in devices the leaves are _thermal and _1overf and add up to the total.
+    parts = [(name[len("onoise_total_"):], value) for name, value in entries
+             if name.startswith("onoise_total_")]
+    names = {name for name, _ in parts}
+    leaves = [(name, value) for name, value in parts
+              if not any(other.startswith(name + "_") for other in names)]
+    if not leaves:
+        raise MeasureError(f"{path}: no onoise_total_<device> lines")
+
+    bias = [value for name, value in leaves
+            if any(part.startswith("xrb") for part in name.split("."))]
+    if not bias:
+        raise MeasureError(f"{path}: no bias resistor (path component xrb*) among the devices")
+    every = sum(value ** 2 for _, value in leaves)
+    if abs(every - total) > 0.02 * total:
+        raise MeasureError(f"{path}: device noise adds up to {100 * every / total:.1f}% "
+                           "of onoise_total squared, more than 2% off")
+    return 100 * sum(value ** 2 for value in bias) / total
+
+
+# ==============================================================================
+# Supply rejection
+# ==============================================================================
+
+def psrr(folder):
+    signal = read_wrdata(folder / "psrr_signal.txt", "frequency")
+    supply = read_wrdata(folder / "psrr_supply.txt", "frequency")
+    _, signal_db = band(signal.scale, db20(signal.complex("gain")), BAND_LOW, BAND_HIGH,
+                        f"{signal.path} gain")
+    supply_x, supply_db = band(supply.scale, db20(supply.complex("gain")), 20 * MHZ, 200 * MHZ,
+                               f"{supply.path} gain")
+    worst = np.argmax(supply_db)
+
+    result = Result()
+    result.add("s21_inband_min_db", signal_db.min())
+    result.add("supply_gain_max_db", supply_db[worst])
+    result.add("psrr_min_db", signal_db.min() - supply_db[worst])
+    result.add("psrr_worst_freq_mhz", supply_x[worst] / MHZ)
+    return result
+
+
+# ==============================================================================
+# Transients
+# ==============================================================================
+
+def aggressor(folder):
+    tone_frequency = 400 * MHZ
+    start, stop = 100 * NS, 225 * NS
+
+    # AC reference point
+    ac = read_wrdata(folder / "aggressor_ac.txt", "frequency")
+    error = np.abs(ac.scale / tone_frequency - 1)
+    if error.min() > REL_TOL:
+        raise MeasureError(f"{ac.path}: no point at 400 MHz")
+    ac_gain = np.abs(ac.complex("gain")[np.argmin(error)])
+
+    # Transient tone. The 125 ns window holds whole periods of 400 MHz and 48 MHz,
+    # so the aggressor falls on a null of the rectangular window.
+    tran = read_wrdata(folder / "aggressor_tran.txt", "time")
+    start, stop = covered(tran.scale, start, stop, f"{tran.path} DFT window")
+    grid, source = resample(tran.scale, tran.real("v(src)"), start, stop, endpoint=False)
+    _, output = resample(tran.scale, tran.real("v(rfout)"), start, stop, endpoint=False)
+    source_amplitude = np.abs(tone(grid, source, tone_frequency))
+    if source_amplitude == 0:
+        raise MeasureError(f"{tran.path}: v(src) has no 400 MHz tone")
+    gain_db = db20(2 * np.abs(tone(grid, output, tone_frequency)) / source_amplitude)
+    ac_gain_db = db20(ac_gain)
+
+    result = Result()
+    result.add("gain_db", gain_db)
+    result.add("ac_gain_db", ac_gain_db)
+    result.add("gain_error_db", abs(gain_db - ac_gain_db))
+    return result
+
+
+def settling(folder):
+    table = read_wrdata(folder / "settling.txt", "time")
+    time = table.scale
+    source = table.real("v(src)")
+    output = table.real("v(rfout)")
+
+    # pulse start at half height
+    height = source.max() - source[0]
+    start = first_rise(time, source, source[0] + 0.5 * height) if height > 1e-6 else None
+    if start is None:
+        raise MeasureError(f"{table.path}: v(src) has no pulse")
+    covered(time, start, start + 40 * NS, f"{table.path} ringing window")
+
+    first = np.ptp(resample(time, output, start, start + 3 * NS)[1])
+    late = np.ptp(resample(time, output, start + 20 * NS, start + 40 * NS)[1])
+    if first == 0:
+        raise MeasureError(f"{table.path}: v(rfout) does not move in the first 3 ns")
+
+    result = Result()
+    result.add("ring_db", db20(late / first))
+    return result
+
+
+def startup(folder):
+    table = read_wrdata(folder / "startup.txt", "time")
+    time = table.scale
+    supply = table.real("i_pail")
+    leg = np.abs(table.real("i_startup"))
+    reference = np.abs(table.real("i_reference"))
+    references = dict(read_assignments(folder / "startup_ref.txt"))
+    for name in ("i_typical", "i_operating"):
+        if references.get(name, 0) <= 0:
+            raise MeasureError(f"{folder / 'startup_ref.txt'}: {name} missing or not positive")
+    threshold = 0.5 * references["i_typical"]
+    operating = references["i_operating"]
+    end = time[-1]
+    covered(time, 0, 40 * US, f"{table.path} run")
+
+    # last upward crossing
+    above = supply >= threshold
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if rises.size == 0:
+        raise MeasureError(f"{table.path}: i_pail never rises through {threshold:.4g} A")
+    if not above[rises[-1] + 1:].all():
+        raise MeasureError(f"{table.path}: i_pail falls below {threshold:.4g} A after starting")
+
+    # settled state over the last 1 us
+    mean = average(time, supply, end - US, end, f"{table.path} last 1 us")
+    if abs(mean - operating) > 0.1 * operating:
+        raise MeasureError(f"{table.path}: i_pail ends at {mean:.4g} A, "
+                           f"more than 10% from i_operating {operating:.4g} A")
+    leg_mean = average(time, leg, end - US, end, f"{table.path} last 1 us")
+    reference_mean = average(time, reference, end - US, end, f"{table.path} last 1 us")
+    if reference_mean == 0:
+        raise MeasureError(f"{table.path}: no reference current over the last 1 us")
+    if leg_mean > 0.01 * reference_mean:
+        raise MeasureError(f"{table.path}: start-up leg still on ({leg_mean:.4g} A "
+                           f"against a reference of {reference_mean:.4g} A)")
+
+    result = Result()
+    result.add("start_us", crossing(time, supply, threshold, rises[-1]) / US)
+    return result
+
+
+def power(folder):
+    table = read_wrdata(folder / "power.txt", "time")
+    product = table.real("i_pail") * table.real("v(pin)")
+    pdc = average(table.scale, product, 100 * NS, 200 * NS, f"{table.path} power window")
+    if pdc <= 0:
+        raise MeasureError(f"{table.path}: the block delivers power ({pdc:.4g} W), check the sign of i_pail")
+
+    result = Result()
+    result.add("pdc_mw", pdc * 1e3)
+    return result
+
+
+# ==============================================================================
+# Operating point
+# ==============================================================================
+
+def op(folder):
+    path = folder / "op.txt"
+    devices = {}
+    values = {}
+    for name, value in read_assignments(path):
+        if name in values:
+            raise MeasureError(f"{path}: '{name}' appears twice")
+        values[name] = value
+        if name.startswith("@") and name.endswith("]") and "[" in name:
+            device, _, parameter = name[1:-1].partition("[")
+            devices.setdefault(device, {})[parameter] = value
+
+    rows = [(device, entry["vds"], entry["vdss"], abs(entry["vds"]) - abs(entry["vdss"]), entry.get("ids"))
+            for device, entry in sorted(devices.items()) if "vds" in entry and "vdss" in entry]
+    if not rows:
+        raise MeasureError(f"{path}: no device has both vds and vdss")
+    if "v(xdut.z)" not in values:
+        raise MeasureError(f"{path}: v(xdut.z) missing")
+    worst = min(rows, key=lambda row: row[3])
+
+    result = Result()
+    width = max(len(row[0]) for row in rows)
+    result.comments.append(f"{'device':<{width}}  {'vds':>9}  {'vdss':>9}  {'margin':>9}  {'ids':>10}")
+    for device, vds, vdss, margin, ids in rows:
+        current = "-" if ids is None else f"{ids:.3e}"
+        result.comments.append(f"{device:<{width}}  {vds:9.4f}  {vdss:9.4f}  {margin:9.4f}  {current:>10}")
+    result.comments.append(f"least margin: {worst[0]}")
+    result.add("margin_min_v", worst[3])
+    result.add("z_dc_v", values["v(xdut.z)"])
+    return result
+
+
+BENCHES = {
+    "sparam":    sparam,
+    "noise":     noise,
+    "psrr":      psrr,
+    "aggressor": aggressor,
+    "settling":  settling,
+    "startup":   startup,
+    "power":     power,
+    "op":        op,
+}

@@ -1,0 +1,52 @@
+* ==============================================================================
+* pail.sp: PAIL wideband LNA, top level
+* ==============================================================================
+
+.include pail_input.sp
+.include pail_combiner.sp
+.include pail_driver.sp
+.include pail_bias.sp
+
+.subckt pail rfin rfout vdd vss
+
+* ------------------------------------------------------------------------------
+* Input DC block, 30 pF
+* ------------------------------------------------------------------------------
+* Bottom plates face the pins, so their substrate capacitance hangs on the pads.
+XCIN1 x rfin cap_cmim w=71u l=71u                  $ four 7.6 pF plates, 30 pF
+XCIN2 x rfin cap_cmim w=71u l=71u
+XCIN3 x rfin cap_cmim w=71u l=71u
+XCIN4 x rfin cap_cmim w=71u l=71u
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+Xin   x  y1 y2 vbp vddi vss         pail_input
+Xcomb y1 y2 z  vbp vzr vddi vss     pail_combiner
+Xdrv  z  out vbg vbs vdd vss        pail_driver
+Xbias vbp vzr vbg vbs vddi vdd vss  pail_bias
+
+* ------------------------------------------------------------------------------
+* Output DC block, 20 pF
+* ------------------------------------------------------------------------------
+XCOUT1 out rfout cap_cmim w=58u l=58u              $ four 5.0 pF plates, 20 pF
+XCOUT2 out rfout cap_cmim w=58u l=58u
+XCOUT3 out rfout cap_cmim w=58u l=58u
+XCOUT4 out rfout cap_cmim w=58u l=58u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+XCWRFIN  rfin  vss cparasitic c=300f               $ Cin bottom plate to substrate
+XCWRFOUT rfout vss cparasitic c=200f               $ Cout bottom plate to substrate
+XCWX     x     vss cparasitic c=40f
+XCWY1    y1    vss cparasitic c=20f
+XCWY2    y2    vss cparasitic c=20f
+XCWZ     z     vss cparasitic c=20f
+XCWOUT   out   vss cparasitic c=30f
+XCWVBP   vbp   vss cparasitic c=20f
+XCWVZR   vzr   vss cparasitic c=20f
+XCWVBG   vbg   vss cparasitic c=10f
+XCWVBS   vbs   vss cparasitic c=10f
+
+.ends pail

@@ -1,0 +1,26 @@
+* ==============================================================================
+* pail_combiner.sp: complementary summer of the two inverter outputs
+* ==============================================================================
+
+.subckt pail_combiner y1 y2 z vbp vzr vddi vss
+
+* ------------------------------------------------------------------------------
+* Summing pair
+* ------------------------------------------------------------------------------
+XMN   z   y1  vss  vss  sg13_lv_nmos w=63u l=0.3u ng=12   $ mirror of inverter 1 at 12/20 of its current
+XMP   z   gp  vddi vddi sg13_lv_pmos w=90u l=0.2u ng=18   $ 18 units of the vbp mirror, current near the nmos
+XCC   gp  y2  cap_cmim w=52u l=52u                        $ 4 pF, divider loss under 0.1 dB
+XRBC  gp  vbp vss  rhigh w=0.5u l=40u                     $ 100 kohm, noise far below the pair's
+
+* ------------------------------------------------------------------------------
+* Load
+* ------------------------------------------------------------------------------
+XRZ   z   vzr vss  rppd w=4u l=3u                         $ sets z over y near 8 dB and z's DC level
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+XCWZ  z   vss cparasitic c=30f
+XCWG  gp  vss cparasitic c=20f
+
+.ends pail_combiner

@@ -1,0 +1,569 @@
+# ==============================================================================
+# test_measure.py: known-answer tests of the bench measurements
+# ==============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "measure"
+sys.path.insert(0, str(ROOT))
+
+from measure.benches import BENCHES, BOLTZMANN, bias_noise_share  # noqa: E402
+from measure.files import MeasureError, read_wrdata  # noqa: E402
+
+MHZ = 1e6
+NS = 1e-9
+US = 1e-6
+
+
+# ==============================================================================
+# Helpers
+# ==============================================================================
+
+def write_wrdata(path, scale_name, scale, vectors):
+    """Write a table in the layout of ngspice wrdata with wr_singlescale and wr_vecnames."""
+    names, columns = [scale_name], [scale]
+    for name, values in vectors.items():
+        if np.iscomplexobj(values):
+            names += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            names.append(name)
+            columns.append(values)
+    lines = ["".join(f" {name:<17}" for name in names)]
+    lines += ["".join(f"{value: .10e} " for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(bench, folder):
+    return dict(BENCHES[bench](folder).figures)
+
+
+def run(bench, folder):
+    return subprocess.run([sys.executable, "-m", "measure", bench, "--dir", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def assert_fails(bench, folder, reason=""):
+    done = run(bench, folder)
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+    assert reason in done.stderr
+
+
+def db(value):
+    return 10 ** (value / 20)
+
+
+def grid(stop, step, seed=1, extra=()):
+    """Non-uniform time steps from step/2 to 3 step/2."""
+    steps = np.random.default_rng(seed).uniform(0.5 * step, 1.5 * step, int(stop / step) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.unique(np.concatenate((time[time < stop], [stop], extra)))
+
+
+# ==============================================================================
+# wrdata reader
+# ==============================================================================
+
+def test_reader_real_ngspice_ac_file():
+    table = read_wrdata(CASES / "rc_ac.txt", "frequency")
+    expected = 1 / (1 + 2j * np.pi * table.scale * 1e3 * 1e-9)
+    assert np.allclose(table.complex("V(B)"), expected, rtol=1e-9)
+    assert np.allclose(table.complex("v(a)"), 1)
+
+
+def test_reader_real_ngspice_tran_file():
+    table = read_wrdata(CASES / "rc_tran.txt", "time")
+    assert np.allclose(table.real("v(a)"), np.sin(2 * np.pi * 1e6 * table.scale), atol=1e-9)
+
+
+def test_writer_matches_ngspice_layout(tmp_path):
+    table = read_wrdata(CASES / "rc_ac.txt", "frequency")
+    write_wrdata(tmp_path / "ac.txt", "frequency", table.scale,
+                 {"v(a)": table.complex("v(a)"), "v(b)": table.complex("v(b)")})
+    assert (tmp_path / "ac.txt").read_text() == (CASES / "rc_ac.txt").read_text()
+
+
+def test_reader_rejects_nan(tmp_path):
+    write_wrdata(tmp_path / "t.txt", "time", np.arange(3.0), {"v(out)": np.array([0, np.nan, 1])})
+    with pytest.raises(MeasureError, match="NaN"):
+        read_wrdata(tmp_path / "t.txt", "time")
+
+
+def test_reader_rejects_repeated_name(tmp_path):
+    (tmp_path / "t.txt").write_text(" time v(out) v(src) v(out)\n 0 1 2 3\n")
+    with pytest.raises(MeasureError, match="more than once"):
+        read_wrdata(tmp_path / "t.txt", "time")
+
+
+def test_reader_rejects_complex_where_real_expected():
+    with pytest.raises(MeasureError, match="complex"):
+        read_wrdata(CASES / "rc_ac.txt", "frequency").real("v(b)")
+
+
+# ==============================================================================
+# sparam
+# ==============================================================================
+
+FREQUENCY = np.unique(np.concatenate((np.geomspace(10 * MHZ, 10e9, 61), [300 * MHZ, 1e9])))
+
+
+def two_port(folder, s11=0.1, s21=10.0, s12=0.01, s22=0.1, frequency=FREQUENCY):
+    ones = np.ones(frequency.size, complex)
+    write_wrdata(folder / "sparam.txt", "frequency", frequency,
+                 {name: ones * value for name, value in
+                  (("s_1_1", s11), ("s_2_1", s21), ("s_1_2", s12), ("s_2_2", s22))})
+
+
+def at(frequency, value, base, where=FREQUENCY):
+    """Array of base with value at one frequency."""
+    array = np.full(where.size, base, complex)
+    array[np.argmin(abs(where - frequency))] = value
+    return array
+
+
+@pytest.mark.parametrize("first, last", [(12.0, 14.0), (14.0, 12.0)])
+def test_sparam_s21_min_in_band(tmp_path, first, last):
+    s21 = at(300 * MHZ, db(first) * 1j, db(20))
+    s21[FREQUENCY == 1e9] = -db(last)
+    s21[FREQUENCY < 250 * MHZ] = db(3)
+    s21[FREQUENCY > 1.1e9] = db(3)
+    two_port(tmp_path, s21=s21)
+    assert figures("sparam", tmp_path)["s21_min_db"] == pytest.approx(12.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, last", [(-8.0, -11.0), (-11.0, -8.0)])
+def test_sparam_s11_max_in_band(tmp_path, first, last):
+    s11 = at(300 * MHZ, db(first), db(-20))
+    s11[FREQUENCY == 1e9] = db(last) * 1j
+    s11[FREQUENCY > 2e9] = db(-1)
+    two_port(tmp_path, s11=s11)
+    assert figures("sparam", tmp_path)["s11_max_db"] == pytest.approx(-8.0, abs=1e-6)
+
+
+def test_sparam_mu_unilateral_is_one_over_s22(tmp_path):
+    # the phase of S11 catches a missing conjugate
+    two_port(tmp_path, s11=0.5j, s12=0.0, s22=at(2e9, 0.8, 0.5))
+    result = figures("sparam", tmp_path)
+    assert result["mu_min"] == pytest.approx(1 / 0.8, rel=1e-9)
+    assert result["mu_min_freq_mhz"] == pytest.approx(FREQUENCY[np.argmin(abs(FREQUENCY - 2e9))] / MHZ)
+
+
+def test_sparam_mu_bilateral(tmp_path):
+    two_port(tmp_path, s11=0.0, s21=3.0, s12=0.1, s22=0.4)
+    assert figures("sparam", tmp_path)["mu_min"] == pytest.approx(1 / 0.7, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(0.7, 0.8), (0.8, 0.7)])
+def test_sparam_mu_worst_at_either_end(tmp_path, low, high):
+    s22 = np.full(FREQUENCY.size, 0.5, complex)
+    s22[0], s22[-1] = low, high
+    two_port(tmp_path, s12=0.0, s22=s22)
+    result = figures("sparam", tmp_path)
+    assert result["mu_min"] == pytest.approx(1 / 0.8)
+    assert result["mu_min_freq_mhz"] == pytest.approx(10.0 if low == 0.8 else 10e3)
+
+
+@pytest.mark.parametrize("first, last", [(-30.0, -35.0), (-35.0, -30.0)])
+def test_sparam_s12_below_100_mhz(tmp_path, first, last):
+    s12 = np.full(FREQUENCY.size, db(-40), complex)
+    s12[0], s12[FREQUENCY == 100 * MHZ] = db(first), db(last)
+    s12[FREQUENCY > 150 * MHZ] = db(-10)
+    two_port(tmp_path, s12=s12)
+    assert figures("sparam", tmp_path)["s12_max_low_db"] == pytest.approx(-30.0, abs=1e-6)
+
+
+def test_sparam_command_line(tmp_path):
+    two_port(tmp_path)
+    done = run("sparam", tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert set(lines) == {"s21_min_db", "s11_max_db", "mu_min", "mu_min_freq_mhz", "s12_max_low_db"}
+    assert float(lines["s21_min_db"]) == pytest.approx(20.0)
+
+
+def test_sparam_zero_s21_gives_no_figure(tmp_path):
+    two_port(tmp_path, s21=at(500 * MHZ, 0.0, 10.0))
+    assert_fails("sparam", tmp_path, "no figure")
+
+
+def test_sparam_band_not_covered(tmp_path):
+    two_port(tmp_path, frequency=FREQUENCY[FREQUENCY < 900 * MHZ])
+    assert_fails("sparam", tmp_path, "needed")
+
+
+def test_sparam_end_within_tolerance(tmp_path):
+    frequency = FREQUENCY.copy()
+    frequency[0], frequency[-1] = 10 * MHZ * (1 + 5e-7), 10e9 * (1 - 5e-7)
+    two_port(tmp_path, frequency=frequency)
+    assert figures("sparam", tmp_path)["s21_min_db"] == pytest.approx(20.0)
+
+
+def test_sparam_real_column_rejected(tmp_path):
+    ones = np.ones(FREQUENCY.size)
+    write_wrdata(tmp_path / "sparam.txt", "frequency", FREQUENCY,
+                 {"s_1_1": ones, "s_2_1": ones + 0j, "s_1_2": ones + 0j, "s_2_2": ones + 0j})
+    assert_fails("sparam", tmp_path, "s_1_1")
+
+
+# ==============================================================================
+# Garbled input, every table bench
+# ==============================================================================
+
+def garble(path, how):
+    lines = path.read_text().splitlines()
+    if how == "text line":
+        lines.insert(3, " Note: simulation interrupted")
+    elif how == "nan":
+        fields = lines[3].split()
+        lines[3] = " " + "  ".join(fields[:1] + ["nan"] + fields[2:])
+    elif how == "short row":
+        lines[3] = " ".join(lines[3].split()[:-1])
+    elif how == "no rows":
+        lines = lines[:1]
+    elif how == "renamed column":
+        lines[0] = lines[0].replace("s_2_1", "s_9_9")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("how", ["text line", "nan", "short row", "no rows", "renamed column"])
+def test_sparam_garbled(tmp_path, how):
+    two_port(tmp_path)
+    garble(tmp_path / "sparam.txt", how)
+    assert_fails("sparam", tmp_path)
+
+
+@pytest.mark.parametrize("bench", sorted(BENCHES))
+def test_missing_file(tmp_path, bench):
+    assert_fails(bench, tmp_path, "missing")
+
+
+def test_missing_folder(tmp_path):
+    assert_fails("power", tmp_path / "absent", "does not exist")
+
+
+# ==============================================================================
+# noise
+# ==============================================================================
+
+def noise_run(folder, nf_db, frequency=FREQUENCY, parts=None):
+    inoise = np.sqrt((10 ** (nf_db / 10) - 1) * 4 * BOLTZMANN * 290 * 50)
+    write_wrdata(folder / "noise.txt", "frequency", frequency, {"inoise_spectrum": inoise})
+    (folder / "noise_parts.txt").write_text(parts or PARTS)
+
+
+PARTS = """inoise_total = 4.0e-05
+inoise_total_n.xdut.xin.xrb1.nr1 = 2.0e-05
+onoise_total = 1.0e-05
+onoise_total_n.xdut.xin.xrb1.nr1 = 9.9e-05
+onoise_total_n.xdut.xin.xrb1.nr1_body thermal noise = 3.0e-06
+onoise_total_n.xdut.xin.xrb1.nr1_body 1/f noise = 0.0e+00
+onoise_total_xdut.xin.xrb2.r1 = 4.0e-06
+onoise_total_xdut.xin.xrb2.r1_1overf = 0.0e+00
+onoise_total_xdut.xin.xrb2.r1_thermal = 4.0e-06
+onoise_total_n.xdut.xin.xmn1.nsg13_lv_nmos = 9.9e-05
+onoise_total_n.xdut.xin.xmn1.nsg13_lv_nmos_flicker = 5.0e-06
+onoise_total_n.xdut.xin.xmn1.nsg13_lv_nmos_flicker = 0.0e+00
+onoise_total_n.xdut.xin.xmn1.nsg13_lv_nmos_idid = 7.0e-06
+onoise_total_rl = 1.0e-06
+onoise_total_rl_1overf = 0.0e+00
+onoise_total_rl_thermal = 1.0e-06
+"""
+
+
+def test_noise_figure_linear_in_band(tmp_path):
+    nf = 2.0 + (FREQUENCY - 300 * MHZ) / (700 * MHZ)
+    nf[FREQUENCY > 1.2e9] = 8.0
+    noise_run(tmp_path, nf)
+    result = figures("noise", tmp_path)
+    assert result["nf_max_db"] == pytest.approx(3.0, abs=1e-6)
+    assert result["nf_400_db"] == pytest.approx(2.0 + 1 / 7, abs=1e-6)
+    assert result["nf_900_db"] == pytest.approx(2.0 + 6 / 7, abs=1e-6)
+
+
+def test_noise_figure_worst_first(tmp_path):
+    noise_run(tmp_path, np.maximum(3.0 - (FREQUENCY - 300 * MHZ) / (700 * MHZ), 1.0))
+    assert figures("noise", tmp_path)["nf_max_db"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_noise_figure_absolute(tmp_path):
+    # 0.9 nV/rtHz against 0.8948 nV/rtHz of 50 ohm at 290 K
+    write_wrdata(tmp_path / "noise.txt", "frequency", FREQUENCY,
+                 {"inoise_spectrum": np.full(FREQUENCY.size, 0.9e-9)})
+    (tmp_path / "noise_parts.txt").write_text(PARTS)
+    assert figures("noise", tmp_path)["nf_max_db"] == pytest.approx(3.035, abs=0.001)
+
+
+def test_noise_bias_share(tmp_path):
+    # device totals of OSDI instances are wrong in ngspice, their sources count
+    noise_run(tmp_path, np.full(FREQUENCY.size, 3.0))
+    assert figures("noise", tmp_path)["bias_noise_share_pct"] == pytest.approx(25.0)
+
+
+def test_noise_bias_share_real_ngspice_file(tmp_path):
+    bias = [3.6810332568e-07, 1.9611696279e-05, 3.6085142513e-06, 3.6085107822e-06]
+    expected = 100 * sum(value ** 2 for value in bias) / 3.7470461468e-05 ** 2
+    assert bias_noise_share(CASES / "noise_parts_osdi.txt") == pytest.approx(expected, rel=1e-9)
+
+
+def test_noise_without_bias_resistor(tmp_path):
+    noise_run(tmp_path, np.full(FREQUENCY.size, 3.0), parts=PARTS.replace("xrb", "xrf"))
+    assert_fails("noise", tmp_path, "no bias resistor")
+
+
+def test_noise_parts_do_not_add_up(tmp_path):
+    parts = "\n".join(line for line in PARTS.splitlines() if "idid" not in line)
+    noise_run(tmp_path, np.full(FREQUENCY.size, 3.0), parts=parts)
+    assert_fails("noise", tmp_path, "2%")
+
+
+def test_noise_parts_garbled(tmp_path):
+    noise_run(tmp_path, np.full(FREQUENCY.size, 3.0), parts=PARTS + "Note: no convergence\n")
+    assert_fails("noise", tmp_path, "name = value")
+
+
+def test_noise_band_not_covered(tmp_path):
+    frequency = FREQUENCY[FREQUENCY > 400 * MHZ]
+    noise_run(tmp_path, np.full(frequency.size, 3.0), frequency=frequency)
+    assert_fails("noise", tmp_path, "needed")
+
+
+# ==============================================================================
+# psrr
+# ==============================================================================
+
+def psrr_run(folder, signal_db, supply_db, frequency=FREQUENCY):
+    phase = np.exp(1j * frequency / 1e9)
+    write_wrdata(folder / "psrr_signal.txt", "frequency", frequency, {"gain": db(signal_db) * phase})
+    write_wrdata(folder / "psrr_supply.txt", "frequency", frequency, {"gain": -db(supply_db) * phase})
+
+
+@pytest.mark.parametrize("first, last", [(-10.0, -12.0), (-12.0, -10.0)])
+def test_psrr_worst_supply_gain(tmp_path, first, last):
+    supply = np.full(FREQUENCY.size, -30.0)
+    supply[FREQUENCY > 500 * MHZ] = 0.0
+    low, high = np.flatnonzero(FREQUENCY >= 20 * MHZ)[0], np.flatnonzero(FREQUENCY <= 200 * MHZ)[-1]
+    supply[low], supply[high] = first, last
+    signal = np.where((FREQUENCY > 250 * MHZ) & (FREQUENCY < 1.1e9), 15.0, 5.0)
+    signal[FREQUENCY == 1e9] = 12.0
+    psrr_run(tmp_path, signal, supply)
+    result = figures("psrr", tmp_path)
+    assert result["s21_inband_min_db"] == pytest.approx(12.0, abs=1e-6)
+    assert result["supply_gain_max_db"] == pytest.approx(-10.0, abs=1e-6)
+    assert result["psrr_min_db"] == pytest.approx(22.0, abs=1e-6)
+    assert result["psrr_worst_freq_mhz"] == pytest.approx(FREQUENCY[low if first > last else high] / MHZ)
+
+
+def test_psrr_short_sweep(tmp_path):
+    frequency = FREQUENCY[FREQUENCY < 800 * MHZ]
+    psrr_run(tmp_path, np.full(frequency.size, 15.0), np.full(frequency.size, -30.0), frequency)
+    assert_fails("psrr", tmp_path, "needed")
+
+
+# ==============================================================================
+# aggressor
+# ==============================================================================
+
+def aggressor_run(folder, gain_db, ac_gain_db, stop=230 * NS, interferer=0.02):
+    time = grid(stop, 10e-12)
+    source = 0.01 * np.sin(2 * np.pi * 400 * MHZ * time)
+    output = (0.6 + 0.5 * db(gain_db) * 0.01 * np.sin(2 * np.pi * 400 * MHZ * time + 1.0)
+              + interferer * np.square(np.sin(2 * np.pi * 24 * MHZ * time)))
+    write_wrdata(folder / "aggressor_tran.txt", "time", time, {"v(src)": source, "v(rfout)": output})
+    frequency = np.array([100 * MHZ, 400 * MHZ * (1 + 4e-7), 1e9])
+    write_wrdata(folder / "aggressor_ac.txt", "frequency", frequency,
+                 {"gain": np.array([1, db(ac_gain_db) * np.exp(2j), 1], complex)})
+
+
+def test_aggressor_gain_with_48_mhz_interferer(tmp_path):
+    aggressor_run(tmp_path, 15.0, 15.5)
+    result = figures("aggressor", tmp_path)
+    assert result["gain_db"] == pytest.approx(15.0, abs=0.005)
+    assert result["ac_gain_db"] == pytest.approx(15.5, abs=1e-6)
+    assert result["gain_error_db"] == pytest.approx(0.5, abs=0.005)
+
+
+def test_aggressor_gain_above_ac(tmp_path):
+    aggressor_run(tmp_path, 17.0, 15.5, interferer=0.0)
+    assert figures("aggressor", tmp_path)["gain_error_db"] == pytest.approx(1.5, abs=0.005)
+
+
+def test_aggressor_command_line(tmp_path):
+    aggressor_run(tmp_path, 14.0, 15.5)
+    done = run("aggressor", tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(result["gain_error_db"]) == pytest.approx(1.5, abs=0.005)
+
+
+def test_aggressor_window_not_covered(tmp_path):
+    aggressor_run(tmp_path, 15.0, 15.0, stop=200 * NS)
+    assert_fails("aggressor", tmp_path, "DFT window")
+
+
+def test_aggressor_no_400_mhz_point(tmp_path):
+    aggressor_run(tmp_path, 15.0, 15.0)
+    write_wrdata(tmp_path / "aggressor_ac.txt", "frequency", np.array([401 * MHZ]), {"gain": np.array([5 + 0j])})
+    assert_fails("aggressor", tmp_path, "400 MHz")
+
+
+# ==============================================================================
+# settling
+# ==============================================================================
+
+START = 10.05 * NS
+
+
+def settling_run(folder, tau, stop=START + 40.5 * NS, source_height=0.01):
+    time = grid(stop, 2e-12, extra=[10 * NS, 10.1 * NS, 11.1 * NS, 11.2 * NS])
+    source = source_height * np.interp(time, [0, 10 * NS, 10.1 * NS, 11.1 * NS, 11.2 * NS], [0, 0, 1, 1, 0])
+    since = np.clip(time - START, 0, None)
+    output = 0.5 + 0.05 * np.exp(-since / tau) * np.sin(2 * np.pi * 1e9 * since)
+    write_wrdata(folder / "settling.txt", "time", time, {"v(src)": source, "v(rfout)": output})
+
+
+def test_settling_exponential_ring(tmp_path):
+    tau = 5 * NS
+    settling_run(tmp_path, tau)
+    expected = 20 * np.log10(np.exp(-20 * NS / tau))
+    assert figures("settling", tmp_path)["ring_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_settling_slow_ring(tmp_path):
+    settling_run(tmp_path, 50 * NS)
+    assert figures("settling", tmp_path)["ring_db"] == pytest.approx(-3.474, abs=0.01)
+
+
+def test_settling_data_end_early(tmp_path):
+    settling_run(tmp_path, 5 * NS, stop=START + 39 * NS)
+    assert_fails("settling", tmp_path, "ringing window")
+
+
+def test_settling_no_pulse(tmp_path):
+    settling_run(tmp_path, 5 * NS, source_height=0.0)
+    assert_fails("settling", tmp_path, "no pulse")
+
+
+# ==============================================================================
+# startup
+# ==============================================================================
+
+TIME = np.linspace(0, 40 * US, 4001)
+
+
+def startup_run(folder, supply, leg=1e-7, reference=-50e-6, operating=1e-3):
+    supply = np.interp(TIME, *zip(*supply))
+    leg = np.interp(TIME, [0, 25 * US, 26 * US, 40 * US], [-1e-4, -1e-4, -leg, -leg])
+    write_wrdata(folder / "startup.txt", "time", TIME,
+                 {"i_pail": supply, "i_startup": leg, "i_reference": np.full(TIME.size, reference)})
+    (folder / "startup_ref.txt").write_text(f"i_typical = 1.0e-03\ni_operating = {operating:.6e}\n")
+
+
+STARTS = [(0, 0), (20 * US, 0), (25 * US, 1e-3), (40 * US, 1e-3)]
+
+
+def test_startup_starts(tmp_path):
+    startup_run(tmp_path, STARTS)
+    assert figures("startup", tmp_path)["start_us"] == pytest.approx(22.5, abs=1e-9)
+
+
+def test_startup_restart_takes_last_crossing(tmp_path):
+    startup_run(tmp_path, [(0, 0), (4 * US, 1e-3), (10 * US, 1e-3), (12 * US, 0), (20 * US, 0),
+                           (25 * US, 1e-3), (40 * US, 1e-3)])
+    assert figures("startup", tmp_path)["start_us"] == pytest.approx(22.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("supply, options, reason", [
+    ([(0, 0), (20 * US, 0), (25 * US, 1e-3), (30 * US, 1e-3), (32 * US, 1e-4), (40 * US, 1e-4)], {}, "falls"),
+    ([(0, 0), (20 * US, 0), (25 * US, 3e-4), (40 * US, 3e-4)], {}, "never rises"),
+    (STARTS, {"leg": 20e-6}, "leg still on"),
+    (STARTS, {"reference": 0.0, "leg": 0.0}, "no reference"),
+    (STARTS, {"operating": 1.2e-3}, "i_operating"),
+], ids=["collapses", "never starts", "leg on", "dead reference", "off operating point"])
+def test_startup_failures(tmp_path, supply, options, reason):
+    startup_run(tmp_path, supply, **options)
+    assert_fails("startup", tmp_path, reason)
+
+
+# ==============================================================================
+# power
+# ==============================================================================
+
+def power_run(folder, sign=1.0, stop=200 * NS):
+    time = grid(stop, 50e-12, extra=[99 * NS, 100 * NS])
+    current = sign * np.interp(time, [0, 99 * NS, 100 * NS, 200 * NS], [20e-3, 20e-3, 5e-3, 5e-3])
+    voltage = np.interp(time, [0, 100 * NS, 200 * NS], [1.2, 1.2, 1.1])
+    write_wrdata(folder / "power.txt", "time", time, {"i_pail": current, "v(pin)": voltage})
+
+
+def test_power_average_over_window(tmp_path):
+    power_run(tmp_path)
+    assert figures("power", tmp_path)["pdc_mw"] == pytest.approx(5e-3 * 1.15 * 1e3, rel=1e-9)
+
+
+def test_power_wrong_sign(tmp_path):
+    power_run(tmp_path, sign=-1.0)
+    assert_fails("power", tmp_path, "sign")
+
+
+def test_power_window_not_covered(tmp_path):
+    power_run(tmp_path, stop=150 * NS)
+    assert_fails("power", tmp_path, "needed")
+
+
+# ==============================================================================
+# op
+# ==============================================================================
+
+NMOS = """@n.xdut.xin.xmn1.nsg13_lv_nmos[vds] = 5.0000000000e-01
+@n.xdut.xin.xmn1.nsg13_lv_nmos[vdss] = 1.9000000000e-01
+@n.xdut.xin.xmn1.nsg13_lv_nmos[ids] = 2.1000000000e-03
+"""
+PMOS = """@n.xdut.xin.xmp1.nsg13_lv_pmos[vds] = -4.0000000000e-01
+@n.xdut.xin.xmp1.nsg13_lv_pmos[vdss] = -2.2000000000e-01
+@n.xdut.xin.xmp1.nsg13_lv_pmos[ids] = -2.1000000000e-03
+"""
+OTHER = """@n.xdut.xbias.xmn2.nsg13_lv_nmos[vds] = 1.0000000000e-02
+v(xdut.z) = 5.1000000000e-01
+"""
+
+
+@pytest.mark.parametrize("text", [NMOS + PMOS + OTHER, OTHER + PMOS + NMOS], ids=["pmos last", "pmos first"])
+def test_op_least_margin(tmp_path, text):
+    (tmp_path / "op.txt").write_text(text)
+    done = run("op", tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    result = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert float(result["margin_min_v"]) == pytest.approx(0.18)
+    assert float(result["z_dc_v"]) == pytest.approx(0.51)
+    assert any(line.startswith("#") and "least" in line and "xmp1" in line for line in lines)
+    assert not any("xmn2" in line for line in lines)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (NMOS + PMOS, "v(xdut.z)"),
+    (OTHER, "both vds and vdss"),
+    (NMOS + OTHER + "@n.xdut.xin.xmn1.nsg13_lv_nmos[vdss] = abc\n", "name = value"),
+], ids=["no z", "no vdss", "garbled"])
+def test_op_failures(tmp_path, text, reason):
+    (tmp_path / "op.txt").write_text(text)
+    assert_fails("op", tmp_path, reason)
+
+
+# ==============================================================================
+# Run folder from the environment
+# ==============================================================================
+
+def test_signoff_dir_variable(tmp_path):
+    power_run(tmp_path)
+    done = subprocess.run([sys.executable, "-m", "measure", "power"], cwd=ROOT, capture_output=True,
+                          text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith("pdc_mw = 5.75")
