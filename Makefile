@@ -6,7 +6,7 @@ CONFIG  := signoff/pail.toml
 BENCHES := sparam noise psrr aggressor settling startup power op
 CORNER  := tt
 
-.PHONY: all results test pytest signoff clean $(BENCHES)
+.PHONY: all results plots test pytest signoff clean $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at one corner, then the results table
@@ -20,6 +20,9 @@ $(BENCHES):
 results:
 	@head -n 2 build/signoff/pail.sim.sparam/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/pail.sim.$$bench/spec/table.md; done
+
+plots:
+	PYTHONPATH=. python3 doc/plots.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

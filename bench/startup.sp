@@ -23,7 +23,7 @@ op
 let i_operating = -i(vpin)
 
 * typical supply current at tt, from the power bench
-let i_typical = 6.5e-3
+let i_typical = 8.9e-3
 echo "i_typical = $&i_typical" > startup_ref.txt
 echo "i_operating = $&i_operating" >> startup_ref.txt
 

@@ -53,12 +53,16 @@ def sparam(folder):
     return result
 
 
+def noise_figure_db(inoise):
+    """NF of the amplifier's own input noise (V/sqrt(Hz)), 290 K source."""
+    return 10 * np.log10(1 + inoise ** 2 / (4 * BOLTZMANN * T0 * R_SOURCE))
+
+
 def noise(folder):
     path = folder / "noise.txt"
     table = read_wrdata(path, "frequency")
     frequency = table.scale
-    inoise = table.real("inoise_spectrum")
-    nf = 10 * np.log10(1 + inoise ** 2 / (4 * BOLTZMANN * T0 * R_SOURCE))
+    nf = noise_figure_db(table.real("inoise_spectrum"))
     x, y = band(frequency, nf, BAND_LOW, BAND_HIGH, f"{path} noise figure")
 
     result = Result()

@@ -45,7 +45,7 @@ XCBP    vbp         vddi  cap_cmim           w=80u  l=80u        $ 9.6 pF to vdd
 * vzr, replica of one input inverter at 1:10
 * ==============================================================================
 
-XMZP    vzr   vbp   vddi  vddi  sg13_lv_pmos w=15u  l=0.2u ng=3  $ three pmos units, 150 uA
+XMZP    vzr   vbp   vddi  vddi  sg13_lv_pmos w=15u  l=0.2u ng=3  $ three pmos units, 180 uA at tt
 XMZN    vzr   vzr   vss   vss   sg13_lv_nmos w=10.5u l=0.3u ng=2 $ core nmos at 1:10
 XCZ     vzr   vss   cap_cmim                 w=130u l=130u       $ 25 pF, 16 ohm at 400 MHz
 
@@ -53,7 +53,7 @@ XCZ     vzr   vss   cap_cmim                 w=130u l=130u       $ 25 pF, 16 ohm
 * vbs, driver sink unit
 * ==============================================================================
 
-XMBP    vbs   vbp   vddi  vddi  sg13_lv_pmos w=5u   l=0.2u ng=1  $ one pmos unit, 50 uA
+XMBP    vbs   vbp   vddi  vddi  sg13_lv_pmos w=5u   l=0.2u ng=1  $ one pmos unit, 60 uA at tt
 XMBN    vbs   vbs   vss   vss   sg13_lv_nmos w=4u   l=0.5u ng=1  $ driver sink unit
 XCBS    vbs   vss   cap_cmim                 w=80u  l=80u        $ 9.6 pF
 
