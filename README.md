@@ -49,7 +49,7 @@ nothing is drawn or extracted yet, and no figure comes from the model.
 | Supply rejection, 20 to 200 MHz | at least 20 dB | 31.1 dB | ss_hot |
 | Stability factor mu, 10 MHz to 10 GHz | above 1 | 1.003 (at 10 MHz) | ff_cold |
 | Ringing 20 to 40 ns after a 1 ns pulse | at most -20 dB | -51.7 dB | ss_hot |
-| Start-up from a 20 us ramp | at most 30 us | 16.3 us | ss_cold |
+| Start-up from a 20 us ramp | at most 30 us | 17.8 us | ss_cold |
 | Power at 1.2 V | at most 12 mW | 10.7 mW | tt |
 | Gain error, logic toggling | at most 1 dB | 0.17 dB | ss_cold |
 | Transient gain, logic toggling | at least 12 dB | 21.8 dB | ss_hot |
