@@ -3,36 +3,67 @@
 # ==============================================================================
 
 CONFIG  := signoff/pail.toml
-BENCHES := sparam noise psrr aggressor settling startup power op
+BENCHES := sparam noise psrr aggressor settling startup power
 CORNER  := tt
+VENV    := build/venv
 
-.PHONY: all results plots test pytest signoff clean $(BENCHES)
+# Benches' post scripts call python3, so the venv comes first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all results plots test pytest signoff venv clean layout layout-plot $(BENCHES)
+
+# ------------------------------------------------------------------------------
+# Python packages, in a venv so that no system Python is touched
+# ------------------------------------------------------------------------------
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at one corner, then the results table
 # ------------------------------------------------------------------------------
-all: $(BENCHES)
+all: venv $(BENCHES)
 	@$(MAKE) --no-print-directory results
 
-$(BENCHES):
+$(BENCHES): venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 results:
 	@head -n 2 build/signoff/pail.sim.sparam/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/pail.sim.$$bench/spec/table.md; done
 
-plots:
+plots: venv
 	PYTHONPATH=. python3 doc/plots.py
+
+# ------------------------------------------------------------------------------
+# Layout of the drawn core
+# ------------------------------------------------------------------------------
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := pail_input pail_combiner
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1
+	@for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON_EXE) layout/fix_gds.py build/layout/$$cell.magic.gds build/layout/$$cell.gds || exit 1; \
+	done
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 test: pytest signoff
 
-pytest:
+pytest: venv
 	python3 -m pytest -q tests
 
-signoff:
+signoff: venv
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  start=$$(date +%s); \

@@ -26,10 +26,6 @@ set wr_vecnames
 noise v(rfout) Vs lin 15 300meg 1g
 setplot noise1
 wrdata noise.txt inoise_spectrum
-
-* contributions in a narrow band at 300 MHz
-noise v(rfout) Vs lin 2 299.5meg 300.5meg 1
-print all > noise_parts.txt
 .endc
 
 .end

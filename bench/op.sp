@@ -1,6 +1,6 @@
 PAIL operating point, taken at the end of a transient
 * ==============================================================================
-* op.sp: Vds - Vdsat of every signal device and z's DC level
+* op.sp: headroom of the signal devices and combiner balance
 * ==============================================================================
 
 .include ../netlist/pail.sp
@@ -30,6 +30,7 @@ print @n.xdut.xcomb.xmn.nsg13_lv_nmos[vds] @n.xdut.xcomb.xmn.nsg13_lv_nmos[vdss]
 print @n.xdut.xcomb.xmp.nsg13_lv_pmos[vds] @n.xdut.xcomb.xmp.nsg13_lv_pmos[vdss] @n.xdut.xcomb.xmp.nsg13_lv_pmos[ids] >> op.txt
 print @n.xdut.xdrv.xmfol.nsg13_lv_nmos[vds] @n.xdut.xdrv.xmfol.nsg13_lv_nmos[vdss] @n.xdut.xdrv.xmfol.nsg13_lv_nmos[ids] >> op.txt
 print @n.xdut.xdrv.xmsink.nsg13_lv_nmos[vds] @n.xdut.xdrv.xmsink.nsg13_lv_nmos[vdss] @n.xdut.xdrv.xmsink.nsg13_lv_nmos[ids] >> op.txt
+print @n.xdut.xcomb.xmn.nsg13_lv_nmos[gm] @n.xdut.xcomb.xmp.nsg13_lv_pmos[gm] >> op.txt
 meas tran z_dc    find v(xdut.z)    at=1u
 meas tran vddi_dc find v(xdut.vddi) at=1u
 meas tran y_dc    find v(xdut.y1)   at=1u

@@ -17,6 +17,10 @@ RL  rfout 0     50
 
 Xdut rfin rfout vdd 0 pail
 
+* The logic's own 100 pF of decoupling shares the die's vdd, as in the
+* aggressor bench, so the rail resonance is the one on the die.
+XDECAP 0 vdd 0 0 sg13_lv_nmos w=720u l=10u ng=72
+
 .control
 set wr_singlescale
 set wr_vecnames

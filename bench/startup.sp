@@ -1,13 +1,14 @@
 PAIL bias start-up from a zero-volt supply ramp
 * ==============================================================================
-* startup.sp: supply ramp 0 V to vdd in 20 us, 40 us run
+* startup.sp: supply ramp and zero-current state, 40 us runs
 * ==============================================================================
 
 .include ../netlist/pail.sp
 
 * The dc value serves the operating point; the transient starts from the
-* ramp's 0 V.
-Vpin  pin  0    dc {vdd} pwl(0 0 20u {vdd} 40u {vdd})
+* ramp's 0 V. The crossings set a shorter ramp through the parameter.
+.param ramp=20u
+Vpin  pin  0    dc {vdd} pwl(0 0 {ramp} {vdd} 40u {vdd})
 Lbond pin  wire 1n
 Rbond wire vdd  0.1
 
@@ -17,24 +18,40 @@ RL  rfout 0 50
 
 Xdut rfin rfout vdd 0 pail
 
+* The reference's nmos gates and the start-up leg's gate start at 0 V. On the ramp every node starts
+* there anyway; at full supply this is the reference's zero-current state,
+* which only the start-up leg leaves within the run.
+.ic v(xdut.xbias.ref_gate_n)=0 v(xdut.xbias.startup_gate)=0
+
 .control
 * corner's operating current at full supply
 op
 let i_operating = -i(vpin)
 
 * typical supply current at tt, from the power bench
-let i_typical = 8.9e-3
+let i_typical = 9.1e-3
 echo "i_typical = $&i_typical" > startup_ref.txt
 echo "i_operating = $&i_operating" >> startup_ref.txt
 
+set wr_singlescale
+set wr_vecnames
 save i(vpin) @n.xdut.xbias.xmsu.nsg13_lv_nmos[ids] @n.xdut.xbias.xmp4.nsg13_lv_pmos[ids]
+
+* supply ramp from 0 V
 tran 10n 40u 0 20n
 let i_pail = -i(vpin)
 let i_startup = @n.xdut.xbias.xmsu.nsg13_lv_nmos[ids]
 let i_reference = @n.xdut.xbias.xmp4.nsg13_lv_pmos[ids]
-set wr_singlescale
-set wr_vecnames
 wrdata startup.txt i_pail i_startup i_reference
+
+* full supply from the zero-current state
+let v_full = @vpin[dc]
+alter @vpin[pwl] = [ 0 $&v_full 40u $&v_full ]
+tran 10n 40u 0 20n
+let i_pail = -i(vpin)
+let i_startup = @n.xdut.xbias.xmsu.nsg13_lv_nmos[ids]
+let i_reference = @n.xdut.xbias.xmp4.nsg13_lv_pmos[ids]
+wrdata startup_zero.txt i_pail i_startup i_reference
 .endc
 
 .end

@@ -69,6 +69,11 @@ def noise(folder):
     result.add("nf_max_db", y.max())
     result.add("nf_400_db", np.interp(400 * MHZ, x, y))
     result.add("nf_900_db", np.interp(900 * MHZ, x, y))
+    return result
+
+
+def noise_parts(folder):
+    result = Result()
     result.add("bias_noise_share_pct", bias_noise_share(folder / "noise_parts.txt"))
     return result
 
@@ -116,13 +121,18 @@ def psrr(folder):
                         f"{signal.path} gain")
     supply_x, supply_db = band(supply.scale, db20(supply.complex("gain")), 20 * MHZ, 200 * MHZ,
                                f"{supply.path} gain")
+    inband_x, inband_db = band(supply.scale, db20(supply.complex("gain")), BAND_LOW, BAND_HIGH,
+                               f"{supply.path} gain")
     worst = np.argmax(supply_db)
+    inband_worst = np.argmax(inband_db)
 
     result = Result()
     result.add("s21_inband_min_db", signal_db.min())
     result.add("supply_gain_max_db", supply_db[worst])
     result.add("psrr_min_db", signal_db.min() - supply_db[worst])
     result.add("psrr_worst_freq_mhz", supply_x[worst] / MHZ)
+    result.add("psrr_inband_min_db", signal_db.min() - inband_db[inband_worst])
+    result.add("psrr_inband_worst_freq_mhz", inband_x[inband_worst] / MHZ)
     return result
 
 
@@ -184,17 +194,36 @@ def settling(folder):
 
 
 def startup(folder):
-    table = read_wrdata(folder / "startup.txt", "time")
-    time = table.scale
-    supply = table.real("i_pail")
-    leg = np.abs(table.real("i_startup"))
-    reference = np.abs(table.real("i_reference"))
     references = dict(read_assignments(folder / "startup_ref.txt"))
     for name in ("i_typical", "i_operating"):
         if references.get(name, 0) <= 0:
             raise MeasureError(f"{folder / 'startup_ref.txt'}: {name} missing or not positive")
     threshold = 0.5 * references["i_typical"]
     operating = references["i_operating"]
+
+    # Both cases must start; the slower one is the figure.
+    result = Result()
+    times = []
+    for case, name in (("ramp", "startup.txt"), ("zero", "startup_zero.txt")):
+        time, failure = start_time(read_wrdata(folder / name, "time"), threshold, operating)
+        if failure:
+            result.comments.append(f"{name}: not started, {failure}; the run's length is given")
+        result.add(f"start_{case}_us", time / US)
+        times.append(time)
+    result.figures.insert(0, ("start_us", float(max(times) / US)))
+    return result
+
+
+def start_time(table, threshold, operating):
+    """Last upward crossing of the threshold by i_pail, in a run that settles with the leg off.
+
+    A run that has not started by its end gives its length, a lower bound of the
+    start-up time, and the reason.
+    """
+    time = table.scale
+    supply = table.real("i_pail")
+    leg = np.abs(table.real("i_startup"))
+    reference = np.abs(table.real("i_reference"))
     end = time[-1]
     covered(time, 0, 40 * US, f"{table.path} run")
 
@@ -202,26 +231,21 @@ def startup(folder):
     above = supply >= threshold
     rises = np.flatnonzero(~above[:-1] & above[1:])
     if rises.size == 0:
-        raise MeasureError(f"{table.path}: i_pail never rises through {threshold:.4g} A")
+        return end, f"i_pail never rises through {threshold:.4g} A"
     if not above[rises[-1] + 1:].all():
-        raise MeasureError(f"{table.path}: i_pail falls below {threshold:.4g} A after starting")
+        return end, f"i_pail falls below {threshold:.4g} A after starting"
 
     # settled state over the last 1 us
     mean = average(time, supply, end - US, end, f"{table.path} last 1 us")
     if abs(mean - operating) > 0.1 * operating:
-        raise MeasureError(f"{table.path}: i_pail ends at {mean:.4g} A, "
-                           f"more than 10% from i_operating {operating:.4g} A")
+        return end, f"i_pail ends at {mean:.4g} A, more than 10% from i_operating {operating:.4g} A"
     leg_mean = average(time, leg, end - US, end, f"{table.path} last 1 us")
     reference_mean = average(time, reference, end - US, end, f"{table.path} last 1 us")
     if reference_mean == 0:
-        raise MeasureError(f"{table.path}: no reference current over the last 1 us")
+        return end, "no reference current over the last 1 us"
     if leg_mean > 0.01 * reference_mean:
-        raise MeasureError(f"{table.path}: start-up leg still on ({leg_mean:.4g} A "
-                           f"against a reference of {reference_mean:.4g} A)")
-
-    result = Result()
-    result.add("start_us", crossing(time, supply, threshold, rises[-1]) / US)
-    return result
+        return end, f"start-up leg still on ({leg_mean:.4g} A against a reference of {reference_mean:.4g} A)"
+    return crossing(time, supply, threshold, rises[-1]), None
 
 
 def power(folder):
@@ -260,6 +284,14 @@ def op(folder):
         raise MeasureError(f"{path}: v(xdut.z) missing")
     worst = min(rows, key=lambda row: row[3])
 
+    # combiner weights: nmos gm over pmos gm
+    gm = {}
+    for device in ("n.xdut.xcomb.xmn.nsg13_lv_nmos", "n.xdut.xcomb.xmp.nsg13_lv_pmos"):
+        value = devices.get(device, {}).get("gm")
+        if value is None or value <= 0:
+            raise MeasureError(f"{path}: no positive gm for {device}")
+        gm[device] = value
+
     result = Result()
     width = max(len(row[0]) for row in rows)
     result.comments.append(f"{'device':<{width}}  {'vds':>9}  {'vdss':>9}  {'margin':>9}  {'ids':>10}")
@@ -269,12 +301,14 @@ def op(folder):
     result.comments.append(f"least margin: {worst[0]}")
     result.add("margin_min_v", worst[3])
     result.add("z_dc_v", values["v(xdut.z)"])
+    result.add("combiner_gm_ratio", gm["n.xdut.xcomb.xmn.nsg13_lv_nmos"] / gm["n.xdut.xcomb.xmp.nsg13_lv_pmos"])
     return result
 
 
 BENCHES = {
     "sparam":    sparam,
     "noise":     noise,
+    "noise_parts": noise_parts,
     "psrr":      psrr,
     "aggressor": aggressor,
     "settling":  settling,

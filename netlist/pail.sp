@@ -22,9 +22,9 @@ XCIN4 x rfin cap_cmim w=71u l=71u
 * Blocks
 * ------------------------------------------------------------------------------
 Xin   x  y1 y2 vbp vddi vss         pail_input
-Xcomb y1 y2 z  vbp vzr vddi vss     pail_combiner
+Xcomb y1 y2 z  vbc vzr vddi vss     pail_combiner
 Xdrv  z  out vbg vbs vdd vss        pail_driver
-Xbias vbp vzr vbg vbs vddi vdd vss  pail_bias
+Xbias vbp vbc vzr vbg vbs vddi vdd vss  pail_bias
 
 * ------------------------------------------------------------------------------
 * Output DC block, 20 pF
@@ -33,6 +33,11 @@ XCOUT1 out rfout cap_cmim w=58u l=58u              $ four 5.0 pF plates, 20 pF
 XCOUT2 out rfout cap_cmim w=58u l=58u
 XCOUT3 out rfout cap_cmim w=58u l=58u
 XCOUT4 out rfout cap_cmim w=58u l=58u
+
+* Pad-side shunt: a little loss at the output port keeps abs(S22) below 1
+* behind Cout at low frequency, where S12 is too small to matter, so mu
+* keeps margin from 10 MHz.
+XRSH   rfout vss vss rppd w=2u l=7.4u b=0             $ 1 kohm, about 0.4 dB of gain into 50 ohm
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -45,6 +50,7 @@ XCWY2    y2    vss cparasitic c=20f
 XCWZ     z     vss cparasitic c=20f
 XCWOUT   out   vss cparasitic c=30f
 XCWVBP   vbp   vss cparasitic c=20f
+XCWVBC   vbc   vss cparasitic c=20f
 XCWVZR   vzr   vss cparasitic c=20f
 XCWVBG   vbg   vss cparasitic c=10f
 XCWVBS   vbs   vss cparasitic c=10f

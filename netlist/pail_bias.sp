@@ -2,7 +2,7 @@
 * pail_bias.sp: PAIL bias reference, replicas and rail filter
 * ==============================================================================
 
-.subckt pail_bias vbp vzr vbg vbs vddi vdd vss
+.subckt pail_bias vbp vbc vzr vbg vbs vddi vdd vss
 
 * ==============================================================================
 * Rail filter and bypass
@@ -12,7 +12,10 @@
 * ss_hot. The supply rejection has margin to spare at 20 MHz.
 XRISO   vdd   vddi  vss   rppd         w=30u     l=1.8u   b=0        $ 18 ohm, 0.2 mA/um at 6 mA, wide for accuracy
 XCCORE  vss   vddi  vss   vss   sg13_lv_nmos w=27000u l=3u  ng=2700 $ 1.0 nF, short L keeps channel ESR below 0.05 ohm
-XCVDD   vss   vdd   vss   vss   sg13_lv_nmos w=1800u  l=3u  ng=180  $ 70 pF, resonance with 1 nH stays above 580 MHz
+* The logic's own decoupling shares vdd, so the bypass is damped by XRVDD
+* near sqrt(L/C) of the whole rail (1 nH against about 300 pF).
+XCVDD   vss   vdd_damp vss vss  sg13_lv_nmos w=5000u  l=3u  ng=500  $ 195 pF
+XRVDD   vdd   vdd_damp vss      rppd         w=60u    l=0.5u   b=0  $ about 3 ohm with both heads
 
 * ==============================================================================
 * Constant-gm reference
@@ -39,7 +42,8 @@ XMSU    ref_gate_p    startup_gate  vss   vss   sg13_lv_nmos w=1u   l=1u   ng=1 
 * ==============================================================================
 
 XRF     ref_gate_p  vbp   vss   rhigh        w=1u   l=13u   b=0  $ 20 kohm, pole near 0.8 MHz with XCBP
-XCBP    vbp         vddi  cap_cmim           w=80u  l=80u        $ 9.6 pF to vddi so vbp tracks the rail
+XCBP1   vbp         vddi  cap_cmim           w=57u  l=57u        $ two 4.9 pF plates to vddi so vbp tracks the rail
+XCBP2   vbp         vddi  cap_cmim           w=57u  l=57u
 
 * ==============================================================================
 * vzr, replica of one input inverter at 1:10
@@ -47,7 +51,21 @@ XCBP    vbp         vddi  cap_cmim           w=80u  l=80u        $ 9.6 pF to vdd
 
 XMZP    vzr   vbp   vddi  vddi  sg13_lv_pmos w=15u  l=0.2u ng=3  $ three pmos units, 180 uA at tt
 XMZN    vzr   vzr   vss   vss   sg13_lv_nmos w=10.5u l=0.3u ng=2 $ core nmos at 1:10
-XCZ     vzr   vss   cap_cmim                 w=130u l=130u       $ 25 pF, 16 ohm at 400 MHz
+XCZ1    vzr   vss   cap_cmim                 w=65u  l=65u        $ four 6.3 pF plates, 16 ohm at 400 MHz
+XCZ2    vzr   vss   cap_cmim                 w=65u  l=65u
+XCZ3    vzr   vss   cap_cmim                 w=65u  l=65u
+XCZ4    vzr   vss   cap_cmim                 w=65u  l=65u
+
+* ==============================================================================
+* vbc, combiner pmos bias from its own diode
+* ==============================================================================
+
+* The diode runs at 3/5 of the vbp current density, so the combiner pmos sits
+* at lower overdrive and its gm/Id matches the combiner nmos at every corner.
+XMNC    vbc_diode  ref_gate_n  vss        vss   sg13_lv_nmos w=48u  l=1u   ng=12 $ three reference units, 180 uA at tt
+XMCD    vbc_diode  vbc_diode   vddi       vddi  sg13_lv_pmos w=18.75u l=0.15u ng=5 $ five combiner pmos units; short L keeps the gate load on y2 small
+XRC     vbc_diode  vbc         vss        rhigh        w=1u   l=13u   b=0         $ 20 kohm
+XCBC    vbc        vddi        cap_cmim                w=60u  l=60u               $ 5.4 pF to vddi
 
 * ==============================================================================
 * vbs, driver sink unit
@@ -55,7 +73,8 @@ XCZ     vzr   vss   cap_cmim                 w=130u l=130u       $ 25 pF, 16 ohm
 
 XMBP    vbs   vbp   vddi  vddi  sg13_lv_pmos w=5u   l=0.2u ng=1  $ one pmos unit, 60 uA at tt
 XMBN    vbs   vbs   vss   vss   sg13_lv_nmos w=4u   l=0.5u ng=1  $ driver sink unit
-XCBS    vbs   vss   cap_cmim                 w=80u  l=80u        $ 9.6 pF
+XCBS1   vbs   vss   cap_cmim                 w=57u  l=57u        $ two 4.9 pF plates
+XCBS2   vbs   vss   cap_cmim                 w=57u  l=57u
 
 * ==============================================================================
 * vbg, filtered die supply for the follower's gate
@@ -65,7 +84,8 @@ XCBS    vbs   vss   cap_cmim                 w=80u  l=80u        $ 9.6 pF
 * vddi cannot reach the gate voltage that leaves the sink its headroom at
 * ss_hot, so the gate is biased from vdd itself, low-pass filtered.
 XRG     vdd   vbg   vss   rppd         w=1u      l=76u    b=0        $ 20 kohm
-XCBG    vbg   vss   cap_cmim                 w=82u  l=82u        $ 10 pF MIM, no gate leakage across XRG
+XCBG1   vbg   vss   cap_cmim                 w=58u  l=58u        $ two 5.0 pF MIM plates, no gate leakage across XRG
+XCBG2   vbg   vss   cap_cmim                 w=58u  l=58u
 
 * ==============================================================================
 * Wire loads
@@ -75,5 +95,6 @@ XCW1    ref_gate_p       vss  cparasitic  c=10f  $ four drains and gates, XRF en
 XCW2    ref_gate_n       vss  cparasitic  c=10f  $ three gates and two drains
 XCW3    ref_degen        vss  cparasitic  c=5f   $ short strap from XRS to XMP3
 XCW4    startup_gate     vss  cparasitic  c=3f   $ local to the start-up leg
+XCW5    vbc_diode        vss  cparasitic  c=5f
 
 .ends pail_bias

@@ -8,8 +8,8 @@
 * Summing pair
 * ------------------------------------------------------------------------------
 XMN   z   y1  vss  vss  sg13_lv_nmos w=63u l=0.3u ng=12   $ mirror of inverter 1 at 12/20 of its current
-XMP   z   gp  vddi vddi sg13_lv_pmos w=90u l=0.2u ng=18   $ 18 units of the vbp mirror, current near the nmos
-XCC   gp  y2  cap_cmim w=52u l=52u                        $ 4 pF, divider loss under 0.1 dB
+XMP   z   gp  vddi vddi sg13_lv_pmos w=112.5u l=0.15u ng=30 $ 30 units of the vbc diode, gm within 5% of the nmos
+XCC   y2  gp  cap_cmim w=52u l=52u                        $ 4 pF, divider loss under 0.1 dB
 XRBC  gp  vbp vss  rhigh w=0.5u l=40u                     $ 100 kohm, noise far below the pair's
 
 * ------------------------------------------------------------------------------
@@ -17,10 +17,5 @@ XRBC  gp  vbp vss  rhigh w=0.5u l=40u                     $ 100 kohm, noise far 
 * ------------------------------------------------------------------------------
 XRZ   z   vzr vss  rppd w=4u l=3u                         $ sets z over y near 8 dB and z's DC level
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XCWZ  z   vss cparasitic c=30f
-XCWG  gp  vss cparasitic c=20f
 
 .ends pail_combiner

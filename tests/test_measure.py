@@ -303,7 +303,7 @@ def test_noise_figure_absolute(tmp_path):
 def test_noise_bias_share(tmp_path):
     # device totals of OSDI instances are wrong in ngspice, their sources count
     noise_run(tmp_path, np.full(FREQUENCY.size, 3.0))
-    assert figures("noise", tmp_path)["bias_noise_share_pct"] == pytest.approx(25.0)
+    assert figures("noise_parts", tmp_path)["bias_noise_share_pct"] == pytest.approx(25.0)
 
 
 def test_noise_bias_share_real_ngspice_file(tmp_path):
@@ -314,18 +314,18 @@ def test_noise_bias_share_real_ngspice_file(tmp_path):
 
 def test_noise_without_bias_resistor(tmp_path):
     noise_run(tmp_path, np.full(FREQUENCY.size, 3.0), parts=PARTS.replace("xrb", "xrf"))
-    assert_fails("noise", tmp_path, "no bias resistor")
+    assert_fails("noise_parts", tmp_path, "no bias resistor")
 
 
 def test_noise_parts_do_not_add_up(tmp_path):
     parts = "\n".join(line for line in PARTS.splitlines() if "idid" not in line)
     noise_run(tmp_path, np.full(FREQUENCY.size, 3.0), parts=parts)
-    assert_fails("noise", tmp_path, "2%")
+    assert_fails("noise_parts", tmp_path, "2%")
 
 
 def test_noise_parts_garbled(tmp_path):
     noise_run(tmp_path, np.full(FREQUENCY.size, 3.0), parts=PARTS + "Note: no convergence\n")
-    assert_fails("noise", tmp_path, "name = value")
+    assert_fails("noise_parts", tmp_path, "name = value")
 
 
 def test_noise_band_not_covered(tmp_path):
@@ -358,6 +358,23 @@ def test_psrr_worst_supply_gain(tmp_path, first, last):
     assert result["supply_gain_max_db"] == pytest.approx(-10.0, abs=1e-6)
     assert result["psrr_min_db"] == pytest.approx(22.0, abs=1e-6)
     assert result["psrr_worst_freq_mhz"] == pytest.approx(FREQUENCY[low if first > last else high] / MHZ)
+
+
+@pytest.mark.parametrize("first, last", [(-15.0, -18.0), (-18.0, -15.0)])
+def test_psrr_inband_worst_supply_gain(tmp_path, first, last):
+    supply = np.full(FREQUENCY.size, -40.0)
+    supply[(FREQUENCY >= 20 * MHZ) & (FREQUENCY <= 200 * MHZ)] = -25.0
+    inside = np.flatnonzero((FREQUENCY > 300 * MHZ) & (FREQUENCY < 1e9))
+    low, high = inside[0], inside[-1]
+    supply[low], supply[high] = first, last
+    supply[FREQUENCY > 1.1e9] = 0.0
+    signal = np.full(FREQUENCY.size, 20.0)
+    signal[inside[1]] = 18.0
+    psrr_run(tmp_path, signal, supply)
+    result = figures("psrr", tmp_path)
+    assert result["psrr_min_db"] == pytest.approx(43.0, abs=1e-6)
+    assert result["psrr_inband_min_db"] == pytest.approx(33.0, abs=1e-6)
+    assert result["psrr_inband_worst_freq_mhz"] == pytest.approx(FREQUENCY[low if first > last else high] / MHZ)
 
 
 def test_psrr_short_sweep(tmp_path):
@@ -457,20 +474,59 @@ def test_settling_no_pulse(tmp_path):
 TIME = np.linspace(0, 40 * US, 4001)
 
 
-def startup_run(folder, supply, leg=1e-7, reference=-50e-6, operating=1e-3):
+def startup_case(path, supply, leg=1e-7, reference=-50e-6):
     supply = np.interp(TIME, *zip(*supply))
     leg = np.interp(TIME, [0, 25 * US, 26 * US, 40 * US], [-1e-4, -1e-4, -leg, -leg])
-    write_wrdata(folder / "startup.txt", "time", TIME,
+    write_wrdata(path, "time", TIME,
                  {"i_pail": supply, "i_startup": leg, "i_reference": np.full(TIME.size, reference)})
+
+
+def startup_run(folder, supply, leg=1e-7, reference=-50e-6, operating=1e-3, zero=None):
+    startup_case(folder / "startup.txt", supply, leg, reference)
+    startup_case(folder / "startup_zero.txt", ZERO_STARTS if zero is None else zero)
     (folder / "startup_ref.txt").write_text(f"i_typical = 1.0e-03\ni_operating = {operating:.6e}\n")
 
 
 STARTS = [(0, 0), (20 * US, 0), (25 * US, 1e-3), (40 * US, 1e-3)]
+ZERO_STARTS = [(0, 0), (1 * US, 0), (3 * US, 1e-3), (40 * US, 1e-3)]
 
 
 def test_startup_starts(tmp_path):
     startup_run(tmp_path, STARTS)
     assert figures("startup", tmp_path)["start_us"] == pytest.approx(22.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("ramp, zero, expected", [
+    (STARTS, ZERO_STARTS, 22.5),
+    (ZERO_STARTS, STARTS, 22.5),
+    (ZERO_STARTS, [(0, 0), (8 * US, 0), (10 * US, 1e-3), (40 * US, 1e-3)], 9.0),
+], ids=["ramp slower", "zero state slower", "both fast"])
+def test_startup_takes_slower_case(tmp_path, ramp, zero, expected):
+    startup_run(tmp_path, ramp, zero=zero)
+    result = figures("startup", tmp_path)
+    assert result["start_us"] == pytest.approx(expected, abs=1e-9)
+    assert max(result["start_ramp_us"], result["start_zero_us"]) == result["start_us"]
+
+
+def not_started(folder, case, reason):
+    done = run("startup", folder)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    result = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert float(result["start_us"]) == pytest.approx(40.0)
+    assert float(result[f"start_{case}_us"]) == pytest.approx(40.0)
+    assert any(line.startswith("#") and "not started" in line and reason in line for line in lines)
+
+
+def test_startup_dead_zero_state(tmp_path):
+    startup_run(tmp_path, STARTS, zero=[(0, 0), (40 * US, 2e-5)])
+    not_started(tmp_path, "zero", "startup_zero.txt: not started, i_pail never rises")
+
+
+def test_startup_zero_state_missing(tmp_path):
+    startup_run(tmp_path, STARTS)
+    (tmp_path / "startup_zero.txt").unlink()
+    assert_fails("startup", tmp_path, "file missing")
 
 
 def test_startup_restart_takes_last_crossing(tmp_path):
@@ -486,9 +542,22 @@ def test_startup_restart_takes_last_crossing(tmp_path):
     (STARTS, {"reference": 0.0, "leg": 0.0}, "no reference"),
     (STARTS, {"operating": 1.2e-3}, "i_operating"),
 ], ids=["collapses", "never starts", "leg on", "dead reference", "off operating point"])
-def test_startup_failures(tmp_path, supply, options, reason):
+def test_startup_not_started(tmp_path, supply, options, reason):
     startup_run(tmp_path, supply, **options)
-    assert_fails("startup", tmp_path, reason)
+    not_started(tmp_path, "ramp", reason)
+
+
+def test_startup_short_run(tmp_path):
+    startup_run(tmp_path, STARTS)
+    table = (tmp_path / "startup.txt").read_text().splitlines()
+    (tmp_path / "startup.txt").write_text("\n".join(table[:3000]) + "\n")
+    assert_fails("startup", tmp_path, "needed")
+
+
+def test_startup_garbled_reference(tmp_path):
+    startup_run(tmp_path, STARTS)
+    (tmp_path / "startup_ref.txt").write_text("i_typical = 1.0e-03\ni_operating = nan\n")
+    assert_fails("startup", tmp_path, "NaN")
 
 
 # ==============================================================================
@@ -532,9 +601,12 @@ PMOS = """@n.xdut.xin.xmp1.nsg13_lv_pmos[vds] = -4.0000000000e-01
 OTHER = """@n.xdut.xbias.xmn2.nsg13_lv_nmos[vds] = 1.0000000000e-02
 v(xdut.z) = 5.1000000000e-01
 """
+GM = """@n.xdut.xcomb.xmn.nsg13_lv_nmos[gm] = 1.2000000000e-02
+@n.xdut.xcomb.xmp.nsg13_lv_pmos[gm] = 1.0000000000e-02
+"""
 
 
-@pytest.mark.parametrize("text", [NMOS + PMOS + OTHER, OTHER + PMOS + NMOS], ids=["pmos last", "pmos first"])
+@pytest.mark.parametrize("text", [NMOS + PMOS + OTHER + GM, GM + OTHER + PMOS + NMOS], ids=["pmos last", "pmos first"])
 def test_op_least_margin(tmp_path, text):
     (tmp_path / "op.txt").write_text(text)
     done = run("op", tmp_path)
@@ -545,13 +617,23 @@ def test_op_least_margin(tmp_path, text):
     assert float(result["z_dc_v"]) == pytest.approx(0.51)
     assert any(line.startswith("#") and "least" in line and "xmp1" in line for line in lines)
     assert not any("xmn2" in line for line in lines)
+    assert float(result["combiner_gm_ratio"]) == pytest.approx(1.2)
+
+
+def test_op_combiner_ratio_is_nmos_over_pmos(tmp_path):
+    swapped = """@n.xdut.xcomb.xmn.nsg13_lv_nmos[gm] = 1.0000000000e-02
+@n.xdut.xcomb.xmp.nsg13_lv_pmos[gm] = 1.2000000000e-02
+"""
+    (tmp_path / "op.txt").write_text(NMOS + PMOS + OTHER + swapped)
+    assert figures("op", tmp_path)["combiner_gm_ratio"] == pytest.approx(1 / 1.2)
 
 
 @pytest.mark.parametrize("text, reason", [
-    (NMOS + PMOS, "v(xdut.z)"),
-    (OTHER, "both vds and vdss"),
-    (NMOS + OTHER + "@n.xdut.xin.xmn1.nsg13_lv_nmos[vdss] = abc\n", "name = value"),
-], ids=["no z", "no vdss", "garbled"])
+    (NMOS + PMOS + GM, "v(xdut.z)"),
+    (OTHER + GM, "both vds and vdss"),
+    (NMOS + OTHER + GM + "@n.xdut.xin.xmn1.nsg13_lv_nmos[vdss] = abc\n", "name = value"),
+    (NMOS + PMOS + OTHER + GM.splitlines()[0] + "\n", "gm for n.xdut.xcomb.xmp"),
+], ids=["no z", "no vdss", "garbled", "no pmos gm"])
 def test_op_failures(tmp_path, text, reason):
     (tmp_path / "op.txt").write_text(text)
     assert_fails("op", tmp_path, reason)

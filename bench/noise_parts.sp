@@ -1,0 +1,29 @@
+PAIL noise contributions at 300 MHz, schematic
+* ==============================================================================
+* noise_parts.sp: share of the pmos bias resistors in the output noise
+* ==============================================================================
+
+.include ../netlist/pail.sp
+
+* supply through the bond wire
+Vpin  pin  0    {vdd}
+Lbond pin  wire 1n
+Rbond wire vdd  0.1
+
+* noiseless ports, so the shares are of the amplifier's own noise
+Vs  src   0     dc 0 ac 1
+Rs  src   rfin  50 noisy=0
+RL  rfout 0     50 noisy=0
+
+Xdut rfin rfout vdd 0 pail
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Device names come from the schematic, so this deck runs on schematics only.
+noise v(rfout) Vs lin 2 299.5meg 300.5meg 1
+print all > noise_parts.txt
+.endc
+
+.end
