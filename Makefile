@@ -10,7 +10,7 @@ VENV    := build/venv
 # Benches' post scripts call python3, so the venv comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all results plots test pytest signoff venv clean layout layout-plot $(BENCHES)
+.PHONY: all results plots crossings test pytest signoff venv clean layout layout-plot $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Python packages, in a venv so that no system Python is touched
@@ -44,16 +44,27 @@ plots: venv
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := pail_input pail_combiner
 
-layout:
+layout: venv
 	rm -rf build/layout
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1
 	@for cell in $(LAYOUT_CELLS); do \
-	  $(PYTHON_EXE) layout/fix_gds.py build/layout/$$cell.magic.gds build/layout/$$cell.gds || exit 1; \
+	  python3 layout/fix_gds.py build/layout/$$cell.magic.gds build/layout/$$cell.gds || exit 1; \
 	done
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py
+	python3 layout/plot.py
+
+# ------------------------------------------------------------------------------
+# Crossings of the operating range, outside CI
+# ------------------------------------------------------------------------------
+CROSSINGS := ss_cold_high ff_hot_low_bcs ff_hot_low_wcs ss_hot_bcs ff_cold_wcs
+
+crossings: venv layout
+	signoff run sweeps/crossings.toml -v
+	@for corner in $(CROSSINGS); do \
+	  signoff sim sweeps/crossings.toml op --corner $$corner --schematic || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -63,7 +74,7 @@ test: pytest signoff
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  start=$$(date +%s); \

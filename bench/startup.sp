@@ -1,4 +1,4 @@
-PAIL bias start-up from a zero-volt supply ramp
+PAIL bias start-up from a supply ramp and from the zero-current state
 * ==============================================================================
 * startup.sp: supply ramp and zero-current state, 40 us runs
 * ==============================================================================
@@ -18,9 +18,9 @@ RL  rfout 0 50
 
 Xdut rfin rfout vdd 0 pail
 
-* The reference's nmos gates and the start-up leg's gate start at 0 V. On the ramp every node starts
-* there anyway; at full supply this is the reference's zero-current state,
-* which only the start-up leg leaves within the run.
+* The reference's nmos gates and the start-up leg's gate start at 0 V. On the
+* ramp every node starts there anyway. At full supply this is the reference's
+* zero-current state, which it leaves through the start-up leg.
 .ic v(xdut.xbias.ref_gate_n)=0 v(xdut.xbias.startup_gate)=0
 
 .control

@@ -120,3 +120,89 @@ run that now covers it. No limit of the specification was eased.
        900 MHz errors.
      - aggressor at every corner; the model bench is not built yet and is
        listed as open.
+
+2. Review of the first circuit
+------------------------------
+
+The first circuit was reviewed against the specification and the plan by
+reading its netlists and benches and by short schematic runs at the four
+corners and at the crossings. No binding row failed. The cases below were
+repaired; each failing case is the one that was shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - With the logic's 100 pF of decoupling on the die's vdd, the 1 nH bond
+       wire and about 170 pF resonated at 401 MHz at ss_hot. Supply-to-output
+       gain rose from -17 to -6.5 dB and in-band rejection fell to 25.5 dB
+       (psrr bench with the logic's decoupling added).
+     - moderate
+     - The vdd bypass is 195 pF in series with an rppd of about 3 ohm, near
+       sqrt(L/C) of the whole rail. In-band rejection is 35.5 dB at ss_hot.
+     - psrr at every corner, with the logic's decoupling on the rail, prints
+       psrr_inband_min_db over 300 MHz to 1 GHz; project row psrr_inband,
+       at least 30 dB.
+   * - R11
+     - With the start-up leg's drain cut, the reference still started on the
+       20 us and 400 us ramps at every corner, so a dead leg passed.
+     - moderate
+     - The startup bench adds a case at full supply from the zero-current
+       state (reference and start-up gates held at 0 V by initial
+       conditions, then released). start_us is the slower of the two cases.
+       With the leg disabled the zero-current case stays dead at ss_cold
+       (failure note 6), and a case that does not start gives the run's
+       length, 40 us.
+     - startup at every corner; planted fault startup_gate (the pull-up's
+       gate on ref_gate_p), caught by the startup row at ss_cold.
+   * - R12
+     - The combiner's nmos and pmos gm differed by 22% (ss_hot) to 33%
+       (ff_cold), so inverter 1's noise was 41% of the output noise at
+       300 MHz and inverter 2's 17%.
+     - moderate
+     - The combiner pmos is biased from its own diode (bias line vbc, three
+       reference units into five pmos units) at lower overdrive, with
+       L = 0.15 um to keep its gate load on y2 small. The gm ratio lies
+       between 0.96 and 1.04 at the four corners.
+     - op in the schematic configuration prints combiner_gm_ratio; project
+       row combiner_balance, 0.9 to 1.1, also at the crossings.
+   * - R13
+     - XCZ (16,900 um2), XCBG, XCBP and XCBS (6,400 to 6,724 um2) exceeded
+       the kit's largest MIM plate, 5625 um2 (rule MIM.g).
+     - moderate
+     - Every MIM is one plate of 75 x 75 um or less; the four are split into
+       plates of 57 to 65 um.
+     - Read in the netlists; the drawn cells' MIMs pass the kit's DRC deck.
+   * - R14
+     - At 10 MHz S12 is -106 dB, so mu is 1/abs(S22), and abs(S22) was
+       0.9966 behind Cout at ff_cold: mu 1.003.
+     - moderate
+     - A 1 kohm rppd shunt on rfout gives the output port loss at low
+       frequency. mu is at least 1.10 from 10 MHz at every corner, and S21
+       moved by 0.2 dB.
+     - sparam at every corner; project row mu_margin, at least 1.02, also at
+       the crossings.
+   * - R15
+     - The op bench and the noise bench's bias-resistor share read device
+       names, which extraction renumbers.
+     - moderate
+     - Both figures run in a configuration of their own on the schematics
+       (pail_schematic, kind models, the same four corners). The extraction
+       is capacitance only, so the DC operating point is the extracted
+       core's too. Every locked row runs on the extracted core.
+     - signoff run of pail_schematic: rows headroom, combiner_balance and
+       bias_noise.
+   * - R16
+     - With the distribution's Python first on PATH, .ci/run stopped at
+       pip's externally-managed-environment error.
+     - low
+     - Python packages go into a venv under build/ (make venv), with
+       python3-venv installed where the venv module lacks ensurepip, and
+       every Python call of make runs from it.
+     - .ci/run.

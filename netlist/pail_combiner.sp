@@ -17,5 +17,4 @@ XRBC  gp  vbp vss  rhigh w=0.5u l=40u                     $ 100 kohm, noise far 
 * ------------------------------------------------------------------------------
 XRZ   z   vzr vss  rppd w=4u l=3u                         $ sets z over y near 8 dB and z's DC level
 
-
 .ends pail_combiner

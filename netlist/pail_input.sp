@@ -22,5 +22,4 @@ XRF2  x   y2  vss  rppd w=2u l=9u
 XCC2  x   g2  cap_cmim w=52u l=52u
 XRB2  g2  vbp vss  rhigh w=0.5u l=40u
 
-
 .ends pail_input

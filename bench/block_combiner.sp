@@ -1,0 +1,42 @@
+PAIL combiner gain, driver as load
+* ==============================================================================
+* block_combiner.sp: combiner gain from y1 to z
+* ==============================================================================
+
+.include ../netlist/pail_input.sp
+.include ../netlist/pail_combiner.sp
+.include ../netlist/pail_driver.sp
+.include ../netlist/pail_bias.sp
+
+* supply through the bond wire
+Vpin  pin  0    {vdd}
+Lbond pin  wire 1n
+Rbond wire vdd  0.1
+
+* The input stage drives y1 and y2 from a 50 ohm source behind the DC block
+Vs    src  0    dc 0 ac 1
+Rs    src  rfin 50
+XCIN1 x rfin cap_cmim w=71u l=71u
+XCIN2 x rfin cap_cmim w=71u l=71u
+XCIN3 x rfin cap_cmim w=71u l=71u
+XCIN4 x rfin cap_cmim w=71u l=71u
+
+* output DC block into 50 ohm
+XCOUT1 out rfout cap_cmim w=58u l=58u
+XCOUT2 out rfout cap_cmim w=58u l=58u
+XCOUT3 out rfout cap_cmim w=58u l=58u
+XCOUT4 out rfout cap_cmim w=58u l=58u
+RL     rfout 0   50
+
+Xin   x  y1 y2 vbp vddi 0             pail_input
+Xdut  y1 y2 z  vbc vzr  vddi 0        pail_combiner
+Xdrv  z  out vbg vbs vdd 0            pail_driver
+Xbias vbp vbc vzr vbg vbs vddi vdd 0  pail_bias
+
+.control
+ac lin 1 900meg 900meg
+let gain = db(v(z)/v(y1))
+echo "gain_db = $&gain"
+.endc
+
+.end
