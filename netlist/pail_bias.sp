@@ -12,6 +12,7 @@
 * ss_hot. The supply rejection has margin to spare at 20 MHz.
 XRISO   vdd   vddi  vss   rppd         w=30u     l=1.8u   b=0        $ 18 ohm, 0.2 mA/um at 6 mA, wide for accuracy
 XCCORE  vss   vddi  vss   vss   sg13_lv_nmos w=27000u l=3u  ng=2700 $ 1.0 nF, short L keeps channel ESR below 0.05 ohm
+
 * The logic's own decoupling shares vdd, so the bypass is damped by XRVDD
 * near sqrt(L/C) of the whole rail (1 nH against about 300 pF).
 XCVDD   vss   vdd_damp vss vss  sg13_lv_nmos w=5000u  l=3u  ng=500  $ 195 pF
