@@ -28,7 +28,7 @@ $(VENV)/done: requirements.txt
 all: venv $(BENCHES)
 	@$(MAKE) --no-print-directory results
 
-$(BENCHES): venv
+$(BENCHES): venv layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 results:

@@ -29,7 +29,7 @@ def sparam_plot():
         axis.semilogx(frequency, db20(table.complex("s_1_1")), "--", label=f"S11 {corner}")
     axis.axvspan(300, 1000, color="0.9")
     axis.set(xlim=(10, 10000), ylim=(-30, 30), xlabel="frequency (MHz)", ylabel="dB",
-             title="S21 and S11, schematic, signoff run")
+             title="S21 and S11, extracted core, signoff run")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -43,7 +43,7 @@ def noise_plot():
         axis.plot(table.scale / 1e6, noise_figure_db(table.real("inoise_spectrum")), label=corner)
     axis.axhline(4.0, color="k", linewidth=0.8)
     axis.set(xlabel="frequency (MHz)", ylabel="NF (dB, 290 K source)",
-             title="Noise figure, schematic, signoff run")
+             title="Noise figure, extracted core, signoff run")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -14,16 +14,18 @@ constant-gm bias block feeds every current and filters the core's rail.
 ## 1. Block diagram
 
 ```
-              +------------------- core (vddi) ------------------+
+              +------------- drawn core (vddi) ------------------+
 rfin --Cin--> x --[inverter 1, Rf1]--> y1 --+                     |
-              |                             +--[combiner, Rz]--> z +--[follower]--> out --Cout--> rfout
-              x --[inverter 2, Rf2]--> y2 --+                     |
-              +---------------------------------------------------+
-vdd (die) --[bias: Riso 18 ohm, C_core 1 nF]-- vddi ; bias lines vbp, vzr, vbg, vbs
+              |                             +--[combiner, Rz]--> z +--[follower]--> out --Cout--+--> rfout
+              x --[inverter 2, Rf2]--> y2 --+                     |                            |
+              +---------------------------------------------------+                       1 kohm to vss
+vdd (die) --[bias: Riso 18 ohm, C_core 1 nF, damped bypass]-- vddi ; bias lines vbp, vbc, vzr, vbg, vbs
 ```
 
 The blocks are hand-written SPICE subcircuits in netlist/, one a file, with
-the reason for each size beside the device.
+the reason for each size beside the device. The input stage and the
+combiner are drawn by layout/core.tcl and signed off from their extracted
+layout; the driver and the bias block are schematics.
 
 | Block | File | Ports |
 |---|---|---|
@@ -31,46 +33,81 @@ the reason for each size beside the device.
 | Input stage | pail_input.sp | x y1 y2 vbp vddi vss |
 | Combining stage | pail_combiner.sp | y1 y2 z vbp vzr vddi vss |
 | Output driver | pail_driver.sp | z out vbg vbs vdd vss |
-| Bias block | pail_bias.sp | vbp vzr vbg vbs vddi vdd vss |
+| Bias block | pail_bias.sp | vbp vbc vzr vbg vbs vddi vdd vss |
+
+The combiner's pmos bias pin (vbp of pail_combiner) is fed from the bias
+block's line vbc, a diode of its own that runs the combiner pmos at lower
+overdrive than the inverters' pmos, so that the combiner's two gm agree
+within 5%.
 
 ## 2. Results
 
 The table below gives the worst figure over the corners tt, ss_cold, ss_hot
-and ff_cold and ten fixed-seed mismatch samples at tt. Every figure comes from
-`signoff run signoff/pail.toml` on the schematic with estimated wire loads;
-nothing is drawn or extracted yet, and no figure comes from the model.
+and ff_cold and ten fixed-seed mismatch samples at tt. The extracted figures
+come from `signoff run signoff/pail.toml`, which simulates the input stage
+and the combiner from their extracted layout (capacitance only) and the
+driver and bias block from their schematics. The schematic figures come from
+a run of the same configuration with its two [[cell]] layout entries taken
+out, so that every block is a schematic and the drawn blocks carry no wire
+load. The last three rows come from
+`signoff run signoff/pail_schematic.toml` on the schematics, because they
+read device names. No figure comes from the model yet.
 
-| Row | Limit | Worst | Corner |
-|---|---|---|---|
-| S21, 300 MHz to 1 GHz | at least 12 dB | 18.8 dB | ss_hot |
-| S11, 300 MHz to 1 GHz | at most -9 dB | -10.7 dB | ss_hot |
-| NF, 300 MHz to 1 GHz, 290 K source | at most 4.0 dB | 3.64 dB | ss_hot |
-| NF at tt | at most 3.5 dB | 2.73 dB | tt |
-| Supply rejection, 20 to 200 MHz | at least 20 dB | 31.1 dB | ss_hot |
-| Stability factor mu, 10 MHz to 10 GHz | above 1 | 1.003 (at 10 MHz) | ff_cold |
-| Ringing 20 to 40 ns after a 1 ns pulse | at most -20 dB | -51.7 dB | ss_hot |
-| Start-up from a 20 us ramp | at most 30 us | 17.8 us | ss_cold |
-| Power at 1.2 V | at most 12 mW | 10.7 mW | tt |
-| Gain error, logic toggling | at most 1 dB | 0.17 dB | ss_cold |
-| Transient gain, logic toggling | at least 12 dB | 21.8 dB | ss_hot |
-| Least Vds - Vdsat of a signal device | at least 0.15 V | 0.22 V | ss_hot |
-| Model NF against the transistors | at most 0.5 dB | not built | |
-| IIP3 at 900 MHz, model (stretch) | at least -10 dBm | not built | |
+| Row | Limit | Extracted core | Corner | Schematic |
+|---|---|---|---|---|
+| S21, 300 MHz to 1 GHz | at least 12 dB | 19.07 dB | ss_hot | 19.52 dB |
+| S11, 300 MHz to 1 GHz | at most -9 dB | -10.96 dB | ss_hot | -11.34 dB |
+| NF, 300 MHz to 1 GHz, 290 K source | at most 4.0 dB | 3.50 dB | ss_hot | 3.46 dB |
+| NF at tt | at most 3.5 dB | 2.58 dB | tt | 2.56 dB |
+| Supply rejection, 20 to 200 MHz | at least 20 dB | 31.07 dB | ss_hot | 31.65 dB |
+| Supply rejection, 300 MHz to 1 GHz (project row) | at least 30 dB | 34.99 dB | ss_hot | 35.53 dB |
+| Stability factor mu, 10 MHz to 10 GHz | above 1 (project row 1.02) | 1.104 | ss_hot | 1.104 |
+| Ringing 20 to 40 ns after a 1 ns pulse | at most -20 dB | -51.6 dB | ss_hot | -51.8 dB |
+| Start-up, 20 us ramp and zero-current state | at most 30 us | 17.7 us | ss_cold | 17.7 us |
+| Power at 1.2 V | at most 12 mW | 10.95 mW | tt | 10.95 mW |
+| Gain error, logic toggling | at most 1 dB | 0.17 dB | ss_cold | 0.18 dB |
+| Transient gain, logic toggling | at least 12 dB | 22.3 dB | ss_hot | 22.4 dB |
+| S21, mismatch samples | at least 12 dB | 22.02 dB | tt sample 7 | 22.35 dB |
+| NF, mismatch samples | at most 4.0 dB | 2.62 dB | tt sample 7 | 2.62 dB |
+| Model NF against the transistors | at most 0.5 dB | not built | | |
+| IIP3 at 900 MHz, model (stretch) | at least -10 dBm | not built | | |
+| Least Vds - Vdsat of a signal device (project row) | at least 0.15 V | | ss_hot | 0.22 V |
+| Combiner nmos gm over pmos gm (project row) | 0.9 to 1.1 | | ss_hot | 0.957 |
+| Gate bias resistors' share of output noise (project row) | at most 2% | | ff_cold | 0.33% |
+
+Each drawn block is also signed off alone, with zero DRC errors, an LVS
+match and one row of its own (doc/layout.rst). The table below gives those
+figures, from `signoff run signoff/pail_input.toml` and
+`signoff run signoff/pail_combiner.toml` on the extracted layout.
+
+| Cell | Area | Wiring capacitance | Row | Worst |
+|---|---|---|---|---|
+| pail_input | 10772 um2 | 190.8 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 17.36 dB, ss_hot |
+| pail_combiner | 4315 um2 | 85.1 fF | gain y1 to z at 900 MHz, at least 7.2 dB | 9.28 dB, ss_hot |
+
+Three planted faults are caught by `signoff run`: C_core on vdd instead of
+vddi fails the supply rejection row, the start-up pull-up's gate on the
+wrong node fails the start-up row (at ss_cold, from the zero-current state),
+and one pmos unit of inverter 2 left out of the layout fails LVS of
+pail_input. The crossings of the operating range are in doc/crossings.rst.
 
 The operating points behind the headroom row are in doc/operating_point.rst,
-the review of the plan in doc/design_review.rst and the design failures met on
-the way in doc/failures.rst. The curves are in doc/img (drawn by
-`make plots` from the same run).
+the layout in doc/layout.rst, the reviews in doc/design_review.rst and the
+design failures met on the way in doc/failures.rst. The curves in doc/img are
+drawn by `make plots` from the last `make signoff`, on the extracted core.
 
 ## 3. Use
 
-PAIL needs the `signoff` sign-off command, ngspice 45 with the IHP SG13G2
-kit under $PDK_ROOT, GNU make and Python 3 with the packages in
-requirements.txt. Only a run that ends with SIGNOFF PASS is signed off. Until
-the drawn core, the model and the planted faults exist, the run ends with
-SIGNOFF OPEN and prints what is open from signoff/pending.
+PAIL needs the `signoff` sign-off command, ngspice 45 and Magic with the IHP
+SG13G2 PDK under $PDK_ROOT, GNU make and Python 3 with its venv module. The
+Python packages in requirements.txt are installed into build/venv by
+`make venv`, which every target below calls. Only a run that ends with
+SIGNOFF PASS is signed off. Until the model and its fault exist, the run of
+signoff/pail.toml ends with SIGNOFF OPEN and prints what is open from
+signoff/pending.
 
-Main job, every bench at the typical corner with a results table:
+Main job, every bench of the whole circuit at the typical corner with a
+results table:
 
     make
 
@@ -78,6 +115,9 @@ Tests and sign-off (this is what CI runs):
 
     make test
 
-`make test` runs the measurement tests and `signoff run` on every
-configuration in signoff/. `bash .ci/run` installs the Python packages first
-and prints the pending list and each configuration's run time.
+`make test` runs the measurement tests, draws the core (`make layout`) and
+runs `signoff run` on every configuration in signoff/. `bash .ci/run`
+installs what is missing first and prints the pending list and each
+configuration's run time. `make crossings` runs the crossings of the
+operating range, outside CI, and `make layout-plot` draws the layout
+pictures.
