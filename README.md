@@ -75,6 +75,10 @@ read device names. No figure comes from the model yet.
 | Combiner nmos gm over pmos gm (project row) | 0.9 to 1.1 | | ss_hot | 0.957 |
 | Gate bias resistors' share of output noise (project row) | at most 2% | | ff_cold | 0.33% |
 
+S11 and NF are the rows nearest their limits at ss_hot. The project rows
+s11_margin (at most -10 dB) and nf_margin (at most 3.8 dB) hold 1 dB and
+0.2 dB of margin on them at every corner of the extracted core.
+
 Each drawn block is also signed off alone, with zero DRC errors, an LVS
 match and one row of its own (doc/layout.rst). The table below gives those
 figures, from `signoff run signoff/pail_input.toml` and
