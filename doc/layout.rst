@@ -68,9 +68,9 @@ level with the 1.2 um gap between the MIMs, where TopMetal1 joins both top
 plates and a via stack drops to a Metal2 bar beside the nmos gate straps.
 The route from the top plates to the gate straps is about 8 um of Metal2.
 Rf1 and Rf2 stand side by side, both vertical, with their x ends next to the
-lower gate strap. Each pmos gate
-node reaches its MIM's Metal5 bottom plate through a via stack at the plate's
-edge.
+lower gate strap, and a dummy resistor stands on each outer side of the pair.
+Each pmos gate node reaches its MIM's Metal5 bottom plate through a via stack
+at the plate's edge.
 
 pail_combiner is placed to the right of pail_input. Its nmos row lies at the
 same height as the input nmos row, and its left edge meets the ends of the
@@ -153,12 +153,22 @@ doubled the drain-to-source wiring capacitance. Contacts cover the middle 60%
 of each strip, which shortens the Metal1 strips and cuts the sidewall
 capacitance between drain and source strips by about a third.
 
+The feedback resistors have dummies as well. Rf1 and Rf2 stand between
+two dummy rppd strips, in the order dummy, Rf1, Rf2, dummy at a pitch of
+4 um. The dummies are placed from the same generated cell as Rf1 and Rf2
+(w = 2 um, l = 9 um, bar 0) in the same orientation. Both ends of each dummy
+reach the ptap row through a Metal1 strip on its outer side, which keeps vss
+metal away from node x. All three terminals of a dummy are on vss, so LVS
+drops it as a shorted device and the schematic does not carry it.
+
 4. Node capacitance
 -------------------
 
-The figures below come from the extracted layout (``signoff extract``, the
-Magic capacitance extraction that the pex check uses) and give the total
-wiring capacitance of each signal node and its largest parts. y1 and y2
+The figures below come from the extracted layout, the Magic capacitance
+extraction written by the pex check of ``signoff run
+signoff/pail_input.toml`` and ``signoff run signoff/pail_combiner.toml``
+(``signoff extract`` writes the same netlist). They give the total wiring
+capacitance of each signal node and its largest parts. y1 and y2
 appear in both cells, and the top level adds its own wire load between them.
 
 .. list-table::
@@ -170,12 +180,12 @@ appear in both cells, and the top level adds its own wire load between them.
      - Largest parts (fF)
    * - pail_input
      - x
-     - 42.7
-     - vss 28.1, g2 5.6, g1 4.4, y1 2.0, y2 1.9
+     - 42.8
+     - vss 28.2, g2 5.6, g1 4.4, y1 2.0, y2 1.9
    * - pail_input
      - y1
      - 33.1
-     - vddi 14.1, y2 7.6, vss 7.2, x 2.0, g1 1.3
+     - vddi 14.1, y2 7.6, vss 7.1, x 2.0, g1 1.3
    * - pail_input
      - y2
      - 32.6
@@ -211,9 +221,10 @@ XCC2 and the via stack between them. About 15 fF of its capacitance to vss is
 the fringe of the two TopMetal1 plates as Magic's rules count it. A single
 52 x 52 um cap_cmim extracted by Magic with the PDK's rules gives 7.4 fF from
 its top plate to the substrate and 5.2 fF between its plates outside the
-device. The
-drain nodes are dominated by the sidewall coupling of each drain strip to the
-source strips on both sides.
+device. The upper ends of the dummy resistors lie about 1 um below the lower
+gate strap and add 0.07 fF between x and vss. The drain nodes are dominated
+by the sidewall coupling of each drain strip to the source strips on both
+sides.
 
 5. Sign-off
 -----------
@@ -246,7 +257,7 @@ the extracted layout, both with the verdict SIGNOFF PASS.
      - 10772
      - 4315
    * - wiring_fF (all nets)
-     - 190.8
+     - 196.7
      - 85.1
    * - Row limit (dB)
      - gain at least 15.5
@@ -263,7 +274,9 @@ the extracted layout, both with the verdict SIGNOFF PASS.
 
 The schematic of pail_input gives 19.02, 17.64 and 20.11 dB on the same
 bench at tt, ss_hot and ff_cold, so the drawn parasitics cost 0.16 to
-0.29 dB of the input gain. The schematic of pail_combiner gives 10.65, 9.22
+0.29 dB of the input gain. Magic extracts the body of every rppd as a node
+of its own, and the wiring figure of pail_input includes 2.9 fF from each
+dummy body to vss. The schematic of pail_combiner gives 10.65, 9.22
 and 11.91 dB, within 0.1 dB of the extracted layout.
 
 The planted fault ``layout_finger`` leaves one two-finger unit of XMP2 out of

@@ -379,6 +379,21 @@ foreach rf_x [list $rf1_x $rf2_x] net {y1 y2} {
 }
 
 # ------------------------------------------------------------------------------
+# Dummy resistors beside Rf1 and Rf2
+# ------------------------------------------------------------------------------
+# Both ends of a dummy reach the ptap row by a Metal1 strip on its outer side,
+# to keep vss metal away from node x.
+foreach {dummy_x side} [list [expr {$rf1_x - $rf_pitch}] -1 [expr {$rf2_x + $rf_pitch}] 1] {
+    place input_rf_rppd $dummy_x $rf_y
+    set strip_x [expr {$dummy_x + $side * 1.6}]
+    rect m1 [expr {$strip_x - 0.3}] [expr {$ptap_y + 0.1}] [expr {$strip_x + 0.3}] [expr {$rf_y + $rf_contact + 0.145}]
+    foreach end {1 -1} {
+        set y_end [expr {$rf_y + $end * $rf_contact}]
+        rect m1 [expr {min($dummy_x, $strip_x)}] [expr {$y_end - 0.145}] [expr {max($dummy_x, $strip_x)}] [expr {$y_end + 0.145}]
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Node x: MIM top plates, nmos gates, Rf
 # ------------------------------------------------------------------------------
 place input_mim $mim_x $mim2_y

@@ -86,7 +86,7 @@ figures, from `signoff run signoff/pail_input.toml` and
 
 | Cell | Area | Wiring capacitance | Row | Worst |
 |---|---|---|---|---|
-| pail_input | 10772 um2 | 190.8 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 17.36 dB, ss_hot |
+| pail_input | 10772 um2 | 196.7 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 17.36 dB, ss_hot |
 | pail_combiner | 4315 um2 | 85.1 fF | gain y1 to z at 900 MHz, at least 7.2 dB | 9.28 dB, ss_hot |
 
 Three planted faults are caught by `signoff run`: C_core on vdd instead of
