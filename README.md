@@ -67,8 +67,8 @@ read device names. No figure comes from the model yet.
 | Power at 1.2 V | at most 12 mW | 10.95 mW | tt | 10.95 mW |
 | Gain error, logic toggling | at most 1 dB | 0.17 dB | ss_cold | 0.18 dB |
 | Transient gain, logic toggling | at least 12 dB | 22.3 dB | ss_hot | 22.4 dB |
-| S21, mismatch samples | at least 12 dB | 22.02 dB | tt sample 7 | 22.35 dB |
-| NF, mismatch samples | at most 4.0 dB | 2.62 dB | tt sample 7 | 2.62 dB |
+| S21, mismatch samples | at least 12 dB | 21.77 dB | tt sample 10 | 22.35 dB |
+| NF, mismatch samples | at most 4.0 dB | 2.65 dB | tt sample 10 | 2.62 dB |
 | Model NF against the transistors | at most 0.5 dB | not built | | |
 | IIP3 at 900 MHz, model (stretch) | at least -10 dBm | not built | | |
 | Least Vds - Vdsat of a signal device (project row) | at least 0.15 V | | ss_hot | 0.22 V |
