@@ -119,10 +119,9 @@ def psrr(folder):
     supply = read_wrdata(folder / "psrr_supply.txt", "frequency")
     _, signal_db = band(signal.scale, db20(signal.complex("gain")), BAND_LOW, BAND_HIGH,
                         f"{signal.path} gain")
-    supply_x, supply_db = band(supply.scale, db20(supply.complex("gain")), 20 * MHZ, 200 * MHZ,
-                               f"{supply.path} gain")
-    inband_x, inband_db = band(supply.scale, db20(supply.complex("gain")), BAND_LOW, BAND_HIGH,
-                               f"{supply.path} gain")
+    supply_gain_db = db20(supply.complex("gain"))
+    supply_x, supply_db = band(supply.scale, supply_gain_db, 20 * MHZ, 200 * MHZ, f"{supply.path} gain")
+    inband_x, inband_db = band(supply.scale, supply_gain_db, BAND_LOW, BAND_HIGH, f"{supply.path} gain")
     worst = np.argmax(supply_db)
     inband_worst = np.argmax(inband_db)
 
@@ -203,14 +202,14 @@ def startup(folder):
 
     # Both cases must start; the slower one is the figure.
     result = Result()
-    times = []
+    times = {}
     for case, name in (("ramp", "startup.txt"), ("zero", "startup_zero.txt")):
-        time, failure = start_time(read_wrdata(folder / name, "time"), threshold, operating)
+        times[case], failure = start_time(read_wrdata(folder / name, "time"), threshold, operating)
         if failure:
             result.comments.append(f"{name}: not started, {failure}; the run's length is given")
+    result.add("start_us", max(times.values()) / US)
+    for case, time in times.items():
         result.add(f"start_{case}_us", time / US)
-        times.append(time)
-    result.figures.insert(0, ("start_us", float(max(times) / US)))
     return result
 
 
