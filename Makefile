@@ -10,6 +10,7 @@ VENV    := build/venv
 # Benches' post scripts call python3, so the venv comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+.DEFAULT_GOAL := all
 .PHONY: all results plots crossings test pytest signoff venv clean layout layout-plot $(BENCHES)
 
 # ------------------------------------------------------------------------------
