@@ -1,6 +1,6 @@
 PAIL noise contributions at 300 MHz, schematic
 * ==============================================================================
-* noise_parts.sp: share of the pmos bias resistors in the output noise
+* noise_parts.sp: share of the gate bias resistors in the output noise
 * ==============================================================================
 
 .include ../netlist/pail.sp

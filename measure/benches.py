@@ -284,12 +284,12 @@ def op(folder):
     worst = min(rows, key=lambda row: row[3])
 
     # combiner weights: nmos gm over pmos gm
-    gm = {}
+    gm = []
     for device in ("n.xdut.xcomb.xmn.nsg13_lv_nmos", "n.xdut.xcomb.xmp.nsg13_lv_pmos"):
         value = devices.get(device, {}).get("gm")
         if value is None or value <= 0:
             raise MeasureError(f"{path}: no positive gm for {device}")
-        gm[device] = value
+        gm.append(value)
 
     result = Result()
     width = max(len(row[0]) for row in rows)
@@ -300,7 +300,7 @@ def op(folder):
     result.comments.append(f"least margin: {worst[0]}")
     result.add("margin_min_v", worst[3])
     result.add("z_dc_v", values["v(xdut.z)"])
-    result.add("combiner_gm_ratio", gm["n.xdut.xcomb.xmn.nsg13_lv_nmos"] / gm["n.xdut.xcomb.xmp.nsg13_lv_pmos"])
+    result.add("combiner_gm_ratio", gm[0] / gm[1])
     return result
 
 

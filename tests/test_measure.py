@@ -49,6 +49,15 @@ def run(bench, folder):
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
+def printed(bench, folder):
+    """Figures and comment lines that the command line prints for a passing run."""
+    done = run(bench, folder)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    comments = [line for line in lines if line.startswith("#")]
+    return dict(line.split(" = ") for line in lines if not line.startswith("#")), comments
+
+
 def assert_fails(bench, folder, reason=""):
     done = run(bench, folder)
     assert done.returncode != 0
@@ -509,13 +518,10 @@ def test_startup_takes_slower_case(tmp_path, ramp, zero, expected):
 
 
 def not_started(folder, case, reason):
-    done = run("startup", folder)
-    assert done.returncode == 0, done.stderr
-    lines = done.stdout.splitlines()
-    result = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    result, comments = printed("startup", folder)
     assert float(result["start_us"]) == pytest.approx(40.0)
     assert float(result[f"start_{case}_us"]) == pytest.approx(40.0)
-    assert any(line.startswith("#") and "not started" in line and reason in line for line in lines)
+    assert any("not started" in line and reason in line for line in comments)
 
 
 def test_startup_dead_zero_state(tmp_path):
@@ -609,14 +615,11 @@ GM = """@n.xdut.xcomb.xmn.nsg13_lv_nmos[gm] = 1.2000000000e-02
 @pytest.mark.parametrize("text", [NMOS + PMOS + OTHER + GM, GM + OTHER + PMOS + NMOS], ids=["pmos last", "pmos first"])
 def test_op_least_margin(tmp_path, text):
     (tmp_path / "op.txt").write_text(text)
-    done = run("op", tmp_path)
-    assert done.returncode == 0, done.stderr
-    lines = done.stdout.splitlines()
-    result = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    result, comments = printed("op", tmp_path)
     assert float(result["margin_min_v"]) == pytest.approx(0.18)
     assert float(result["z_dc_v"]) == pytest.approx(0.51)
-    assert any(line.startswith("#") and "least" in line and "xmp1" in line for line in lines)
-    assert not any("xmn2" in line for line in lines)
+    assert any("least" in line and "xmp1" in line for line in comments)
+    assert not any("xmn2" in line for line in comments + list(result))
     assert float(result["combiner_gm_ratio"]) == pytest.approx(1.2)
 
 
