@@ -1,8 +1,13 @@
 # ==============================================================================
 # plots.py: datasheet curves from the last sign-off run
 # ==============================================================================
-"""Draws doc/img/*.png from build/signoff/pail/spec after `make signoff`."""
+"""Draws doc/img/*.png from build/signoff/pail/spec after `make signoff`.
 
+With --run sim, the curves come from the folders of `signoff sim` instead.
+"""
+
+import argparse
+import io
 import sys
 from pathlib import Path
 
@@ -10,20 +15,62 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image
 
-from measure.benches import noise_figure_db
-from measure.files import read_wrdata
-from measure.signals import db20
+from measure.benches import BAND_HIGH, BAND_LOW, MHZ, NS, US, noise_figure_db
+from measure.files import MeasureError, read_assignments, read_wrdata
+from measure.signals import band, covered, db20, resample
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-RUN = Path("build/signoff/pail/spec")
+RUNS = {
+    "signoff": "build/signoff/pail/spec/{bench}/{corner}",
+    "sim":     "build/signoff/pail.sim.{bench}/spec/{bench}/{corner}",
+}
 OUT = Path("doc/img")
 
+TONE   = 400 * MHZ
+CLOCK  = 48 * MHZ
+R_LOAD = 50.0
 
-def sparam_plot():
-    figure, axis = plt.subplots(figsize=(6, 4))
+
+# ==============================================================================
+# Run folders and output
+# ==============================================================================
+
+def runs(layout, bench):
+    """Run folder of each corner that holds one; a corner left out is named."""
+    folders = {}
     for corner in CORNERS:
-        table = read_wrdata(RUN / "sparam" / corner / "sparam.txt", "frequency")
+        folder = Path(RUNS[layout].format(bench=bench, corner=corner))
+        if folder.is_dir():
+            folders[corner] = folder
+        else:
+            print(f"plots: {bench} has no run at {corner} ({folder})", file=sys.stderr)
+    if not folders:
+        raise MeasureError(f"no {bench} run at any corner under "
+                           f"{RUNS[layout].format(bench=bench, corner='*')}, run `make signoff` first")
+    return folders
+
+
+def save(figure, name):
+    # Quantize to a 64-colour palette, which keeps each PNG near a quarter of its
+    # full-colour size. The curves need no more colours.
+    buffer = io.BytesIO()
+    figure.tight_layout()
+    figure.savefig(buffer, format="png", dpi=100)
+    plt.close(figure)
+    image = Image.open(buffer).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT)
+    image.save(OUT / name, optimize=True)
+
+
+# ==============================================================================
+# Small signal and noise
+# ==============================================================================
+
+def sparam_plot(layout):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner, folder in runs(layout, "sparam").items():
+        table = read_wrdata(folder / "sparam.txt", "frequency")
         frequency = table.scale / 1e6
         axis.semilogx(frequency, db20(table.complex("s_2_1")), label=f"S21 {corner}")
         axis.semilogx(frequency, db20(table.complex("s_1_1")), "--", label=f"S11 {corner}")
@@ -32,27 +79,119 @@ def sparam_plot():
              title="S21 and S11, extracted core, signoff run")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(OUT / "sparam.png", dpi=100)
+    save(figure, "sparam.png")
 
 
-def noise_plot():
+def noise_plot(layout):
     figure, axis = plt.subplots(figsize=(6, 4))
-    for corner in CORNERS:
-        table = read_wrdata(RUN / "noise" / corner / "noise.txt", "frequency")
+    for corner, folder in runs(layout, "noise").items():
+        table = read_wrdata(folder / "noise.txt", "frequency")
         axis.plot(table.scale / 1e6, noise_figure_db(table.real("inoise_spectrum")), label=corner)
     axis.axhline(4.0, color="k", linewidth=0.8)
     axis.set(xlabel="frequency (MHz)", ylabel="NF (dB, 290 K source)",
              title="Noise figure, extracted core, signoff run")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(OUT / "noise.png", dpi=100)
+    save(figure, "noise.png")
+
+
+# ==============================================================================
+# Supply rejection
+# ==============================================================================
+
+def psrr_plot(layout):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner, folder in runs(layout, "psrr").items():
+        signal = read_wrdata(folder / "psrr_signal.txt", "frequency")
+        supply = read_wrdata(folder / "psrr_supply.txt", "frequency")
+        _, signal_db = band(signal.scale, db20(signal.complex("gain")), BAND_LOW, BAND_HIGH,
+                            f"{signal.path} gain")
+        rejection_db = signal_db.min() - db20(supply.complex("gain"))
+        axis.semilogx(supply.scale / MHZ, rejection_db, label=corner)
+
+    # limits, 20 to 200 MHz and in band
+    axis.hlines(20, 20, 200, color="k", linewidth=1.2, label="limits")
+    axis.hlines(30, 300, 1000, color="k", linewidth=1.2)
+    axis.axvspan(300, 1000, color="0.9")
+    axis.set(xlim=(10, 1200), ylim=(0, 70), xlabel="frequency (MHz)",
+             ylabel="in-band S21 less supply gain (dB)",
+             title="Supply rejection, extracted core, signoff run")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8, loc="lower right")
+    save(figure, "psrr.png")
+
+
+# ==============================================================================
+# Transients
+# ==============================================================================
+
+def startup_plot(layout):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    thresholds = set()
+    for corner, folder in runs(layout, "startup").items():
+        table = read_wrdata(folder / "startup.txt", "time")
+        axis.plot(table.scale / US, table.real("i_pail") * 1e3, label=corner)
+        references = dict(read_assignments(folder / "startup_ref.txt"))
+        if references.get("i_typical", 0) <= 0:
+            raise MeasureError(f"{folder / 'startup_ref.txt'}: i_typical missing or not positive")
+        thresholds.add(0.5 * references["i_typical"])
+
+    # start threshold and limit
+    for threshold in thresholds:
+        axis.axhline(threshold * 1e3, color="k", linestyle=":", linewidth=0.8, label="start threshold")
+    axis.axvline(30, color="k", linewidth=1.2, label="limit")
+    axis.set(xlim=(0, 40), xlabel="time from the start of the 20 us supply ramp (us)",
+             ylabel="supply current (mA)",
+             title="Start-up supply current, extracted core, signoff run")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8, loc="upper left")
+    save(figure, "startup.png")
+
+
+def aggressor_plot(layout):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner, folder in runs(layout, "aggressor").items():
+        table = read_wrdata(folder / "aggressor_tran.txt", "time")
+        window = covered(table.scale, 100 * NS, 225 * NS, f"{table.path} spectrum window")
+        grid, output = resample(table.scale, table.real("v(rfout)"), *window, endpoint=False)
+
+        # The window holds whole periods of the tone and the 48 MHz clock, so
+        # both fall on bins and no taper is needed.
+        amplitude = 2 * np.abs(np.fft.rfft(output)) / output.size
+        frequency = np.fft.rfftfreq(output.size, grid[1] - grid[0])
+        with np.errstate(divide="ignore"):
+            power_dbm = 10 * np.log10(amplitude ** 2 / (2 * R_LOAD) / 1e-3)
+        shown = frequency <= 2e9
+        axis.plot(frequency[shown] / MHZ, power_dbm[shown], ".", markersize=3, label=corner)
+        spectrum = frequency, power_dbm
+
+    # labels on the last corner drawn
+    frequency, power_dbm = spectrum
+    for text, line, offset in (("400 MHz tone, -40 dBm in", TONE, (160, 2)),
+                               ("48 MHz clock harmonics", 24 * CLOCK, (100, 25))):
+        point = (line / MHZ, power_dbm[np.argmin(np.abs(frequency - line))])
+        axis.annotate(text, point, (point[0] + offset[0], point[1] + offset[1]), fontsize=8,
+                      arrowprops={"arrowstyle": "-", "linewidth": 0.6})
+    axis.set(xlim=(0, 2000), ylim=(-120, 0), xlabel="frequency (MHz)",
+             ylabel="output power into 50 ohm (dBm)",
+             title="Output spectrum, logic toggling, extracted core, signoff run")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8, loc="upper right", markerscale=3)
+    save(figure, "aggressor.png")
+
+
+PLOTS = [sparam_plot, noise_plot, psrr_plot, startup_plot, aggressor_plot]
 
 
 if __name__ == "__main__":
-    if not RUN.is_dir():
-        sys.exit(f"plots: {RUN} is missing, run `make signoff` first")
+    parser = argparse.ArgumentParser(description="Draw the datasheet curves of PAIL.")
+    parser.add_argument("--run", choices=sorted(RUNS), default="signoff",
+                        help="folders of `signoff run` (default) or of `signoff sim`")
+    arguments = parser.parse_args()
+
     OUT.mkdir(parents=True, exist_ok=True)
-    sparam_plot()
-    noise_plot()
+    try:
+        for plot in PLOTS:
+            plot(arguments.run)
+    except MeasureError as error:
+        sys.exit(f"plots: {error}")

@@ -1,0 +1,29 @@
+PAIL model, whole-circuit noise for the agreement figure
+* ==============================================================================
+* circuit_noise.sp: transistor noise figure at the model's frequencies
+* ==============================================================================
+
+.include header.spice
+.include cells.spice
+
+* supply through the bond wire
+Vpin  pin  0    {vdd}
+Lbond pin  wire 1n
+Rbond wire vdd  0.1
+
+* noiseless ports, as in the noise bench
+Vs  src   0     dc 0 ac 1
+Rs  src   rfin  50 noisy=0
+RL  rfout 0     50 noisy=0
+
+Xdut rfin rfout vdd 0 pail
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(rfout) Vs lin 15 300meg 1g
+setplot previous
+wrdata circuit_noise.txt inoise_spectrum
+.endc
+
+.end

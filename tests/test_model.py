@@ -1,0 +1,360 @@
+# ==============================================================================
+# test_model.py: known-answer tests of the model's equations
+# ==============================================================================
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import equations as eq  # noqa: E402
+from model import params as parameter_file  # noqa: E402
+from model.__main__ import agreement  # noqa: E402
+from model.network import ModelError, Network, source_analysis  # noqa: E402
+from model.predict import intercept, small_signal  # noqa: E402
+from model.simulate import read_block, read_sweep, run_deck  # noqa: E402
+from test_measure import write_wrdata  # noqa: E402
+
+GM = 0.030
+RO = 2000.0
+RF = 1200.0
+GAMMA = 1.2
+RS = eq.R_SOURCE
+KT4 = 4 * eq.BOLTZMANN * eq.T0
+
+
+# ==============================================================================
+# Helpers
+# ==============================================================================
+
+def inverter(network, x, y, gm=GM, ro=RO, rf=RF, noisy=True, name="inverter"):
+    """Lumped inverter of section 2.2.1 with its feedback resistor, at 290 K."""
+    network.transconductance(y, x, gm)
+    network.admittance(y, None, 1 / ro)
+    network.admittance(x, y, 1 / rf)
+    if noisy:
+        network.noise(f"{name}.transistors", y, None, KT4 * GAMMA * gm)
+        network.noise(f"{name}.rf", x, y, KT4 / rf)
+
+
+def source(nodes):
+    network = Network(nodes)
+    network.admittance(nodes[0], None, 1 / RS)
+    return network
+
+
+# ==============================================================================
+# Closed forms against the nodal network
+# ==============================================================================
+
+def test_lone_inverter_matches_equations_2_1_to_2_8():
+    network = source(["x", "y"])
+    inverter(network, "x", "y")
+    result = source_analysis(network, "x", {"y": 1.0})
+
+    rin = eq.inverter_input_resistance(GM, RO, RF)
+    assert result["z_in"] == pytest.approx(rin, rel=1e-9)
+    assert result["gain"] == pytest.approx(eq.inverter_gain(GM, RO, RF) * rin / (rin + RS), rel=1e-9)
+    assert result["noise_factor"] == pytest.approx(eq.inverter_noise_factor(GM, RF, GAMMA), rel=1e-9)
+
+
+def test_pair_with_unity_summer_matches_equations_2_15_and_2_16():
+    network = source(["x", "y1", "y2"])
+    inverter(network, "x", "y1", name="one")
+    inverter(network, "x", "y2", name="two")
+    result = source_analysis(network, "x", {"y1": 1.0, "y2": 1.0})
+
+    pair = eq.pair_noise_factor(GM, RF, GAMMA)
+    assert result["noise_factor"] == pytest.approx(pair, rel=1e-9)
+    assert result["z_in"] == pytest.approx(eq.inverter_input_resistance(GM, RO, RF) / 2, rel=1e-9)
+
+    # the pair beats one inverter at twice its current, as section 2.2.2 finds
+    assert pair < eq.inverter_noise_factor(GM, RF, GAMMA)
+
+
+def test_noiseless_block_adds_no_noise():
+    # A noiseless combiner block sums y1 and y2 into z: the noise figure at z is
+    # the pair's, and its contribution list holds nothing of its own.
+    network = source(["x", "y1", "y2", "z"])
+    inverter(network, "x", "y1", name="one")
+    inverter(network, "x", "y2", name="two")
+    network.block(["y1", "y2", "z"], np.array([[0, 0, 0], [0, 0, 0], [0.02, 0.02, 1 / 300]]))
+    result = source_analysis(network, "x", {"z": 1.0})
+    assert result["noise_factor"] == pytest.approx(eq.pair_noise_factor(GM, RF, GAMMA), rel=1e-9)
+
+    silent = source(["x", "y"])
+    silent.transconductance("y", "x", GM)
+    silent.admittance("y", None, 1 / RO)
+    assert source_analysis(silent, "x", {"y": 1.0})["noise_factor"] == 1.0
+
+
+def test_perfectly_canceled_pair_leaves_no_core_transistor_noise():
+    # Inverter 2 is noiseless and unloaded, so its gain is equation 2.1 and its
+    # input resistance equation 2.2. Weighting it to equation 2.17 cancels
+    # inverter 1's transistors at the summer.
+    aux_gm, aux_rf = 0.045, 1500.0
+    zs = 1 / (1 / RS + 1 / eq.inverter_input_resistance(aux_gm, RO, aux_rf))
+    weight = eq.canceling_gain(RF, zs) / eq.inverter_gain(aux_gm, RO, aux_rf)
+
+    def core_noise(aux_weight):
+        network = source(["x", "y1", "y2"])
+        inverter(network, "x", "y1", name="core")
+        inverter(network, "x", "y2", gm=aux_gm, rf=aux_rf, noisy=False)
+        result = source_analysis(network, "x", {"y1": 1.0, "y2": aux_weight})
+        return result["referred"]["core.transistors"], result["referred"]["core.rf"]
+
+    canceled, feedback = core_noise(weight)
+    uncanceled, _ = core_noise(weight / 2)
+    assert canceled < 1e-12 * uncanceled
+    assert feedback > 0
+    assert eq.canceling_gain(RF, zs) < -1
+
+
+def test_correlated_sources_cancel_in_antiphase():
+    # One current into x and out of y, given as two correlated port currents,
+    # must equal the same current given as a two-terminal source.
+    def build():
+        network = source(["x", "y"])
+        inverter(network, "x", "y", noisy=False)
+        return network
+
+    single = build()
+    single.noise("r", "x", "y", 1e-22)
+    pair = build()
+    pair.correlated_noise("r", ["x", "y"], np.array([[1e-22, -1e-22], [-1e-22, 1e-22]]))
+    expected = single.contributions({"y": 1.0})["r"]
+    assert pair.contributions({"y": 1.0})["r"] == pytest.approx(expected, rel=1e-12)
+
+    # taken as independent, the same two currents give another answer
+    independent = build()
+    independent.correlated_noise("r", ["x", "y"], np.diag([1e-22, 1e-22]))
+    apart = build()
+    apart.noise("x", "x", None, 1e-22)
+    apart.noise("y", "y", None, 1e-22)
+    separate = sum(apart.contributions({"y": 1.0}).values())
+    assert independent.contributions({"y": 1.0})["r"] == pytest.approx(separate, rel=1e-12)
+    assert abs(separate - expected) > 0.3 * expected
+
+
+def test_negative_noise_is_refused():
+    with pytest.raises(ModelError):
+        Network(["x"]).noise("bad", "x", None, -1e-24)
+    with pytest.raises(ModelError):
+        Network(["x"]).admittance("nowhere", None, 1.0)
+
+
+# ==============================================================================
+# Third-order intercept
+# ==============================================================================
+
+def test_intercept_of_a_cubic():
+    # y = a1 x + a3 x^3: the fundamental and IM3 of two tones of amplitude A are
+    # a1 A + (9/4) a3 A^3 and (3/4) a3 A^3, equal in size at A^2 = 4/3 |a1/a3|.
+    assert eq.intercept_amplitude(2.0, -0.5) == pytest.approx(np.sqrt(16 / 3), rel=1e-12)
+    assert eq.intercept_amplitude(-2.0, 0.5) == pytest.approx(np.sqrt(16 / 3), rel=1e-12)
+    assert eq.intercept_amplitude(2.0, -2.0) == pytest.approx(np.sqrt(4 / 3), rel=1e-12)
+
+
+def test_cascade_intercept():
+    # a stage behind a gain of 10 limits as much as one at the input with a tenth of its intercept
+    assert eq.cascade_intercept_amplitude([1.0, 10.0], [10.0]) == pytest.approx(1 / np.sqrt(2))
+    assert eq.cascade_intercept_amplitude([1.0, 10.0], [-10.0]) == pytest.approx(1 / np.sqrt(2))
+    assert eq.cascade_intercept_amplitude([1.0, 100.0], [1.0]) == pytest.approx(1 / np.sqrt(1.0001))
+    assert eq.cascade_intercept_amplitude([100.0, 1.0], [1.0]) == pytest.approx(1 / np.sqrt(1.0001))
+    with pytest.raises(ValueError):
+        eq.cascade_intercept_amplitude([1.0, 2.0], [])
+
+
+def test_available_power():
+    # 1 V EMF amplitude behind 50 ohm: 2.5 mW, 3.98 dBm
+    assert eq.available_power_dbm(1.0) == pytest.approx(10 * np.log10(2.5), abs=1e-9)
+    assert eq.available_power_dbm(2.0) - eq.available_power_dbm(1.0) == pytest.approx(6.0206, abs=1e-4)
+
+
+# ==============================================================================
+# Figures of the bench
+# ==============================================================================
+
+def test_agreement_takes_the_larger_error():
+    assert agreement({400: 2.0, 900: 2.5}, {400: 2.1, 900: 2.2}) == pytest.approx(0.3)
+    assert agreement({400: 2.5, 900: 2.0}, {400: 2.2, 900: 2.1}) == pytest.approx(0.3)
+    assert agreement({400: 2.0, 900: 2.0}, {400: 2.4, 900: 2.1}) == pytest.approx(0.4)
+    with pytest.raises(ModelError):
+        agreement({400: 2.0}, {900: 2.0})
+
+
+def test_noise_factor_is_referred_to_290_k():
+    assert eq.noise_factor(KT4 * RS) == pytest.approx(2.0, rel=1e-12)
+    assert eq.to_db(eq.noise_factor(0.0)) == 0.0
+
+
+# ==============================================================================
+# Readers of the block runs
+# ==============================================================================
+
+FREQUENCY = np.linspace(300e6, 1e9, 15)
+
+
+def test_read_block_gives_admittances_and_noise(tmp_path):
+    # Two ports joined by 1 kohm, port b also 2 pF to ground. A source's current
+    # is counted into its + node, so the block draws the negative.
+    omega = 2 * np.pi * FREQUENCY
+    y = np.array([[1e-3 + 0 * omega, -1e-3 + 0 * omega], [-1e-3 + 0 * omega, 1e-3 + 1j * omega * 2e-12]])
+    for j, driven in enumerate("ab"):
+        write_wrdata(tmp_path / f"y_{driven}.txt", "frequency", FREQUENCY,
+                     {f"i(vp_{port})": -(y[i, j] + 0j) for i, port in enumerate("ab")})
+    for port, volts in (("a", 4e-15), ("b", 8e-15)):
+        write_wrdata(tmp_path / f"noise_{port}.txt", "frequency", FREQUENCY,
+                     {"onoise_spectrum": np.full(FREQUENCY.size, volts)})
+
+    frequency, matrix, noise = read_block(tmp_path, ["a", "b"])
+    assert matrix[3, 0, 1] == pytest.approx(-1e-3)
+    assert matrix[3, 1, 1] == pytest.approx(1e-3 + 1j * omega[3] * 2e-12)
+    assert noise[0] == pytest.approx([1.6e-23, 6.4e-23])
+
+    (tmp_path / "noise_b.txt").write_text(" frequency onoise_spectrum\n 3e8 garbage\n")
+    with pytest.raises(ModelError):
+        read_block(tmp_path, ["a", "b"])
+    (tmp_path / "noise_b.txt").unlink()
+    with pytest.raises(ModelError):
+        read_block(tmp_path, ["a", "b"])
+
+
+def test_read_sweep_recovers_taylor_coefficients(tmp_path):
+    offset = np.linspace(-0.05, 0.05, 101)
+    write_wrdata(tmp_path / "sweep.txt", "v-sweep", offset,
+                 {"v(z)": 0.6 - 3.0 * offset + 0.5 * offset ** 2 + 20.0 * offset ** 3 - 40 * offset ** 5})
+    taylor = read_sweep(tmp_path, "z", 1e-3)
+    assert taylor["a1"] == pytest.approx(-3.0, rel=1e-6)
+    assert taylor["a2"] == pytest.approx(0.5, rel=1e-4)
+    assert taylor["a3"] == pytest.approx(20.0, rel=1e-4)
+
+    with pytest.raises(ModelError):
+        read_sweep(tmp_path, "out", 1e-3)
+    (tmp_path / "sweep.txt").unlink()
+    with pytest.raises(ModelError):
+        read_sweep(tmp_path, "z", 1e-3)
+
+
+def test_failed_simulation_fails(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    deck = "broken deck\n.include header.spice\nR1 a 0 nomodel_here\n.end\n"
+    with pytest.raises(ModelError):
+        run_deck(tmp_path, "broken", deck)
+
+
+# ==============================================================================
+# Parameter file
+# ==============================================================================
+
+def synthetic_params():
+    """PAIL-shaped parameters from lumped blocks: the pair, a noiseless summer,
+    a follower, an empty bias block, and wire loads."""
+    count = len(FREQUENCY)
+    omega = 2 * np.pi * FREQUENCY
+
+    def repeat(matrix):
+        return np.repeat(np.asarray(matrix, dtype=complex)[None], count, axis=0)
+
+    g, f = 1 / RO, 1 / RF
+    pair = repeat([[2 * f, -f, -f], [GM - f, g + f, 0], [GM - f, 0, g + f]])
+    summer = repeat([[0, 0, 0], [0, 0, 0], [-0.02, -0.02, 1 / 300]])
+    follower = repeat([[0, 0], [-0.04, 0.04]])
+    bias = repeat([[1.0]])
+
+    # lossless DC blocks, so the passives make no noise
+    passives = np.zeros((count, 4, 4), dtype=complex)
+    for a, b in ((0, 1), (2, 3)):
+        passives[:, a, a] += 1000j
+        passives[:, b, b] += 1000j
+        passives[:, a, b] = passives[:, b, a] = -1000j
+    passives[:, 3, 3] += 1j * omega * 1e-15
+
+    transistors = KT4 * GAMMA * GM
+    blocks = {
+        "input": {"ports": ["x", "y1", "y2"], "y": pair,
+                  "noise": np.tile([2 * KT4 * f, KT4 * f + transistors, KT4 * f + transistors], (count, 1))},
+        "combiner": {"ports": ["y1", "y2", "z"], "y": summer, "noise": np.zeros((count, 3))},
+        "driver": {"ports": ["z", "out"], "y": follower, "noise": np.zeros((count, 2))},
+        "bias": {"ports": ["vbp"], "y": bias, "noise": np.zeros((count, 1))},
+        "passives": {"ports": ["rfin", "x", "out", "rfout"], "y": passives, "noise": np.zeros((count, 4))},
+    }
+    stages = {"input": {"a1": -6.0, "a2": 0.0, "a3": 60.0},
+              "combiner": {"a1": -3.0, "a2": 0.0, "a3": 20.0},
+              "driver": {"a1": 0.5, "a2": 0.0, "a3": -0.25}}
+    return {"corner": "tt", "temperature_k": eq.T0, "frequency_hz": FREQUENCY,
+            "blocks": blocks, "stages": stages}
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.json"
+    parameter_file.save(synthetic_params(), path)
+    params = parameter_file.load(path)
+
+    # The summer, follower and DC blocks are noiseless and the pair is at 290 K,
+    # so the noise figure is the pair's own.
+    rows = small_signal(params)
+    pair_db = eq.to_db(eq.pair_noise_factor(GM, RF, GAMMA))
+    assert rows[0]["nf_db"] == pytest.approx(pair_db, abs=1e-6)
+    assert intercept(params)["iip3_dbm"] < min(intercept(params)["stage_iip3_dbm"].values())
+
+
+def test_noiseless_parameters_give_0_db(tmp_path):
+    # the pair without its feedback resistors, and every block silent
+    raw = synthetic_params()
+    pair = raw["blocks"]["input"]
+    pair["y"][:, 0, :] = 0
+    pair["y"][:, 0, 0] = 2j * np.pi * FREQUENCY * 1e-12
+    pair["y"][:, 1:, 1:] = np.diag([1 / RO, 1 / RO])
+    pair["y"][:, 1, 0] = pair["y"][:, 2, 0] = GM
+    pair["noise"][:] = 0
+    path = tmp_path / "params.json"
+    parameter_file.save(raw, path)
+    assert small_signal(parameter_file.load(path))[0]["nf_db"] == 0.0
+
+
+def test_missing_or_garbled_parameter_file_fails(tmp_path):
+    with pytest.raises(ModelError):
+        parameter_file.load(tmp_path / "absent.json")
+
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corner": "tt", "temperature_k": 300, ')
+    with pytest.raises(ModelError):
+        parameter_file.load(garbled)
+
+    good = json.loads(json.dumps(parameter_file.plain(synthetic_params())))
+    for damage in (
+        lambda raw: raw.pop("stages"),
+        lambda raw: raw["blocks"].pop("driver"),
+        lambda raw: raw["blocks"]["input"]["noise"][0].pop(),
+        lambda raw: raw["blocks"]["input"].__setitem__("ports", ["y1", "x", "y2"]),
+        lambda raw: raw["blocks"]["combiner"]["noise"][0].__setitem__(0, -1e-22),
+        lambda raw: raw["blocks"]["driver"]["y"]["real"][0][0].__setitem__(0, "nan"),
+        lambda raw: raw["stages"]["driver"].__setitem__("a3", 0.0),
+        lambda raw: raw.__setitem__("temperature_k", -3.0),
+        lambda raw: raw.__setitem__("frequency_hz", list(reversed(raw["frequency_hz"]))),
+    ):
+        raw = json.loads(json.dumps(good))
+        damage(raw)
+        path = tmp_path / "damaged.json"
+        path.write_text(json.dumps(raw))
+        with pytest.raises(ModelError):
+            parameter_file.load(path)
+
+
+def test_command_fails_without_its_inputs(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    for arguments in ([], ["--params", str(tmp_path / "absent.json")]):
+        result = subprocess.run([sys.executable, "-m", "model", *arguments], cwd=ROOT,
+                                env=environment, capture_output=True, text=True)
+        assert result.returncode != 0
+        assert result.stdout == ""
+        assert "model:" in result.stderr

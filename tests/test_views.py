@@ -1,0 +1,137 @@
+# ==============================================================================
+# test_views.py: Touchstone views and datasheet curves from runs
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.benches import BOLTZMANN  # noqa: E402
+from test_measure import garble, write_wrdata  # noqa: E402
+
+FREQUENCY = np.logspace(7, 10, 41)
+NOISE_FREQUENCY = np.linspace(300e6, 1e9, 15)
+S21 = 10 * np.exp(-1j * np.pi * FREQUENCY / 2e9)
+
+
+# ==============================================================================
+# Touchstone and noise figure views
+# ==============================================================================
+
+def runs(folder):
+    sparam = folder / "sparam" / "tt"
+    noise = folder / "noise" / "tt"
+    sparam.mkdir(parents=True)
+    noise.mkdir(parents=True)
+    small = np.full(FREQUENCY.size, 0.1 + 0.05j)
+    write_wrdata(sparam / "sparam.txt", "frequency", FREQUENCY,
+                 {"s_1_1": small, "s_2_1": S21, "s_1_2": small / 100, "s_2_2": small})
+
+    # 3 dB over the band
+    inoise = np.full(NOISE_FREQUENCY.size, np.sqrt((10 ** 0.3 - 1) * 4 * BOLTZMANN * 290 * 50))
+    write_wrdata(noise / "noise.txt", "frequency", NOISE_FREQUENCY, {"inoise_spectrum": inoise})
+    return sparam / "sparam.txt", noise / "noise.txt"
+
+
+def views(folder):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "views/touchstone.py", "tt",
+                           "--sparam", str(folder / "sparam"), "--noise", str(folder / "noise"),
+                           "--out", str(folder / "views")],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+
+
+def test_s21_reads_back(tmp_path):
+    runs(tmp_path)
+    done = views(tmp_path)
+    assert done.returncode == 0, done.stderr
+
+    network = skrf.Network(str(tmp_path / "views" / "pail_tt.s2p"))
+    assert network.f == pytest.approx(FREQUENCY, rel=1e-9)
+    assert network.s[:, 1, 0] == pytest.approx(S21, rel=1e-9)
+    assert network.z0 == pytest.approx(50.0)
+    assert "bench/sparam.sp" in network.comments
+    assert "extracted layout" in network.comments
+
+    nf = np.loadtxt(tmp_path / "views" / "pail_tt_nf.csv", delimiter=",", skiprows=1)
+    assert nf[:, 0] == pytest.approx(NOISE_FREQUENCY)
+    assert nf[:, 1] == pytest.approx(3.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("run", [0, 1])
+def test_missing_file_fails(tmp_path, run):
+    runs(tmp_path)[run].unlink()
+    done = views(tmp_path)
+    assert done.returncode != 0
+    assert "missing" in done.stderr
+    assert not (tmp_path / "views").exists()
+
+
+@pytest.mark.parametrize("how", ["text line", "nan", "short row", "no rows", "renamed column"])
+def test_garbled_sparam_fails(tmp_path, how):
+    garble(runs(tmp_path)[0], how)
+    done = views(tmp_path)
+    assert done.returncode != 0
+    assert "sparam.txt" in done.stderr
+
+
+# ==============================================================================
+# Datasheet curves
+# ==============================================================================
+
+def signoff_run(folder):
+    """One corner of every plotted bench, in the folders of `signoff run`."""
+    spec = folder / "build" / "signoff" / "pail" / "spec"
+    runs(spec)
+    for bench in ("psrr", "startup", "aggressor"):
+        (spec / bench / "tt").mkdir(parents=True)
+
+    frequency = np.logspace(7, np.log10(1.2e9), 60)
+    write_wrdata(spec / "psrr" / "tt" / "psrr_signal.txt", "frequency", frequency,
+                 {"gain": np.full(frequency.size, 10 + 0j)})
+    write_wrdata(spec / "psrr" / "tt" / "psrr_supply.txt", "frequency", frequency,
+                 {"gain": np.full(frequency.size, 0.1 + 0j)})
+
+    time = np.linspace(0, 40e-6, 401)
+    current = 9e-3 * np.clip(time / 20e-6, 0, 1)
+    write_wrdata(spec / "startup" / "tt" / "startup.txt", "time", time,
+                 {"i_pail": current, "i_startup": current / 100, "i_reference": current / 10})
+    (spec / "startup" / "tt" / "startup_ref.txt").write_text("i_typical = 0.0091\ni_operating = 0.009\n")
+
+    time = np.linspace(0, 225e-9, 22501)
+    write_wrdata(spec / "aggressor" / "tt" / "aggressor_tran.txt", "time", time,
+                 {"v(src)": 6.3e-3 * np.sin(2 * np.pi * 400e6 * time),
+                  "v(rfout)": 56e-3 * np.sin(2 * np.pi * 400e6 * time)})
+    return spec
+
+
+def plots(folder):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py")],
+                          cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
+
+
+def test_plots_drawn(tmp_path):
+    signoff_run(tmp_path)
+    done = plots(tmp_path)
+    assert done.returncode == 0, done.stderr
+    for name in ("sparam", "noise", "psrr", "startup", "aggressor"):
+        size = (tmp_path / "doc" / "img" / f"{name}.png").stat().st_size
+        assert 0 < size < 60_000
+
+
+@pytest.mark.parametrize("name", ["psrr/tt/psrr_supply.txt", "startup/tt/startup_ref.txt",
+                                  "aggressor/tt/aggressor_tran.txt"])
+def test_plots_missing_file_fails(tmp_path, name):
+    (signoff_run(tmp_path) / name).unlink()
+    done = plots(tmp_path)
+    assert done.returncode != 0
+    assert "missing" in done.stderr
