@@ -11,7 +11,7 @@ VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .DEFAULT_GOAL := all
-.PHONY: all results plots crossings test pytest signoff venv clean layout layout-plot $(BENCHES)
+.PHONY: all results plots datasheet crossings linearity test pytest signoff venv clean layout layout-plot views $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Python packages, in a venv so that no system Python is touched
@@ -39,6 +39,10 @@ results:
 plots: venv
 	PYTHONPATH=. python3 doc/plots.py
 
+# Datasheet table and curves, from the last `make signoff`
+datasheet: plots
+	python3 doc/characteristics.py
+
 # ------------------------------------------------------------------------------
 # Layout of the drawn core
 # ------------------------------------------------------------------------------
@@ -57,6 +61,17 @@ layout-plot: layout
 	python3 layout/plot.py
 
 # ------------------------------------------------------------------------------
+# Touchstone and noise figure views at every corner
+# ------------------------------------------------------------------------------
+# Leave out --corner, so every row keeps its own corners and the rows of the
+# typical corner alone are not judged at the others.
+views: venv layout
+	signoff sim $(CONFIG) sparam --samples 0
+	signoff sim $(CONFIG) noise --samples 0
+	rm -rf build/views
+	PYTHONPATH=. python3 views/touchstone.py
+
+# ------------------------------------------------------------------------------
 # Crossings of the operating range, outside CI
 # ------------------------------------------------------------------------------
 CROSSINGS := ss_cold_high ff_hot_low_bcs ff_hot_low_wcs ss_hot_bcs ff_cold_wcs
@@ -66,6 +81,13 @@ crossings: venv layout
 	@for corner in $(CROSSINGS); do \
 	  signoff sim sweeps/crossings.toml op --corner $$corner --schematic || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Two-tone IIP3 of the transistors, outside CI
+# ------------------------------------------------------------------------------
+linearity: venv layout
+	signoff sim sweeps/linearity.toml linearity --corner tt
+	signoff sim sweeps/linearity.toml linearity --corner ss_hot
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -85,3 +85,42 @@ never a run without one, so the planted start-up fault stood uncaught. A case
 that has not started by the end of its run now gives the run's length (40 us)
 as its start time, a lower bound that fails the 30 us limit, and the reason is
 printed beside it.
+
+8. IIP3 short of the stretch row
+--------------------------------
+
+The model puts the input IP3 at 900 MHz at -18.2 dBm at tt and -18.0 dBm at
+ss_hot (model bench on the extracted core), against the stretch row's
+-10 dBm. It splits the intercept by stage: alone, the input stage would reach
+-5.8 dBm at tt and -8.6 dBm at ss_hot, the combiner -14.9 and -14.8 dBm, the
+follower -15.0 and -14.2 dBm. The combiner and the follower limit together,
+and both are driven hard because z sits 8 dB above y. Three trades of gain for
+linearity were tried on the schematic with the model, sparam and noise benches
+and the power bench (``signoff sim ... --schematic``). The reference design
+gives -18.5 dBm at tt and -18.4 dBm at ss_hot there, with S21 at least
+19.5 dB and NF at most 3.46 dB at ss_hot.
+
+The table below gives each attempt's figures. IIP3 is the model's, S21 and NF
+are the worst over 300 MHz to 1 GHz.
+
+=========================================== ============ ============ ============ =========== ==========
+Attempt                                     IIP3 tt      IIP3 ss_hot  S21 ss_hot   NF ss_hot   Power tt
+=========================================== ============ ============ ============ =========== ==========
+Reference design                            -18.5 dBm    -18.4 dBm    19.5 dB      3.46 dB     10.95 mW
+1. Rz cut to two thirds (XRZ 6 um wide)     -16.0 dBm    -16.1 dBm    17.0 dB      3.51 dB     not run
+2. Rz halved (XRZ 8 um wide)                -14.1 dBm    -14.5 dBm    15.1 dB      3.57 dB     not run
+3. Follower and sink 20% wider, Rz kept     -18.0 dBm    -18.1 dBm    20.2 dB      3.46 dB     11.76 mW
+=========================================== ============ ============ ============ =========== ==========
+
+None of the three is taken into the design. Attempts 1 and 2 gain 2.4 and
+4.0 dB of intercept, but they move z over y from the 8 dB of the
+architecture's gain plan to about 5 and 3 dB. With the drawn combiner redrawn
+for attempt 2 (DRC and LVS clean), the combiner's own row in
+pail_combiner.toml reads 4.42 dB at ss_hot against its 7.2 dB, and that row is
+not eased. Attempt 3 buys 0.4 dB for 0.8 mW, leaving 0.24 mW of the 12 mW
+row. No trade reaches the row in any case: the input stage alone reaches only
+-8.6 dBm at ss_hot, and matching and noise fix its gain and current. With it
+in place, -10 dBm needs the combiner and the follower together at -4 dBm or
+better, 9 dB past attempt 2, with no more than 2.6 dB of S21 left to spend
+there. The stretch row stays open in signoff/pending with the design's own
+figure.

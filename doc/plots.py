@@ -20,6 +20,9 @@ from PIL import Image
 from measure.benches import BAND_HIGH, BAND_LOW, MHZ, NS, US, noise_figure_db
 from measure.files import MeasureError, read_assignments, read_wrdata
 from measure.signals import band, covered, db20, resample
+from model import params as parameter_file
+from model.network import ModelError
+from model.predict import small_signal
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 RUNS = {
@@ -180,7 +183,31 @@ def aggressor_plot(layout):
     save(figure, "aggressor.png")
 
 
-PLOTS = [sparam_plot, noise_plot, psrr_plot, startup_plot, aggressor_plot]
+# ==============================================================================
+# Model against the transistors
+# ==============================================================================
+
+def model_plot(layout):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for index, (corner, folder) in enumerate(runs(layout, "model").items()):
+        color = f"C{index}"
+        table = read_wrdata(folder / "model" / "circuit_noise" / "circuit_noise.txt", "frequency")
+        axis.plot(table.scale / MHZ, noise_figure_db(table.real("inoise_spectrum")), color=color,
+                  label=f"transistors {corner}")
+        try:
+            rows = small_signal(parameter_file.load(folder / "params.json"))
+        except ModelError as error:
+            raise MeasureError(str(error)) from None
+        axis.plot([row["frequency"] / MHZ for row in rows], [row["nf_db"] for row in rows], "o",
+                  color=color, markersize=3, label=f"model {corner}")
+    axis.set(xlabel="frequency (MHz)", ylabel="NF (dB, 290 K source)",
+             title="Model against transistors, extracted core, signoff run")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    save(figure, "model.png")
+
+
+PLOTS = [sparam_plot, noise_plot, psrr_plot, startup_plot, aggressor_plot, model_plot]
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 # benches.py: figures of each PAIL testbench
 # ==============================================================================
 
+from math import gcd
+
 import numpy as np
 
 from .files import MeasureError, read_assignments, read_wrdata
@@ -16,6 +18,7 @@ BAND_HIGH = 1e9
 MHZ = 1e6
 NS = 1e-9
 US = 1e-6
+MILLIWATT = 1e-3
 
 
 class Result:
@@ -260,6 +263,66 @@ def power(folder):
 
 
 # ==============================================================================
+# Two-tone intermodulation
+# ==============================================================================
+
+def linearity(folder):
+    result = Result()
+    for centre, name in ((900, "linearity_900.txt"), (400, "linearity_400.txt")):
+        table = read_wrdata(folder / name, "time")
+        low, high = (centre - 5) * MHZ, (centre + 5) * MHZ
+        result.add(f"iip3_{centre}_dbm", iip3_dbm(table, low, high, settle=100 * NS))
+    return result
+
+
+def iip3_dbm(table, low, high, settle):
+    """IIP3 of the worse IM3 side, referred to the available power of one tone.
+
+    Each side is taken against its own neighbouring tone: 2 low - high against
+    low, 2 high - low against high.
+    """
+    spacing = high - low
+    lower, upper = 2 * low - high, 2 * high - low
+
+    # The bins halfway between the tones and products carry only products of
+    # very high order (78th at 400 MHz), so they give the floor.
+    empty = (low - spacing / 2, (low + high) / 2, high + spacing / 2)
+
+    # window at the end of the run, whole periods of every bin
+    frequencies = (low, high, lower, upper) + empty
+    period = 1 / gcd(*(int(round(frequency)) for frequency in frequencies))
+    time = table.scale
+    periods = int(np.floor((time[-1] - settle) / period + REL_TOL))
+    if periods < 1:
+        raise MeasureError(f"{table.path}: {time[-1] - settle:.6g} s after {settle:.6g} s of settling "
+                           f"is too short for one whole period of {period:.6g} s")
+    stop = time[-1]
+    start, stop = covered(time, stop - periods * period, stop, f"{table.path} DFT window")
+    grid, source = resample(time, table.real("v(src)"), start, stop, endpoint=False)
+    _, output = resample(time, table.real("v(rfout)"), start, stop, endpoint=False)
+
+    # source must be the two tones and nothing else
+    emf = {frequency: np.abs(tone(grid, source, frequency)) for frequency in (low, high)}
+    ac_power = np.var(source)
+    tones_power = sum(amplitude ** 2 / 2 for amplitude in emf.values())
+    if ac_power == 0 or tones_power < 0.99 * ac_power or min(emf.values()) < 0.5 * max(emf.values()):
+        raise MeasureError(f"{table.path}: v(src) is not two tones of like amplitude at "
+                           f"{low / MHZ:g} and {high / MHZ:g} MHz")
+
+    out = {frequency: np.abs(tone(grid, output, frequency)) for frequency in frequencies}
+    floor = max(out[frequency] for frequency in empty)
+    figures = []
+    for fundamental, product in ((low, lower), (high, upper)):
+        if not out[product] > 10 * floor:
+            raise MeasureError(f"{table.path}: IM3 at {product / MHZ:g} MHz ({out[product]:.3g} V) is not "
+                               f"20 dB above the floor of the empty bins ({floor:.3g} V)")
+        available = emf[fundamental] ** 2 / (8 * R_SOURCE)
+        figures.append(10 * np.log10(available / MILLIWATT)
+                       + (db20(out[fundamental]) - db20(out[product])) / 2)
+    return min(figures)
+
+
+# ==============================================================================
 # Operating point
 # ==============================================================================
 
@@ -313,5 +376,6 @@ BENCHES = {
     "settling":  settling,
     "startup":   startup,
     "power":     power,
+    "linearity": linearity,
     "op":        op,
 }

@@ -77,6 +77,8 @@ def _number(value, where):
 def load(path):
     try:
         text = path.read_text()
+    except FileNotFoundError:
+        raise ModelError(f"{path}: file missing") from None
     except OSError as error:
         raise ModelError(f"{path}: {error.strerror}") from None
     try:

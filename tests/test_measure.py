@@ -593,6 +593,108 @@ def test_power_window_not_covered(tmp_path):
 
 
 # ==============================================================================
+# linearity
+# ==============================================================================
+
+def two_tone(centre, time, emf):
+    """Source EMF of two tones 5 MHz either side of centre, and the voltage at a matched input."""
+    tones = sum(np.sin(2 * np.pi * (centre + offset) * MHZ * time) for offset in (-5, 5))
+    return emf * tones, emf / 2 * tones
+
+
+def linearity_file(path, centre, a1, a3, emf=2e-3, stop=300 * NS):
+    time = grid(stop, 5e-12, seed=centre)
+    source, x = two_tone(centre, time, emf)
+    write_wrdata(path, "time", time, {"v(src)": source, "v(rfout)": 0.3 + a1 * x + a3 * x ** 3})
+
+
+def cubic(ip3, a1=10.0, sign=-1.0):
+    """Coefficients of y = a1 x + a3 x^3 whose IP3 at the input is ip3 V peak."""
+    return a1, sign * 4 / 3 * a1 / ip3 ** 2
+
+
+def ip3_dbm(ip3):
+    return 10 * np.log10(ip3 ** 2 / (2 * 50) / 1e-3)
+
+
+def linearity_run(folder, ip3_900=0.1, ip3_400=0.2, emf=2e-3, stop=300 * NS):
+    linearity_file(folder / "linearity_900.txt", 900, *cubic(ip3_900), emf=emf, stop=stop)
+    linearity_file(folder / "linearity_400.txt", 400, *cubic(ip3_400, sign=1.0), emf=emf, stop=stop)
+
+
+@pytest.mark.parametrize("emf", [2e-3, 4e-3])
+def test_linearity_cubic(tmp_path, emf):
+    linearity_run(tmp_path, emf=emf)
+    result = figures("linearity", tmp_path)
+    assert result["iip3_900_dbm"] == pytest.approx(ip3_dbm(0.1), abs=0.02)
+    assert result["iip3_400_dbm"] == pytest.approx(ip3_dbm(0.2), abs=0.02)
+
+
+def test_linearity_command_line(tmp_path):
+    linearity_run(tmp_path, ip3_900=0.05)
+    result, _ = printed("linearity", tmp_path)
+    assert set(result) == {"iip3_900_dbm", "iip3_400_dbm"}
+    assert float(result["iip3_900_dbm"]) == pytest.approx(ip3_dbm(0.05), abs=0.02)
+
+
+@pytest.mark.parametrize("lower, upper", [(2e-4, 1e-4), (1e-4, 2e-4)])
+def test_linearity_worse_side(tmp_path, lower, upper):
+    time = grid(300 * NS, 5e-12)
+    source, _ = two_tone(900, time, 2e-3)
+    output = 0.3 + sum(amplitude * np.sin(2 * np.pi * frequency * MHZ * time + phase)
+                       for amplitude, frequency, phase in ((0.01, 895, 0.3), (0.01, 905, 1.1),
+                                                           (lower, 885, 2.0), (upper, 915, -0.7)))
+    write_wrdata(tmp_path / "linearity_900.txt", "time", time, {"v(src)": source, "v(rfout)": output})
+    linearity_file(tmp_path / "linearity_400.txt", 400, *cubic(0.2))
+    pin = 10 * np.log10(2e-3 ** 2 / (8 * 50) / 1e-3)
+    expected = pin + 20 * np.log10(0.01 / 2e-4) / 2
+    assert figures("linearity", tmp_path)["iip3_900_dbm"] == pytest.approx(expected, abs=0.01)
+
+
+def test_linearity_side_against_its_own_tone(tmp_path):
+    time = grid(300 * NS, 5e-12)
+    source, _ = two_tone(400, time, 2e-3)
+    output = sum(amplitude * np.sin(2 * np.pi * frequency * MHZ * time)
+                 for amplitude, frequency in ((0.02, 395), (0.01, 405), (2e-4, 385), (1e-4, 415)))
+    write_wrdata(tmp_path / "linearity_400.txt", "time", time, {"v(src)": source, "v(rfout)": output})
+    linearity_file(tmp_path / "linearity_900.txt", 900, *cubic(0.1))
+    pin = 10 * np.log10(2e-3 ** 2 / (8 * 50) / 1e-3)
+    assert figures("linearity", tmp_path)["iip3_400_dbm"] == pytest.approx(pin + 20, abs=0.01)
+
+
+def test_linearity_files_swapped(tmp_path):
+    linearity_run(tmp_path)
+    (tmp_path / "linearity_900.txt").rename(tmp_path / "swap.txt")
+    (tmp_path / "linearity_400.txt").rename(tmp_path / "linearity_900.txt")
+    (tmp_path / "swap.txt").rename(tmp_path / "linearity_400.txt")
+    assert_fails("linearity", tmp_path, "895 and 905 MHz")
+
+
+def test_linearity_no_im3(tmp_path):
+    linearity_run(tmp_path)
+    linearity_file(tmp_path / "linearity_400.txt", 400, 10.0, 0.0)
+    assert_fails("linearity", tmp_path, "IM3 at 385 MHz")
+
+
+def test_linearity_window_too_short(tmp_path):
+    linearity_run(tmp_path, stop=290 * NS)
+    assert_fails("linearity", tmp_path, "too short")
+
+
+def test_linearity_second_file_missing(tmp_path):
+    linearity_run(tmp_path)
+    (tmp_path / "linearity_400.txt").unlink()
+    assert_fails("linearity", tmp_path, "linearity_400.txt: file missing")
+
+
+@pytest.mark.parametrize("how", ["text line", "nan", "short row", "no rows"])
+def test_linearity_garbled(tmp_path, how):
+    linearity_run(tmp_path)
+    garble(tmp_path / "linearity_400.txt", how)
+    assert_fails("linearity", tmp_path, "linearity_400.txt")
+
+
+# ==============================================================================
 # op
 # ==============================================================================
 

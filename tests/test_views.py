@@ -15,7 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.benches import BOLTZMANN  # noqa: E402
+from model import params as parameter_file  # noqa: E402
 from test_measure import garble, write_wrdata  # noqa: E402
+from test_model import synthetic_params  # noqa: E402
 
 FREQUENCY = np.logspace(7, 10, 41)
 NOISE_FREQUENCY = np.linspace(300e6, 1e9, 15)
@@ -110,6 +112,12 @@ def signoff_run(folder):
     write_wrdata(spec / "aggressor" / "tt" / "aggressor_tran.txt", "time", time,
                  {"v(src)": 6.3e-3 * np.sin(2 * np.pi * 400e6 * time),
                   "v(rfout)": 56e-3 * np.sin(2 * np.pi * 400e6 * time)})
+
+    model = spec / "model" / "tt"
+    (model / "model" / "circuit_noise").mkdir(parents=True)
+    parameter_file.save(synthetic_params(), model / "params.json")
+    write_wrdata(model / "model" / "circuit_noise" / "circuit_noise.txt", "frequency", NOISE_FREQUENCY,
+                 {"inoise_spectrum": np.full(NOISE_FREQUENCY.size, 1e-9)})
     return spec
 
 
@@ -123,13 +131,13 @@ def test_plots_drawn(tmp_path):
     signoff_run(tmp_path)
     done = plots(tmp_path)
     assert done.returncode == 0, done.stderr
-    for name in ("sparam", "noise", "psrr", "startup", "aggressor"):
+    for name in ("sparam", "noise", "psrr", "startup", "aggressor", "model"):
         size = (tmp_path / "doc" / "img" / f"{name}.png").stat().st_size
         assert 0 < size < 60_000
 
 
 @pytest.mark.parametrize("name", ["psrr/tt/psrr_supply.txt", "startup/tt/startup_ref.txt",
-                                  "aggressor/tt/aggressor_tran.txt"])
+                                  "aggressor/tt/aggressor_tran.txt", "model/tt/params.json"])
 def test_plots_missing_file_fails(tmp_path, name):
     (signoff_run(tmp_path) / name).unlink()
     done = plots(tmp_path)

@@ -1,0 +1,40 @@
+PAIL two-tone intermodulation at 900 and 400 MHz
+* ==============================================================================
+* linearity.sp: two -40 dBm tones, 5 MHz either side of 900 and 400 MHz
+* ==============================================================================
+
+.include ../netlist/pail.sp
+
+* supply through the bond wire
+Vpin  pin  0    {vdd}
+Lbond pin  wire 1n
+Rbond wire vdd  0.1
+
+* -40 dBm a tone into 50 ohm is 3.162 mV peak, so each source EMF is 6.325 mV peak
+Vs1 src   mid   dc 0 sin(0 6.325m 895meg)
+Vs2 mid   0     dc 0 sin(0 6.325m 905meg)
+Rs  src   rfin  50
+RL  rfout 0     50
+
+Xdut rfin rfout vdd 0 pail
+
+* The 200 ns window after 100 ns of settling holds whole periods of 5 MHz, so
+* every tone and IM3 product falls on a bin. The 8 ps step is kept because 4 ps
+* moves IIP3 by less than 0.01 dB.
+.control
+set wr_singlescale
+set wr_vecnames
+save v(src) v(rfout)
+
+* 895 and 905 MHz
+tran 1p 300n 0 8p
+wrdata linearity_900.txt v(src) v(rfout)
+
+* 395 and 405 MHz
+alter @vs1[sin] = [ 0 6.325m 395meg ]
+alter @vs2[sin] = [ 0 6.325m 405meg ]
+tran 1p 300n 0 8p
+wrdata linearity_400.txt v(src) v(rfout)
+.endc
+
+.end

@@ -42,6 +42,10 @@ within 5%.
 
 ## 2. Results
 
+The datasheet, doc/datasheet.rst, gives every row with its least, typical
+and greatest figure, the typical curves, the model and its agreement, the
+layout and the verification status.
+
 The table below gives the worst figure over the corners tt, ss_cold, ss_hot
 and ff_cold and ten fixed-seed mismatch samples at tt. The extracted figures
 come from `signoff run signoff/pail.toml`, which simulates the input stage
@@ -51,7 +55,8 @@ a run of the same configuration with its two [[cell]] layout entries taken
 out, so that every block is a schematic and the drawn blocks carry no wire
 load. The last three rows come from
 `signoff run signoff/pail_schematic.toml` on the schematics, because they
-read device names. No figure comes from the model yet.
+read device names. The two model rows come from the model bench of
+`signoff run signoff/pail.toml`, which simulates the extracted core.
 
 | Row | Limit | Extracted core | Corner | Schematic |
 |---|---|---|---|---|
@@ -69,8 +74,8 @@ read device names. No figure comes from the model yet.
 | Transient gain, logic toggling | at least 12 dB | 22.3 dB | ss_hot | 22.4 dB |
 | S21, mismatch samples | at least 12 dB | 21.77 dB | tt sample 10 | 22.35 dB |
 | NF, mismatch samples | at most 4.0 dB | 2.65 dB | tt sample 10 | 2.62 dB |
-| Model NF against the transistors | at most 0.5 dB | not built | | |
-| IIP3 at 900 MHz, model (stretch) | at least -10 dBm | not built | | |
+| Model NF against the transistors, 400 and 900 MHz | at most 0.5 dB | 0.036 dB | ss_hot | |
+| IIP3 at 900 MHz, model (stretch, open) | at least -10 dBm | -18.56 dBm | ss_cold | |
 | Least Vds - Vdsat of a signal device (project row) | at least 0.15 V | | ss_hot | 0.22 V |
 | Combiner nmos gm over pmos gm (project row) | 0.9 to 1.1 | | ss_hot | 0.957 |
 | Gate bias resistors' share of output noise (project row) | at most 2% | | ff_cold | 0.33% |
@@ -89,16 +94,19 @@ figures, from `signoff run signoff/pail_input.toml` and
 | pail_input | 10772 um2 | 196.7 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 17.36 dB, ss_hot |
 | pail_combiner | 4315 um2 | 85.1 fF | gain y1 to z at 900 MHz, at least 7.2 dB | 9.28 dB, ss_hot |
 
-Three planted faults are caught by `signoff run`: C_core on vdd instead of
+Four planted faults are caught by `signoff run`: C_core on vdd instead of
 vddi fails the supply rejection row, the start-up pull-up's gate on the
 wrong node fails the start-up row (at ss_cold, from the zero-current state),
-and one pmos unit of inverter 2 left out of the layout fails LVS of
-pail_input. The crossings of the operating range are in doc/crossings.rst.
+the reference resistor drawn 1 um wide instead of 2 um fails the noise
+figure row at ss_hot and moves the model, and one pmos unit of inverter 2
+left out of the layout fails LVS of pail_input. The crossings of the operating range are in doc/crossings.rst.
 
 The operating points behind the headroom row are in doc/operating_point.rst,
 the layout in doc/layout.rst, the reviews in doc/design_review.rst and the
-design failures met on the way in doc/failures.rst. The curves in doc/img are
-drawn by `make plots` from the last `make signoff`, on the extracted core.
+design failures met on the way in doc/failures.rst, and the transistor
+two-tone in doc/linearity.rst. The curves in doc/img and the datasheet's
+table (doc/characteristics.rst) are drawn by `make datasheet` from the last
+`make signoff`, on the extracted core.
 
 ## 3. Use
 
@@ -106,9 +114,9 @@ PAIL needs the `signoff` sign-off command, ngspice 45 and Magic with the IHP
 SG13G2 PDK under $PDK_ROOT, GNU make and Python 3 with its venv module. The
 Python packages in requirements.txt are installed into build/venv by
 `make venv`, which every target below calls. Only a run that ends with
-SIGNOFF PASS is signed off. Until the model and its fault exist, the run of
-signoff/pail.toml ends with SIGNOFF OPEN and prints what is open from
-signoff/pending.
+SIGNOFF PASS is signed off. Every configuration ends with SIGNOFF PASS. The
+stretch row iip3 is unmet and gates nothing, so it stands open under a key
+of the project's own in signoff/pending, which CI prints.
 
 Main job, every bench of the whole circuit at the typical corner with a
 results table:
@@ -119,9 +127,10 @@ Tests and sign-off (this is what CI runs):
 
     make test
 
-`make test` runs the measurement tests, draws the core (`make layout`) and
+`make test` runs the tests of the measurements and the model, draws the core (`make layout`) and
 runs `signoff run` on every configuration in signoff/. `bash .ci/run`
 installs what is missing first and prints the pending list and each
-configuration's run time. `make crossings` runs the crossings of the
-operating range, outside CI, and `make layout-plot` draws the layout
-pictures.
+configuration's run time. Outside CI, `make crossings` runs the crossings
+of the operating range, `make linearity` the transistor two-tone at tt and
+ss_hot, `make views` writes Touchstone files of each corner into build/views/,
+and `make layout-plot` draws the layout pictures.
