@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from model import equations as eq  # noqa: E402
 from model import params as parameter_file  # noqa: E402
 from model.__main__ import agreement  # noqa: E402
-from model.network import ModelError, Network, source_analysis  # noqa: E402
+from model.network import ModelError, Network, inverter_parts, source_analysis  # noqa: E402
 from model.predict import intercept, small_signal  # noqa: E402
 from model.simulate import read_block, read_sweep, run_deck  # noqa: E402
 from test_measure import write_wrdata  # noqa: E402
@@ -292,6 +292,23 @@ def synthetic_params():
               "driver": {"a1": 0.5, "a2": 0.0, "a3": -0.25}}
     return {"corner": "tt", "temperature_k": eq.T0, "frequency_hz": FREQUENCY,
             "blocks": blocks, "stages": stages}
+
+
+def test_input_stage_splits_into_inverters():
+    params = synthetic_params()
+    y, noise = params["blocks"]["input"]["y"][0], params["blocks"]["input"]["noise"][0]
+    for k in (1, 2):
+        parts = inverter_parts(y, noise, k, eq.T0)
+        assert parts["gm"] == pytest.approx(GM, rel=1e-12)
+        assert parts["go"] == pytest.approx(1 / RO, rel=1e-12)
+        assert parts["feedback"] == pytest.approx(1 / RF, rel=1e-12)
+        assert parts["transistor_noise"] == pytest.approx(KT4 * GAMMA * GM, rel=1e-9)
+
+    # less noise at y1 than its feedback resistor alone makes is refused
+    noise = noise.copy()
+    noise[1] = 0.5 * KT4 / RF
+    with pytest.raises(ModelError):
+        inverter_parts(y, noise, 1, eq.T0)
 
 
 def test_parameter_file_round_trip(tmp_path):
