@@ -8,21 +8,16 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import params as parameter_file
 from .network import ModelError
-from .predict import intercept, small_signal
+from .predict import index_at, intercept, small_signal
 from .simulate import block_parameters, circuit_noise
 
 AGREEMENT_HZ = (400e6, 900e6)
 
 
 def _at(frequency, values, target):
-    k = int(np.argmin(abs(np.asarray(frequency) - target)))
-    if abs(frequency[k] - target) > 1e-6 * target:
-        raise ModelError(f"no point at {target / 1e6:g} MHz")
-    return values[k]
+    return values[index_at(frequency, target)]
 
 
 def model_figures(params):

@@ -9,9 +9,7 @@ and one ro; network.py extends them with every capacitance of the blocks."""
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
-R_SOURCE = 50.0
+from measure.benches import BOLTZMANN, R_SOURCE, T0
 
 
 # ==============================================================================

@@ -13,10 +13,19 @@ STAGE_INPUTS = {"input": None, "combiner": "y1", "driver": "z"}
 STAGE_OUTPUTS = {"input": "y1", "combiner": "z", "driver": "out"}
 
 
+def index_at(grid, frequency):
+    """Index of the grid point at this frequency; there must be one."""
+    grid = np.asarray(grid)
+    k = int(np.argmin(abs(grid - frequency)))
+    if abs(grid[k] - frequency) > 1e-6 * frequency:
+        raise ModelError(f"no point at {frequency / 1e6:g} MHz")
+    return k
+
+
 def stage_loads(params, frequency=INTERCEPT_HZ):
     """Resistance that the rest of PAIL presents at each stage's output at the
     intercept frequency (1/Re of its admittance), for the stages' DC sweeps."""
-    k = _index(params, frequency)
+    k = index_at(params["frequency_hz"], frequency)
     loads = {}
     for stage, nodes in (("input", ["y1", "y2"]), ("combiner", ["z"]), ("driver", ["out"])):
         network = pail_network(params, k, leave_out=stage)
@@ -27,14 +36,6 @@ def stage_loads(params, frequency=INTERCEPT_HZ):
             conductance = (1 / network.impedance()[network.index[node], network.index[node]]).real
             loads[f"r_load_{node}"] = 1 / conductance if conductance > 1e-9 else 1e9
     return loads
-
-
-def _index(params, frequency):
-    grid = np.asarray(params["frequency_hz"])
-    k = int(np.argmin(abs(grid - frequency)))
-    if abs(grid[k] - frequency) > 1e-6 * frequency:
-        raise ModelError(f"no parameters at {frequency / 1e6:g} MHz")
-    return k
 
 
 def small_signal(params):
@@ -58,14 +59,14 @@ def intercept(params, frequency=INTERCEPT_HZ):
     Taylor coefficients of its loaded transfer; the gains between stages are
     the network's at the intercept frequency. The first stage's input is the
     source EMF, so the result is the available power of the source."""
-    network = pail_network(params, _index(params, frequency))
+    network = pail_network(params, index_at(params["frequency_hz"], frequency))
     column = network.impedance()[:, network.index["rfin"]] / R_SOURCE
     voltage = {node: column[network.index[node]] for node in network.nodes}
     voltage[None] = 1.0
 
     amplitudes, gains, stage_alone = [], [], {}
     ahead = 1.0
-    for stage in ("input", "combiner", "driver"):
+    for stage in STAGE_OUTPUTS:
         coefficients = params["stages"][stage]
         amplitude = intercept_amplitude(coefficients["a1"], coefficients["a3"])
         amplitudes.append(amplitude)

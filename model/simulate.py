@@ -9,11 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.benches import noise_figure_db
 from measure.files import MeasureError, read_assignments, read_wrdata
 
 from .network import ModelError
 from .params import check, plain
-from .predict import stage_loads
+from .predict import STAGE_OUTPUTS, stage_loads
 
 DECKS = Path(__file__).parent / "decks"
 TOP = Path("netlist/pail.sp")
@@ -263,7 +264,7 @@ def block_parameters(work, header, netlist, corner, temperature_k):
            "blocks": blocks}
     loads = stage_loads(check(plain(raw), "block runs", stages=False))
     stages = {}
-    for stage, node in (("input", "y1"), ("combiner", "z"), ("driver", "out")):
+    for stage, node in STAGE_OUTPUTS.items():
         folder = run_static(work, f"sweep_{stage}", {**levels, **loads})
         stages[stage] = read_sweep(folder, node, SWEEP_STEPS[stage])
     raw["stages"] = stages
@@ -273,8 +274,6 @@ def block_parameters(work, header, netlist, corner, temperature_k):
 
 def circuit_noise(work):
     """Transistor noise figure of the whole circuit, as the noise bench forms it."""
-    from measure.benches import noise_figure_db
-
     folder = run_static(work, "circuit_noise")
     try:
         table = read_wrdata(folder / "circuit_noise.txt", "frequency")
