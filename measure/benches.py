@@ -316,10 +316,14 @@ def iip3_dbm(table, low, high, settle):
         if not out[product] > 10 * floor:
             raise MeasureError(f"{table.path}: IM3 at {product / MHZ:g} MHz ({out[product]:.3g} V) is not "
                                f"20 dB above the floor of the empty bins ({floor:.3g} V)")
-        available = emf[fundamental] ** 2 / (8 * R_SOURCE)
-        figures.append(10 * np.log10(available / MILLIWATT)
+        figures.append(available_power_dbm(emf[fundamental])
                        + (db20(out[fundamental]) - db20(out[product])) / 2)
     return min(figures)
+
+
+def available_power_dbm(emf_amplitude, rs=R_SOURCE):
+    """Available power of a source whose EMF has this peak amplitude."""
+    return 10 * np.log10(emf_amplitude ** 2 / (8 * rs) / MILLIWATT)
 
 
 # ==============================================================================

@@ -9,7 +9,7 @@ and one ro; network.py extends them with every capacitance of the blocks."""
 
 import numpy as np
 
-from measure.benches import BOLTZMANN, R_SOURCE, T0
+from measure.benches import BOLTZMANN, R_SOURCE, T0, available_power_dbm  # noqa: F401
 
 
 # ==============================================================================
@@ -90,8 +90,3 @@ def cascade_intercept_amplitude(amplitudes, gains):
         if index < len(gains):
             ahead *= abs(gains[index])
     return 1 / np.sqrt(inverse)
-
-
-def available_power_dbm(emf_amplitude, rs=R_SOURCE):
-    """Available power of a source whose EMF has this peak amplitude."""
-    return 10 * np.log10(emf_amplitude ** 2 / (8 * rs) / 1e-3)
