@@ -38,6 +38,17 @@ set out_dir build/layout
 # the cost of fewer contacts a strip.
 set coverage 60
 
+# ------------------------------------------------------------------------------
+# Wiring widths (um), sized for the current of the ff_cold corner
+# ------------------------------------------------------------------------------
+set trunk_w            5.0      ;# Metal5 supply trunk at each row end
+set strap_w            4.0      ;# Metal5 supply strap over a tap ring side
+set drain_riser_w      2.0      ;# Metal4 drain riser between the rows, 2.5 mA
+set track_w            0.85     ;# Metal3 drain track, half a row's current each way
+set ring_w             0.8      ;# tap ring contact width
+set ring_gap           1.2      ;# tap ring to the nearest device metal
+set row_gap            1.0      ;# ptap ring to the nwell edge
+
 # ==============================================================================
 # Drawing helpers
 # ==============================================================================
@@ -52,28 +63,57 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Via n joins metal n and metal n+1, both overlapping the cut area by 0.05
+# Via n joins metal n and metal n+1. Magic fills the via area with as many
+# cuts as fit, at the wider array spacing once the area exceeds 1.42 um.
 proc via {n x1 y1 x2 y2} {
     set lower m$n
     set upper m[expr {$n + 1}]
-    rect $lower [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect $upper [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    if {$n == 5} {
+        set low_margin 0.05
+        set high_margin 0.4
+    } else {
+        set low_margin 0.06
+        set high_margin 0.06
+    }
+    rect $lower [expr {$x1 - $low_margin}] [expr {$y1 - $low_margin}] [expr {$x2 + $low_margin}] [expr {$y2 + $low_margin}]
+    rect $upper [expr {$x1 - $high_margin}] [expr {$y1 - $high_margin}] [expr {$x2 + $high_margin}] [expr {$y2 + $high_margin}]
     rect via$n $x1 $y1 $x2 $y2
 }
 
-# Square via stack from metal `from` up to metal `to`, centred on (x, y)
-proc stack {x y from to {size 0.6}} {
-    set half [expr {$size / 2.0}]
-    for {set n $from} {$n < $to} {incr n} {
-        via $n [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+# Long via strip split into arrays about 1.4 um long, so that the resistance
+# extraction sees a contact at every piece instead of one lumped at the
+# strip's centre. Only the cuts are split; the metals run through.
+proc via_row {n x1 y1 x2 y2} {
+    set piece [expr {$n == 5 ? 2.3 : 1.4}]
+    set gap 0.5
+    set horizontal [expr {($x2 - $x1) >= ($y2 - $y1)}]
+    set start [expr {$horizontal ? $x1 : $y1}]
+    set end [expr {$horizontal ? $x2 : $y2}]
+    set count [expr {max(1, int(($end - $start + $gap) / ($piece + $gap)))}]
+    set length [expr {($end - $start - ($count - 1) * $gap) / $count}]
+    for {set i 0} {$i < $count} {incr i} {
+        set a [expr {$start + $i * ($length + $gap)}]
+        set b [expr {$a + $length}]
+        if {$horizontal} {
+            rect via$n $a $y1 $b $y2
+        } else {
+            rect via$n $x1 $a $x2 $b
+        }
     }
 }
 
-# TopVia1 from Metal5 to TopMetal1, centred on (x, y)
-proc topvia {x y} {
-    rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    rect m6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
-    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+# Via arrays from metal `from` up to metal `to` over one area
+proc stack {x1 y1 x2 y2 from to} {
+    for {set n $from} {$n < $to} {incr n} {
+        via $n $x1 $y1 $x2 $y2
+    }
+}
+
+# The same, centred on (x, y)
+proc stack_at {x y width height from to} {
+    set half_w [expr {$width / 2.0}]
+    set half_h [expr {$height / 2.0}]
+    stack [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}] $from $to
 }
 
 proc tap {kind x1 y1 x2 y2} {
@@ -86,9 +126,55 @@ proc tap {kind x1 y1 x2 y2} {
     }
 }
 
+# Tap ring whose contact sides lie inside the box
+proc tap_ring {kind x1 y1 x2 y2} {
+    set width $::ring_w
+    tap $kind $x1 $y1 $x2 [expr {$y1 + $width}]
+    tap $kind $x1 [expr {$y2 - $width}] $x2 $y2
+    tap $kind $x1 $y1 [expr {$x1 + $width}] $y2
+    tap $kind [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
     label $name c $layer
+}
+
+# Parts of the span [low, high] left after the gaps are cut out
+proc segments {low high gaps} {
+    set parts {}
+    set start $low
+    foreach gap [lsort -real -index 0 $gaps] {
+        lassign $gap gap_low gap_high
+        if {$gap_low > $start} {
+            lappend parts [list $start [expr {min($gap_low, $high)}]]
+        }
+        set start [expr {max($start, $gap_high)}]
+    }
+    if {$start < $high} {
+        lappend parts [list $start $high]
+    }
+    return $parts
+}
+
+# Path that carries DC current, for the current-density table. The window is
+# a cross-section of a wire (flow x or y, the direction of the current) or
+# holds a via array (flow -). The current is share times the summed drain
+# current of the devices, named as in the operating-point bench.
+proc current_path {name layer x1 y1 x2 y2 flow devices share} {
+    set file [open $::out_dir/$::cell.paths a]
+    puts $file [format "%-24s %-9s %9s %9s %9s %9s %-2s %-26s %.4f" $name $layer \
+        [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2] $flow $devices $share]
+    close $file
+}
+
+# LEF abstract of the cell in the edit window: every label is a pin, and the
+# rest of the metal is one obstruction on each layer.
+proc abstract {} {
+    set cell [cellname list self]
+    select top cell
+    port makeall
+    lef write $::out_dir/$cell.lef -hide
 }
 
 # ------------------------------------------------------------------------------
@@ -131,19 +217,30 @@ proc centroid_order {units} {
 # Transistor row
 # ==============================================================================
 # Units of two fingers share their drain. Source strips are shared between
-# neighbours, and one dummy finger closes each end. Each strip climbs to
-# metal 3 only under its own track, because full-height metal 2 on every strip
-# nearly doubled the drain-to-source wiring capacitance.
+# neighbours, and one dummy finger closes each end.
+#
+# Drains climb to Metal3 tracks over the contacted middle of the row, only
+# under their own track, because full-height Metal2 on every strip nearly
+# doubled the drain-to-source wiring capacitance. Source strips run the whole
+# finger width in Metal1 and reach a supply band along each long side of the
+# row, where Metal2 and Metal3 run the row's length. Continuous via rows take
+# both bands up to a Metal4 plate over the row, which the Metal5 trunks at
+# both row ends feed. The plate is cut where drain risers cross the row.
 #
 # row: dict with cell prefix, kind, finger w and l, unit order, centre (x y),
-# nets {A drain, B drain, supply}, tracks {net {low high}} relative to the
-# row centre, and gate style "shared" (metal 1 straps on both ends) or
-# "split" (A gates to a metal 2 strap on top, B gates to one below).
+# nets {A drain, B drain, supply}, drain tracks {net {low high}} relative to
+# the row centre, gaps {{x1 x2} ...} in the plate, and gate style "shared"
+# (Metal1 and Metal2 straps on both ends) or "split" (A gates to a Metal2
+# strap on top, B gates to one below). Returns a dict of the row's edges.
 
 proc mos_row {row} {
     dict with row {}
     set pitch [expr {$l + 0.38}]
     set half_w [expr {$w / 2.0}]
+    set contacted [expr {($w - 0.14) * $::coverage / 200.0}]
+    set band_low [expr {$contacted - 0.1 + 0.25}]
+    set band_high [expr {$half_w - 0.12}]
+    set source_end [expr {$half_w - 0.05}]
 
     set bare [list w $w l $l topc 1 botc 1 viagate 0 viasrc 0 viadrn 0 diffcov $::coverage]
     device ${prefix}_unit $kind [concat $bare nf 2]
@@ -168,29 +265,106 @@ proc mos_row {row} {
     set x_end [expr {$x0 + 2 * ($units - 1) * $pitch}]
     lappend strips [list [expr {$x_end + $pitch}] supply] [list [expr {$x_end + 2 * $pitch}] supply]
     place ${prefix}_dummy [expr {$x_end + 1.5 * $pitch}] $y
-
-    # strips to tracks
     set x_left [expr {$x0 - 2 * $pitch}]
     set x_right [expr {$x_end + 2 * $pitch}]
+
+    # drain tracks
     foreach {net span} $tracks {
         lassign $span low high
         rect m3 [expr {$x_left - 0.3}] [expr {$y + $low}] [expr {$x_right + 0.3}] [expr {$y + $high}]
     }
+
+    # strips
     foreach strip $strips {
         lassign $strip xs role
         set net [dict get $nets $role]
-        lassign [dict get $tracks $net] low high
-        via 1 [expr {$xs - 0.1}] [expr {$y + $low + 0.1}] [expr {$xs + 0.1}] [expr {$y + $high - 0.1}]
-        set middle [expr {$y + ($low + $high) / 2}]
-        rect m2 [expr {$xs - 0.15}] [expr {$middle - 0.26}] [expr {$xs + 0.15}] [expr {$middle + 0.26}]
-        rect via2 [expr {$xs - 0.1}] [expr {$y + $low + 0.1}] [expr {$xs + 0.1}] [expr {$y + $high - 0.1}]
+        if {$role eq "supply"} {
+            rect m1 [expr {$xs - 0.15}] [expr {$y - $source_end}] [expr {$xs + 0.15}] [expr {$y + $source_end}]
+            foreach sign {1 -1} {
+                set y1 [expr {$y + $sign * ($band_low + 0.06)}]
+                set y2 [expr {$y + $sign * ($band_high - 0.06)}]
+                via_row 1 [expr {$xs - 0.1}] [expr {min($y1, $y2)}] [expr {$xs + 0.1}] [expr {max($y1, $y2)}]
+            }
+        } else {
+            lassign [dict get $tracks $net] low high
+            rect m2 [expr {$xs - 0.15}] [expr {$y + $low + 0.04}] [expr {$xs + 0.15}] [expr {$y + $high - 0.04}]
+            via_row 1 [expr {$xs - 0.1}] [expr {$y + $low + 0.1}] [expr {$xs + 0.1}] [expr {$y + $high - 0.1}]
+            via_row 2 [expr {$xs - 0.1}] [expr {$y + $low + 0.1}] [expr {$xs + 0.1}] [expr {$y + $high - 0.1}]
+        }
     }
+
+    # current paths of the middle strips: one source strip into one band,
+    # and one drain strip of each device into its track
+    set units_of [dict create A 0 B 0]
+    foreach device $order {
+        dict incr units_of $device
+    }
+    set middle [expr {[llength $strips] / 2}]
+    foreach role {supply A B} {
+        for {set k 0} {$k < [llength $strips]} {incr k} {
+            set index [expr {$middle + ($k % 2 ? ($k + 1) / 2 : -$k / 2)}]
+            lassign [lindex $strips $index] xs strip_role
+            if {$strip_role eq $role} {
+                break
+            }
+        }
+        if {$strip_role ne $role} {
+            continue
+        }
+        set devices [dict get $currents $role]
+        if {$role eq "supply"} {
+            set share [expr {1.0 / $units}]
+            current_path ${prefix}_source Metal1 [expr {$xs - 0.3}] [expr {$y + $band_low - 0.2}] [expr {$xs + 0.3}] [expr {$y + $band_low - 0.1}] y $devices $share
+            current_path ${prefix}_source Via1 [expr {$xs - 0.3}] [expr {$y + $band_low}] [expr {$xs + 0.3}] [expr {$y + $band_high}] - $devices $share
+        } else {
+            set net [dict get $nets $role]
+            lassign [dict get $tracks $net] low high
+            set share [expr {1.0 / [dict get $units_of $role]}]
+            current_path ${prefix}_drain_$net Metal1 [expr {$xs - 0.3}] [expr {$y + $high + 0.05}] [expr {$xs + 0.3}] [expr {$y + $high + 0.15}] y $devices $share
+            current_path ${prefix}_drain_$net Via1 [expr {$xs - 0.3}] [expr {$y + $low}] [expr {$xs + 0.3}] [expr {$y + $high}] - $devices $share
+            current_path ${prefix}_drain_$net Via2 [expr {$xs - 0.3}] [expr {$y + $low}] [expr {$xs + 0.3}] [expr {$y + $high}] - $devices $share
+        }
+    }
+
+    # supply bands and plate
+    set band_x1 [expr {$x_left - 0.2}]
+    set band_x2 [expr {$x_right + 0.2}]
+    set devices [dict get $currents supply]
+    foreach layer {Via2 Via3 Via4} {
+        current_path ${prefix}_bands $layer $band_x1 [expr {$y + $band_low}] $band_x2 [expr {$y + $band_high}] - $devices 0.5
+    }
+    set x_cut [expr {$x_left - 0.35}]
+    current_path ${prefix}_plate Metal5 [expr {$x_cut - 0.1}] [expr {$y - $band_high - 0.01}] [expr {$x_cut + 0.1}] [expr {$y + $band_high + 0.01}] x $devices 0.5
+    set plate_parts [segments $plate_x1 $plate_x2 $gaps]
+    foreach sign {1 -1} {
+        set y1 [expr {$y + $sign * $band_low}]
+        set y2 [expr {$y + $sign * $band_high}]
+        set low [expr {min($y1, $y2)}]
+        set high [expr {max($y1, $y2)}]
+        rect m2 $band_x1 $low $band_x2 $high
+        rect m3 $band_x1 $low $band_x2 $high
+        via_row 2 [expr {$band_x1 + 0.06}] [expr {$low + 0.06}] [expr {$band_x2 - 0.06}] [expr {$high - 0.06}]
+        foreach part [segments $band_x1 $band_x2 $gaps] {
+            lassign $part part_x1 part_x2
+            via_row 3 [expr {$part_x1 + 0.06}] [expr {$low + 0.06}] [expr {$part_x2 - 0.06}] [expr {$high - 0.06}]
+            via_row 4 [expr {$part_x1 + 0.06}] [expr {$low + 0.06}] [expr {$part_x2 - 0.06}] [expr {$high - 0.06}]
+        }
+    }
+    # Metal4 over the bands only, so that the drain tracks see Metal5 above
+    foreach part $plate_parts {
+        lassign $part part_x1 part_x2
+        foreach sign {1 -1} {
+            set y1 [expr {$y + $sign * $band_low}]
+            set y2 [expr {$y + $sign * $band_high}]
+            rect m4 $part_x1 [expr {min($y1, $y2)}] $part_x2 [expr {max($y1, $y2)}]
+        }
+    }
+    rect m5 $plate_x1 [expr {$y - $band_high}] $plate_x2 [expr {$y + $band_high}]
 
     # dummy gates tied to the outer strip through their lower contacts
     set pad_low [expr {$half_w + 0.14}]
     set pad_high [expr {$half_w + 0.30}]
-    foreach {outer gate} [list [expr {$x_left}] [expr {$x_left + $pitch / 2}] \
-                               [expr {$x_right}] [expr {$x_right - $pitch / 2}]] {
+    foreach {outer gate} [list $x_left [expr {$x_left + $pitch / 2}] $x_right [expr {$x_right - $pitch / 2}]] {
         rect m1 [expr {$outer - 0.15}] [expr {$y - $pad_high}] [expr {$outer + 0.15}] $y
         if {$outer < $gate} {
             rect m1 [expr {$outer - 0.15}] [expr {$y - $pad_high}] [expr {$gate + 0.13}] [expr {$y - $pad_low}]
@@ -217,12 +391,45 @@ proc mos_row {row} {
     # gates
     set g_first [lindex $gates 0 0]
     set g_last [lindex $gates end 0]
-    if {$gate_style eq "shared"} {
-        rect m1 [expr {$g_first - 0.15}] [expr {$y + $pad_low}] [expr {$g_last + 0.15}] [expr {$y + $pad_high + 0.4}]
-        rect m1 [expr {$g_first - 0.15}] [expr {$y - $pad_high - 0.4}] [expr {$g_last + 0.15}] [expr {$y - $pad_low}]
+    if {$gate_style in {shared wall}} {
+        set strap_low $pad_low
+        set strap_high [expr {$pad_high + 0.4}]
+        # The wall above the Metal2 strap stands 0.6 um off the supply
+        # plates, which keeps the coupling of x to vss down.
+        set wall_low [expr {$pad_low + 0.5}]
+        set wall_high [expr {$gate_style eq "wall" ? $pad_low + 1.86 : $strap_high}]
+        foreach sign {1 -1} {
+            set y1 [expr {$y + $sign * $strap_low}]
+            set y2 [expr {$y + $sign * $strap_high}]
+            set y3 [expr {$y + $sign * $wall_high}]
+            set low [expr {min($y1, $y2)}]
+            set high [expr {max($y1, $y2)}]
+            rect m1 [expr {$g_first - 0.15}] $low [expr {$g_last + 0.15}] $high
+            rect m2 [expr {$g_first - 0.15}] [expr {min($y1, $y3)}] [expr {$g_last + 0.15}] [expr {max($y1, $y3)}]
+            via_row 1 [expr {$g_first - 0.1}] [expr {($low + $high) / 2 - 0.1}] [expr {$g_last + 0.1}] [expr {($low + $high) / 2 + 0.1}]
+            if {$gate_style eq "wall"} {
+                # Metal3 to Metal5 over the strap, cut on Metal4 where risers cross
+                set y4 [expr {$y + $sign * $wall_low}]
+                set low [expr {min($y4, $y3)}]
+                set high [expr {max($y4, $y3)}]
+                set wall_x1 [expr {$g_first - 0.15}]
+                set wall_x2 [expr {$g_last + 0.15}]
+                foreach layer {m3 m5} {
+                    rect $layer $wall_x1 $low $wall_x2 $high
+                }
+                via_row 2 [expr {$wall_x1 + 0.06}] [expr {$low + 0.06}] [expr {$wall_x2 - 0.06}] [expr {$high - 0.06}]
+                foreach part [segments $wall_x1 $wall_x2 $gaps] {
+                    lassign $part part_x1 part_x2
+                    rect m4 $part_x1 $low $part_x2 $high
+                    via_row 3 [expr {$part_x1 + 0.06}] [expr {$low + 0.06}] [expr {$part_x2 - 0.06}] [expr {$high - 0.06}]
+                    via_row 4 [expr {$part_x1 + 0.06}] [expr {$low + 0.06}] [expr {$part_x2 - 0.06}] [expr {$high - 0.06}]
+                }
+            }
+        }
+        set strap_high $wall_high
     } else {
         set strap_low [expr {$pad_low + 0.41}]
-        set strap_high [expr {$pad_low + 0.81}]
+        set strap_high [expr {$pad_low + 2.01}]
         foreach gate $gates {
             lassign $gate xg device
             set sign [expr {$device eq "A" ? 1 : -1}]
@@ -231,23 +438,33 @@ proc mos_row {row} {
             rect m1 [expr {$xg - 0.13}] [expr {min($y_pad, $y_via)}] [expr {$xg + 0.13}] [expr {max($y_pad, $y_via)}]
             via 1 [expr {$xg - 0.1}] [expr {$y_via - 0.1}] [expr {$xg + 0.1}] [expr {$y_via + 0.1}]
         }
-        rect m2 [expr {$x_left - 0.3}] [expr {$y + $strap_low}] [expr {$x_right + 0.3}] [expr {$y + $strap_high}]
-        rect m2 [expr {$x_left - 0.3}] [expr {$y - $strap_high}] [expr {$x_right + 0.3}] [expr {$y - $strap_low}]
+        # Metal2 and Metal3 straps, so that the far gates see little resistance
+        foreach sign {1 -1} {
+            set y1 [expr {$y + $sign * $strap_low}]
+            set y2 [expr {$y + $sign * $strap_high}]
+            set low [expr {min($y1, $y2)}]
+            set high [expr {max($y1, $y2)}]
+            rect m2 [expr {$x_left - 0.3}] $low [expr {$x_right + 0.3}] $high
+            rect m3 [expr {$x_left - 0.3}] $low [expr {$x_right + 0.3}] $high
+            via_row 2 [expr {$x_left - 0.24}] [expr {$low + 0.06}] [expr {$x_right + 0.24}] [expr {$high - 0.06}]
+        }
     }
-    return [list $x_left $x_right $g_first $g_last]
+    return [dict create left $x_left right $x_right g_first $g_first g_last $g_last \
+        strap_low $strap_low strap_high $strap_high band_high $band_high half_w $half_w]
 }
 
-# Metal 3 tracks across a row of finger width w, listed from the top. They
-# stay inside the contacted part of the strips, 0.5 um apart.
-proc row_tracks {w nets} {
-    set span [expr {($w - 0.14) * $::coverage / 200.0 - 0.1}]
+# Drain tracks over the middle of a row, listed from the top. Each is as
+# narrow as its current allows and stands well off the supply bands, because
+# a drain track's coupling to the bands and plates loads y and z.
+proc row_tracks {nets} {
+    set width $::track_w
+    set gap 0.6
     set count [llength $nets]
-    set height [expr {floor((2 * $span - 0.5 * ($count - 1)) / $count * 100) / 100.0}]
+    set high [expr {($count * $width + ($count - 1) * $gap) / 2}]
     set tracks {}
-    set high $span
     foreach net $nets {
-        dict set tracks $net [list [expr {$high - $height}] $high]
-        set high [expr {$high - $height - 0.5}]
+        dict set tracks $net [list [expr {$high - $width}] $high]
+        set high [expr {$high - $width - $gap}]
     }
     return $tracks
 }
@@ -257,32 +474,104 @@ proc track_middle {tracks net} {
     return [expr {($low + $high) / 2}]
 }
 
-# Via 3 from a row's track up to a metal 4 strap at x, inside the track
-proc track_via {x y_row span} {
+# Metal4 drain riser at x joined to a row's track by a via array
+proc riser_via {x y_row span} {
     lassign $span low high
-    set middle [expr {$y_row + ($low + $high) / 2}]
-    set half [expr {min(0.3, ($high - $low) / 2 - 0.1)}]
-    via 3 [expr {$x - 0.2}] [expr {$middle - $half}] [expr {$x + 0.2}] [expr {$middle + $half}]
+    set half [expr {$::drain_riser_w / 2 - 0.06}]
+    via 3 [expr {$x - $half}] [expr {$y_row + $low + 0.06}] [expr {$x + $half}] [expr {$y_row + $high - 0.06}]
 }
 
-# Supply track of a row to its tap row: metal 3 out of the row, metal 4 along
-proc supply_link {x x_row y_row span y_tap} {
+# Current paths of a drain riser and of the drain track on each side of it.
+# The track beside the riser carries the current of that side's units.
+proc drain_paths {prefix net order device devices x_row pitch y_row span x_riser} {
+    set units [llength $order]
+    set x0 [expr {$x_row - ($units - 1) * $pitch}]
+    set left 0
+    set right 0
+    set total 0
+    for {set j 0} {$j < $units} {incr j} {
+        if {[lindex $order $j] ne $device} {
+            continue
+        }
+        incr total
+        if {$x0 + 2 * $j * $pitch < $x_riser} {
+            incr left
+        } else {
+            incr right
+        }
+    }
     lassign $span low high
-    set middle [expr {$y_row + ($low + $high) / 2}]
-    rect m3 [expr {$x - 0.3}] [expr {$y_row + $low}] $x_row [expr {$y_row + $high}]
-    rect m4 [expr {$x - 0.3}] [expr {min($middle, $y_tap) - 0.3}] [expr {$x + 0.3}] [expr {max($middle, $y_tap) + 0.3}]
-    track_via $x $y_row $span
-    stack $x $y_tap 1 4
+    set half [expr {$::drain_riser_w / 2}]
+    foreach side {-1 1} count [list $left $right] {
+        set x [expr {$x_riser + $side * ($half + 0.5)}]
+        current_path ${prefix}_track_$net Metal3 [expr {$x - 0.1}] [expr {$y_row + $low - 0.01}] [expr {$x + 0.1}] [expr {$y_row + $high + 0.01}] x $devices [expr {double($count) / $total}]
+    }
+    current_path ${prefix}_riser_$net Via3 [expr {$x_riser - $half}] [expr {$y_row + $low}] [expr {$x_riser + $half}] [expr {$y_row + $high}] - $devices 1.0
 }
 
-# Metal 2 bar beside a row with shared gates, tied to both gate straps
-proc gate_bar {x_bar x_gate y_row w} {
-    set strap [expr {$w / 2 + 0.54}]
-    rect m2 [expr {$x_bar - 0.25}] [expr {$y_row - $strap - 0.3}] [expr {$x_bar + 0.25}] [expr {$y_row + $strap + 0.3}]
+# Metal4 riser cross-section at height y
+proc riser_path {name x y devices} {
+    set half [expr {$::drain_riser_w / 2}]
+    current_path $name Metal4 [expr {$x - $half - 0.01}] [expr {$y - 0.1}] [expr {$x + $half + 0.01}] [expr {$y + 0.1}] y $devices 1.0
+}
+
+# Metal2 bar beside a row with shared gates, joining both gate straps
+proc gate_bar {x1 x2 y_row edges} {
+    set strap_high [dict get $edges strap_high]
+    rect m2 $x1 [expr {$y_row - $strap_high}] $x2 [expr {$y_row + $strap_high}]
+    set g_first [dict get $edges g_first]
+    set g_last [dict get $edges g_last]
+    set strap_low [dict get $edges strap_low]
     foreach sign {1 -1} {
-        set y_via [expr {$y_row + $sign * ($strap + 0.1)}]
-        via 1 [expr {$x_gate - 0.1}] [expr {$y_via - 0.1}] [expr {$x_gate + 0.1}] [expr {$y_via + 0.1}]
-        rect m2 [expr {min($x_bar, $x_gate - 0.15)}] [expr {$y_via - 0.2}] [expr {max($x_bar, $x_gate + 0.15)}] [expr {$y_via + 0.2}]
+        set y1 [expr {$y_row + $sign * $strap_low}]
+        set y2 [expr {$y_row + $sign * $strap_high}]
+        rect m2 [expr {min($x1, $g_first)}] [expr {min($y1, $y2)}] [expr {max($x2, $g_last)}] [expr {max($y1, $y2)}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Supply trunks and straps
+# ------------------------------------------------------------------------------
+# A Metal5 trunk at each end of a row takes the row's Metal4 plate through a
+# via array. The trunks stand over the tap ring's sides and meet a Metal5
+# strap over the ring's outer long side, which carries the port label.
+
+proc trunk {x1 x2 y_row band_high y_strap} {
+    rect m5 $x1 [expr {min($y_row - $band_high, $y_strap)}] $x2 [expr {max($y_row + $band_high, $y_strap)}]
+    via 4 [expr {$x1 + 0.1}] [expr {$y_row - $band_high + 0.1}] [expr {$x2 - 0.1}] [expr {$y_row + $band_high - 0.1}]
+}
+
+# Trunks at both ends of a row, over the ring sides at ring_left and
+# ring_right, and the strap over the ring side at y_strap that joins them
+proc supply_frame {net ring_left ring_right y_row band_high y_strap devices} {
+    set half [expr {$::trunk_w / 2}]
+    foreach ring_x [list $ring_left $ring_right] {
+        set centre [expr {$ring_x + $::ring_w / 2}]
+        trunk [expr {$centre - $half}] [expr {$centre + $half}] $y_row $band_high $y_strap
+    }
+    set x1 [expr {$ring_left + $::ring_w / 2 - $half}]
+    set x2 [expr {$ring_right + $::ring_w / 2 + $half}]
+    set strap_half [expr {$::strap_w / 2}]
+    rect m5 $x1 [expr {$y_strap - $strap_half}] $x2 [expr {$y_strap + $strap_half}]
+    ring_strap $ring_left [expr {$ring_right + $::ring_w}] $y_strap
+
+    # each trunk and each half of the strap carries half the row's current
+    set y_half [expr {($y_row + $y_strap) / 2}]
+    current_path ${net}_trunk Metal5 [expr {$x1 - 0.01}] [expr {$y_half - 0.1}] [expr {$x1 + $::trunk_w + 0.01}] [expr {$y_half + 0.1}] y $devices 0.5
+    current_path ${net}_trunk Via4 $x1 [expr {$y_row - $band_high}] [expr {$x1 + $::trunk_w}] [expr {$y_row + $band_high}] - $devices 0.5
+    set x_half [expr {$x1 + $::trunk_w + 1.0}]
+    current_path ${net}_strap Metal5 [expr {$x_half - 0.1}] [expr {$y_strap - $strap_half - 0.01}] [expr {$x_half + 0.1}] [expr {$y_strap + $strap_half + 0.01}] x $devices 0.5
+    return [list $x1 $x2]
+}
+
+# Ring side under a strap, taken up to Metal5 by via arrays every 6 um
+proc ring_strap {x1 x2 y_ring} {
+    set half [expr {$::ring_w / 2}]
+    set count [expr {int(($x2 - $x1 - 2.0) / 6.0) + 1}]
+    set step [expr {$count > 1 ? ($x2 - $x1 - 2.0) / ($count - 1) : 0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set xs [expr {$x1 + 1.0 + $i * $step}]
+        stack [expr {$xs - 0.6}] [expr {$y_ring - $half + 0.1}] [expr {$xs + 0.6}] [expr {$y_ring + $half - 0.1}] 1 5
     }
 }
 
@@ -298,14 +587,25 @@ proc mim {cell w l} {
     device $cell cap_cmim [list w $w l $l]
 }
 
+# Metal2 tab from a resistor's contact head (the generator's Metal2) out to
+# y_contact + sign * length
+proc resistor_tab {x y_contact sign width length} {
+    set half [expr {$width / 2}]
+    set y_far [expr {$y_contact + $sign * $length}]
+    rect m2 [expr {$x - $half}] [expr {min($y_contact, $y_far)}] [expr {$x + $half}] [expr {max($y_contact, $y_far)}]
+}
+
 # ==============================================================================
 # pail_input
 # ==============================================================================
 # Two MIMs stacked on the left with their bias resistors outside them, the
-# transistor rows on the right. Node x joins the MIM top plates in the gap
-# between the plates, level with the nmos row.
+# transistor rows on the right: pmos on top in an n-well ring, nmos level
+# with the gap between the MIMs, Rf1 and Rf2 below it, all nmos parts in one
+# p+ guard ring with a tap row between the nmos row and the resistors. Node x
+# joins the MIM top plates on TopMetal1 in the gap between the plates.
 
 set cell pail_input
+file delete $out_dir/$cell.paths
 
 mim input_mim $input_mim_w $input_mim_l
 resistor input_rf_rppd rppd $input_rf_w $input_rf_l
@@ -327,66 +627,123 @@ set n_w [expr {$input_nmos_w / $input_nmos_ng}]
 set p_w [expr {$input_pmos_w / $input_pmos_ng}]
 set n_units_each [expr {$input_nmos_ng / 2}]
 set p_units_each [expr {$input_pmos_ng / 2}]
-set n_tracks [row_tracks $n_w {y1 y2 vss}]
-set p_tracks [row_tracks $p_w {vddi y1 y2}]
+set n_tracks [row_tracks {y1 y2}]
+set p_tracks [row_tracks {y1 y2}]
+set n_pitch [expr {$input_nmos_l + 0.38}]
+set p_pitch [expr {$input_pmos_l + 0.38}]
 
-set xc [expr {$plate_right + 6.5 + ($p_units_each * 2 + 1) * ($input_pmos_l + 0.38)}]
-set yn $y_mid
-set yp [expr {$yn + $n_w / 2 + $p_w / 2 + 2.5}]
+# The wider pmos row sets the centre: its left end leaves room for the gate
+# stacks, the x stack and the vddi trunk.
+set xc [expr {$plate_right + 11.5 + ($p_units_each * 2 + 1) * $p_pitch}]
+set n_left [expr {$xc - ($n_units_each * 2 + 1) * $n_pitch}]
+set n_right [expr {$xc + ($n_units_each * 2 + 1) * $n_pitch}]
+set p_left [expr {$xc - ($p_units_each * 2 + 1) * $p_pitch}]
+set p_right [expr {$xc + ($p_units_each * 2 + 1) * $p_pitch}]
+
+# The pmos row lies level with the gap between the MIMs, so that each gate
+# strap meets its own MIM's bottom plate. The nmos row lies below it.
+set yp $y_mid
+set n_half [expr {$n_w / 2}]
+set p_half [expr {$p_w / 2}]
+set n_gate_top [expr {$n_half + 2.00}]
+set p_gate_top [expr {$p_half + 2.15}]
+
+# nwell ring around the pmos row, ptap ring top side above the nmos row
+set p_ring_top [expr {$yp + $p_gate_top + $ring_gap + $ring_w}]
+set p_ring_bottom [expr {$yp - $p_gate_top - $ring_gap - $ring_w}]
+set n_ring_top [expr {$p_ring_bottom - $row_gap - 0.5}]
+set yn [expr {$n_ring_top - $ring_w - $ring_gap - $n_gate_top}]
+
+# tap row below the nmos row, then Rf
 set rf_pitch 4.0
 set rf1_x [expr {$xc - $rf_pitch / 2}]
 set rf2_x [expr {$xc + $rf_pitch / 2}]
 set rf_half [expr {$input_rf_l / 2 + 0.43}]
-set rf_y [expr {$yn - $n_w / 2 - 1.8 - $rf_half}]
+set rf_contact [expr {$input_rf_l / 2 + 0.2 + 0.04}]
+set tap_row_top [expr {$yn - $n_gate_top - $ring_gap}]
+set rf_y [expr {$tap_row_top - $ring_w - $ring_gap - $rf_half}]
+set n_ring_bottom [expr {$rf_y - $rf_contact - 3.0 - $ring_w}]
+
+# trunks at the row ends, over the ring sides
+set n_ring_left [expr {$n_left - 3.0 - $ring_w / 2}]
+set n_ring_right [expr {$n_right + 3.0 + $ring_w / 2}]
+set p_ring_left [expr {$p_left - 3.0 - $ring_w / 2}]
+set p_ring_right [expr {$p_right + 3.0 + $ring_w / 2}]
+
+set riser_half [expr {$drain_riser_w / 2}]
+set gaps [list [list [expr {$rf1_x - $riser_half - 0.4}] [expr {$rf2_x + $riser_half + 0.4}]]]
 
 # ------------------------------------------------------------------------------
 # Transistor rows
 # ------------------------------------------------------------------------------
-set nmos_row [mos_row [dict create top $cell prefix input_nmos kind sg13_lv_nmos \
+set n_edges [mos_row [dict create top $cell prefix input_nmos kind sg13_lv_nmos \
     w $n_w l $input_nmos_l order [centroid_order $n_units_each] x $xc y $yn \
-    nets {A y1 B y2 supply vss} \
-    tracks $n_tracks gate_style shared]]
-set pmos_row [mos_row [dict create top $cell prefix input_pmos kind sg13_lv_pmos \
+    nets {A y1 B y2 supply vss} tracks $n_tracks gate_style wall gaps $gaps \
+    currents {A xin.xmn1 B xin.xmn2 supply xin.xmn1,xin.xmn2} \
+    plate_x1 [expr {$n_ring_left - $trunk_w / 2 + $ring_w / 2}] \
+    plate_x2 [expr {$n_ring_right + $trunk_w / 2 - $ring_w / 2}]]]
+set p_edges [mos_row [dict create top $cell prefix input_pmos kind sg13_lv_pmos \
     w $p_w l $input_pmos_l order [centroid_order $p_units_each] x $xc y $yp \
-    nets {A y1 B y2 supply vddi} \
-    tracks $p_tracks gate_style split]]
-lassign $nmos_row n_left n_right n_gate_first n_gate_last
-lassign $pmos_row p_left p_right
-
-# nwell and taps
-set p_pad_low [expr {$p_w / 2 + 0.14}]
-set ntap_y [expr {$yp + $p_pad_low + 1.45}]
-set supply_x [expr {$p_left - 1.6}]
-rect nwell [expr {$supply_x - 1.2}] [expr {$yp - $p_w / 2 - 0.6}] [expr {$p_right + 1.2}] [expr {$ntap_y + 1.3}]
-tap n [expr {$supply_x - 0.6}] [expr {$ntap_y + 0.1}] [expr {$p_right + 0.6}] [expr {$ntap_y + 0.9}]
-set ptap_y [expr {$rf_y - $rf_half - 1.9}]
-tap p [expr {$supply_x - 0.6}] [expr {$ptap_y + 0.1}] [expr {$p_right + 0.6}] [expr {$ptap_y + 0.9}]
+    nets {A y1 B y2 supply vddi} tracks $p_tracks gate_style split gaps $gaps \
+    currents {A xin.xmp1 B xin.xmp2 supply xin.xmp1,xin.xmp2} \
+    plate_x1 [expr {$p_ring_left - $trunk_w / 2 + $ring_w / 2}] \
+    plate_x2 [expr {$p_ring_right + $trunk_w / 2 - $ring_w / 2}]]]
 
 # ------------------------------------------------------------------------------
-# Feedback resistors, x ends up
+# Wells and tap rings
 # ------------------------------------------------------------------------------
+tap_ring p $n_ring_left $n_ring_bottom [expr {$n_ring_right + $ring_w}] $n_ring_top
+tap p $n_ring_left [expr {$tap_row_top - $ring_w}] [expr {$n_ring_right + $ring_w}] $tap_row_top
+rect nwell [expr {$p_ring_left - 0.6}] [expr {$p_ring_bottom - 0.6}] [expr {$p_ring_right + $ring_w + 0.6}] [expr {$p_ring_top + 0.6}]
+tap_ring n $p_ring_left $p_ring_bottom [expr {$p_ring_right + $ring_w}] $p_ring_top
+
+# ------------------------------------------------------------------------------
+# Supplies: trunks at both row ends and a strap over each ring's outer side
+# ------------------------------------------------------------------------------
+set vss_y [expr {$n_ring_bottom + $ring_w / 2}]
+set vddi_y [expr {$p_ring_top - $ring_w / 2}]
+lassign [supply_frame input_vss $n_ring_left $n_ring_right $yn [dict get $n_edges band_high] $vss_y xin.xmn1,xin.xmn2] vss_x1 vss_x2
+supply_frame input_vddi $p_ring_left $p_ring_right $yp [dict get $p_edges band_high] $vddi_y xin.xmp1,xin.xmp2
+
+# ------------------------------------------------------------------------------
+# Feedback resistors, x ends up, and the drain risers
+# ------------------------------------------------------------------------------
+# Each riser carries its inverter's drain current from the pmos track to the
+# nmos track and takes the y end of its Rf at the bottom.
 place input_rf_rppd $rf1_x $rf_y
 place input_rf_rppd $rf2_x $rf_y
-set rf_contact [expr {$input_rf_l / 2 + 0.2 + 0.04}]
-set n_pad_low [expr {$n_w / 2 + 0.14}]
+set n_strap_low [dict get $n_edges strap_low]
 foreach rf_x [list $rf1_x $rf2_x] net {y1 y2} {
-    rect m1 [expr {$rf_x - 0.5}] [expr {$rf_y + $rf_contact}] [expr {$rf_x + 0.5}] [expr {$yn - $n_pad_low - 0.1}]
-    stack $rf_x [expr {$rf_y - $rf_contact - 0.1}] 2 4
-    set ptrack_y [track_middle $p_tracks $net]
-    rect m4 [expr {$rf_x - 0.3}] [expr {$rf_y - $rf_contact - 0.4}] [expr {$rf_x + 0.3}] [expr {$yp + $ptrack_y + 0.4}]
-    track_via $rf_x $yn [dict get $n_tracks $net]
-    track_via $rf_x $yp [dict get $p_tracks $net]
+    set y_top [expr {$rf_y + $rf_contact}]
+    resistor_tab $rf_x $y_top 1 1.4 [expr {$yn - $n_strap_low - $y_top}]
+
+    set y_stack [expr {$rf_y - $rf_contact - 1.5}]
+    resistor_tab $rf_x [expr {$rf_y - $rf_contact}] -1 1.4 2.1
+    stack [expr {$rf_x - 0.6}] [expr {$y_stack - 0.6}] [expr {$rf_x + 0.6}] [expr {$y_stack + 0.6}] 2 4
+    set ptrack [dict get $p_tracks $net]
+    rect m4 [expr {$rf_x - $riser_half}] [expr {$y_stack - 0.7}] [expr {$rf_x + $riser_half}] [expr {$yp + [lindex $ptrack 1]}]
+    riser_via $rf_x $yn [dict get $n_tracks $net]
+    riser_via $rf_x $yp $ptrack
+}
+
+# The pmos drain current of each inverter runs down its riser to the nmos
+foreach rf_x [list $rf1_x $rf2_x] net {y1 y2} device {A B} index {1 2} {
+    set n_order [centroid_order $n_units_each]
+    set p_order [centroid_order $p_units_each]
+    drain_paths input_nmos $net $n_order $device xin.xmn$index $xc $n_pitch $yn [dict get $n_tracks $net] $rf_x
+    drain_paths input_pmos $net $p_order $device xin.xmp$index $xc $p_pitch $yp [dict get $p_tracks $net] $rf_x
+    riser_path input_riser_$net $rf_x [expr {($n_ring_top + $p_ring_bottom) / 2}] xin.xmp$index
 }
 
 # ------------------------------------------------------------------------------
 # Dummy resistors beside Rf1 and Rf2
 # ------------------------------------------------------------------------------
-# Both ends of a dummy reach the ptap row by a Metal1 strip on its outer side,
-# to keep vss metal away from node x.
+# Both ends of a dummy reach the ring's bottom side by a Metal1 strip on its
+# outer side, to keep vss metal away from node x.
 foreach {dummy_x side} [list [expr {$rf1_x - $rf_pitch}] -1 [expr {$rf2_x + $rf_pitch}] 1] {
     place input_rf_rppd $dummy_x $rf_y
     set strip_x [expr {$dummy_x + $side * 1.6}]
-    rect m1 [expr {$strip_x - 0.3}] [expr {$ptap_y + 0.1}] [expr {$strip_x + 0.3}] [expr {$rf_y + $rf_contact + 0.145}]
+    rect m1 [expr {$strip_x - 0.3}] [expr {$n_ring_bottom + 0.1}] [expr {$strip_x + 0.3}] [expr {$rf_y + $rf_contact + 0.145}]
     foreach end {1 -1} {
         set y_end [expr {$rf_y + $end * $rf_contact}]
         rect m1 [expr {min($dummy_x, $strip_x)}] [expr {$y_end - 0.145}] [expr {max($dummy_x, $strip_x)}] [expr {$y_end + 0.145}]
@@ -396,32 +753,48 @@ foreach {dummy_x side} [list [expr {$rf1_x - $rf_pitch}] -1 [expr {$rf2_x + $rf_
 # ------------------------------------------------------------------------------
 # Node x: MIM top plates, nmos gates, Rf
 # ------------------------------------------------------------------------------
+# TopMetal1 joins both top plates in the gap and runs over the supply trunks
+# to a spine that falls to the nmos row's left end. Two TopMetal1 fingers from the spine lie
+# along the gate walls, which they join through a TopVia1 row over the whole
+# length.
 place input_mim $mim_x $mim2_y
 place input_mim $mim_x $mim1_y
-set x_stack [expr {$plate_right + 1.6}]
-rect m6 [expr {$mim_x + $top_plate_half - 4.0}] [expr {$y_mid - 2.6}] [expr {$x_stack + 0.95}] [expr {$y_mid + 2.6}]
-topvia $x_stack $y_mid
-stack $x_stack $y_mid 1 5
-set x_bar [expr {$n_left - 0.65}]
-rect m2 $x_stack [expr {$y_mid - 0.3}] $x_bar [expr {$y_mid + 0.3}]
-gate_bar $x_bar $n_gate_first $yn $n_w
+set spine_x1 [expr {$n_left - 4.0}]
+set spine_x2 [expr {$n_left - 1.0}]
+rect m6 [expr {$mim_x + $top_plate_half - 4.0}] [expr {$y_mid - 2.6}] $spine_x2 [expr {$y_mid + 2.6}]
+set wall_x1 [expr {[dict get $n_edges g_first] - 0.15}]
+set wall_x2 [expr {[dict get $n_edges g_last] + 0.15}]
+set wall_low [expr {[dict get $n_edges strap_low] + 0.5}]
+set wall_high [dict get $n_edges strap_high]
+foreach sign {1 -1} {
+    set y1 [expr {$yn + $sign * ($wall_low + 0.05)}]
+    set y2 [expr {$yn + $sign * ($wall_high - 0.05)}]
+    via_row 5 [expr {$wall_x1 + 0.05}] [expr {min($y1, $y2)}] [expr {$wall_x2 - 0.05}] [expr {max($y1, $y2)}]
+    set y3 [expr {$yn + $sign * ($wall_low - 0.35)}]
+    set y4 [expr {$yn + $sign * ($wall_high + 0.35)}]
+    rect m6 $spine_x1 [expr {min($y3, $y4)}] [expr {$wall_x2 + 0.4}] [expr {max($y3, $y4)}]
+}
+rect m6 $spine_x1 [expr {$yn - $wall_high - 0.35}] $spine_x2 [expr {$y_mid + 2.6}]
 
 # ------------------------------------------------------------------------------
 # Gate nodes g1 and g2: MIM bottom plates to the pmos gate straps
 # ------------------------------------------------------------------------------
-set p_strap [expr {$p_pad_low + 0.61}]
-set g1_x [expr {$plate_right + 1.4}]
-set g1_y [expr {$yp + $p_strap}]
-rect m5 [expr {$plate_right - 1.0}] [expr {$g1_y - 0.5}] [expr {$g1_x + 0.5}] [expr {$g1_y + 0.5}]
-stack $g1_x $g1_y 2 5
-rect m2 $g1_x [expr {$g1_y - 0.2}] [expr {$p_left - 0.2}] [expr {$g1_y + 0.2}]
-
-set g2_x [expr {$plate_right + 3.4}]
-set g2_y [expr {$yp - $p_strap}]
-rect m5 [expr {$plate_right - 1.0}] [expr {$mim2_y + 10.0}] [expr {$g2_x + 0.5}] [expr {$mim2_y + 11.0}]
-rect m5 [expr {$g2_x - 0.5}] [expr {$mim2_y + 10.0}] [expr {$g2_x + 0.5}] [expr {$g2_y + 0.5}]
-stack $g2_x $g2_y 2 5
-rect m2 $g2_x [expr {$g2_y - 0.2}] [expr {$p_left - 0.2}] [expr {$g2_y + 0.2}]
+# Each strap meets its own plate's edge, where a via array drops from the
+# bottom plate's Metal5 to the strap's Metal2 and Metal3.
+set p_strap_low [dict get $p_edges strap_low]
+set p_strap_high [dict get $p_edges strap_high]
+set g_stack_x [expr {$plate_right + 2.0}]
+foreach sign {1 -1} {
+    set g_y [expr {$yp + $sign * ($p_strap_low + $p_strap_high) / 2}]
+    set stack_y [expr {$g_y + $sign * 0.7}]
+    rect m5 [expr {$plate_right - 1.0}] [expr {$stack_y - 1.56}] [expr {$g_stack_x + 1.56}] [expr {$stack_y + 1.56}]
+    stack [expr {$g_stack_x - 1.5}] [expr {$stack_y - 1.5}] [expr {$g_stack_x + 1.5}] [expr {$stack_y + 1.5}] 2 5
+    set y1 [expr {$yp + $sign * $p_strap_low}]
+    set y2 [expr {$yp + $sign * $p_strap_high}]
+    foreach layer {m2 m3} {
+        rect $layer [expr {$g_stack_x - 1.5}] [expr {min($y1, $y2)}] [expr {$p_left - 0.3}] [expr {max($y1, $y2)}]
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Bias resistors and vbp
@@ -432,42 +805,48 @@ place input_rb_rhigh $rb_x $mim1_y
 place input_rb_rhigh $rb_x $mim2_y
 foreach {y_end y_plate} [list [expr {$mim1_y + $rb_contact}] $mim1_y [expr {$mim2_y - $rb_contact}] $mim2_y] {
     rect m2 [expr {$rb_x - 0.25}] [expr {$y_end - 0.25}] 3.6 [expr {$y_end + 0.25}]
-    stack 3.6 $y_end 2 5
-    rect m5 3.25 [expr {$y_end - 0.35}] 5.0 [expr {$y_end + 0.35}]
+    stack 3.3 [expr {$y_end - 0.3}] 3.9 [expr {$y_end + 0.3}] 2 5
+    rect m5 3.24 [expr {$y_end - 0.36}] 5.0 [expr {$y_end + 0.36}]
 }
 rect m2 [expr {$rb_x - 0.25}] [expr {$mim2_y + $rb_contact - 0.2}] [expr {$rb_x + 0.25}] [expr {$mim1_y - $rb_contact + 0.2}]
-pin vbp m2 [expr {$rb_x - 0.25}] [expr {$y_mid - 0.5}] [expr {$rb_x + 0.25}] [expr {$y_mid + 0.5}]
+stack [expr {$rb_x - 0.5}] [expr {$y_mid - 1.0}] [expr {$rb_x + 0.5}] [expr {$y_mid + 1.0}] 2 5
 
 # ------------------------------------------------------------------------------
-# Supplies
+# y1 and y2: nmos tracks out to Metal5 pads at the right edge
 # ------------------------------------------------------------------------------
-supply_link $supply_x $p_left $yp [dict get $p_tracks vddi] [expr {$ntap_y + 0.5}]
-supply_link $supply_x $n_left $yn [dict get $n_tracks vss] [expr {$ptap_y + 0.5}]
+set pad_x1 [expr {$vss_x2 + 1.0}]
+set pad_x2 [expr {$pad_x1 + 2.0}]
+foreach net {y1 y2} {
+    lassign [dict get $n_tracks $net] low high
+    rect m3 $n_right [expr {$yn + $low}] $pad_x2 [expr {$yn + $high}]
+    stack [expr {$pad_x1 + 0.1}] [expr {$yn + $low + 0.06}] [expr {$pad_x2 - 0.1}] [expr {$yn + $high - 0.06}] 3 5
+}
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-set edge [expr {$p_right + 1.5}]
-pin x m2 [expr {$x_bar - 0.25}] [expr {$y_mid - 0.3}] [expr {$x_bar + 0.25}] [expr {$y_mid + 0.3}]
+pin x m6 [expr {$mim_x + $top_plate_half - 3.0}] [expr {$y_mid - 1.0}] [expr {$mim_x + $top_plate_half - 1.0}] [expr {$y_mid + 1.0}]
 foreach net {y1 y2} {
     lassign [dict get $n_tracks $net] low high
-    rect m3 $n_right [expr {$yn + $low}] $edge [expr {$yn + $high}]
-    pin $net m3 [expr {$edge - 1.0}] [expr {$yn + $low}] $edge [expr {$yn + $high}]
+    pin $net m5 [expr {$pad_x1 + 0.1}] [expr {$yn + $low + 0.1}] [expr {$pad_x2 - 0.1}] [expr {$yn + $high - 0.1}]
 }
-set output_tracks $n_tracks
-pin vddi m1 [expr {$p_left - 0.6}] [expr {$ntap_y + 0.1}] [expr {$p_left + 1.0}] [expr {$ntap_y + 0.9}]
-pin vss m1 [expr {$p_left - 0.6}] [expr {$ptap_y + 0.1}] [expr {$p_left + 1.0}] [expr {$ptap_y + 0.9}]
+pin vbp m5 [expr {$rb_x - 0.5}] [expr {$y_mid - 1.0}] [expr {$rb_x + 0.5}] [expr {$y_mid + 1.0}]
+pin vddi m5 [expr {$xc - 2.0}] [expr {$vddi_y - 1.0}] [expr {$xc + 2.0}] [expr {$vddi_y + 1.0}]
+pin vss m5 [expr {$xc - 2.0}] [expr {$vss_y - 1.0}] [expr {$xc + 2.0}] [expr {$vss_y + 1.0}]
 
 gds write $out_dir/pail_input.magic.gds
+abstract
 
 # ==============================================================================
 # pail_combiner
 # ==============================================================================
-# Transistor rows on the left, level with the input stage's rows, so y1 and y2
-# arrive on metal 3 at the left edge. y2 climbs to TopMetal1 and crosses the
-# rows to the MIM top plate on the right.
+# Transistor rows on the left, each in its own ring like the input stage's,
+# Rz below the nmos row and the MIM on the right. y1 enters on the left to
+# the nmos gate bar, y2 crosses the rows on TopMetal1 between them to the
+# MIM top plate, and the bottom plate reaches the pmos gate bar on Metal2.
 
 set cell pail_combiner
+file delete $out_dir/$cell.paths
 
 mim combiner_mim $combiner_mim_w $combiner_mim_l
 resistor combiner_rz_rppd rppd $combiner_rz_w $combiner_rz_l
@@ -481,109 +860,149 @@ set n_w [expr {$combiner_nmos_w / $combiner_nmos_ng}]
 set p_w [expr {$combiner_pmos_w / $combiner_pmos_ng}]
 set n_units [expr {$combiner_nmos_ng / 2}]
 set p_units [expr {$combiner_pmos_ng / 2}]
+set n_pitch [expr {$combiner_nmos_l + 0.38}]
 set p_pitch [expr {$combiner_pmos_l + 0.38}]
+set n_half [expr {$n_w / 2}]
+set p_half [expr {$p_w / 2}]
+set n_gate_top [expr {$n_half + 0.70}]
+set p_gate_top [expr {$p_half + 0.70}]
 
-set xc [expr {4.0 + ($p_units + 1) * $p_pitch}]
+set xc [expr {12.0 + ($p_units + 1) * $p_pitch}]
+set n_left [expr {$xc - ($n_units + 1) * $n_pitch}]
+set n_right [expr {$xc + ($n_units + 1) * $n_pitch}]
+set p_left [expr {$xc - ($p_units + 1) * $p_pitch}]
+set p_right [expr {$xc + ($p_units + 1) * $p_pitch}]
+
 set yn $y_mid
-set yp [expr {$yn + $n_w / 2 + $p_w / 2 + 2.5}]
+set n_ring_top [expr {$yn + $n_gate_top + $ring_gap + $ring_w}]
+set p_ring_bottom [expr {$n_ring_top + $row_gap + 0.5}]
+set yp [expr {$p_ring_bottom + $ring_w + $ring_gap + $p_gate_top}]
+set p_ring_top [expr {$yp + $p_gate_top + $ring_gap + $ring_w}]
+set y2_y [expr {($n_ring_top + $p_ring_bottom) / 2}]
+
 set rz_half [expr {$combiner_rz_l / 2 + 0.43}]
 set rz_contact [expr {$combiner_rz_l / 2 + 0.24}]
-set rz_y [expr {$yn - $n_w / 2 - 1.8 - $rz_half}]
-set n_tracks [row_tracks $n_w {z vss}]
-set p_tracks [row_tracks $p_w {vddi z}]
+set tap_row_top [expr {$yn - $n_gate_top - $ring_gap}]
+set rz_y [expr {$tap_row_top - $ring_w - $ring_gap - $rz_half}]
+set n_ring_bottom [expr {$rz_y - $rz_contact - 5.5 - $ring_w}]
+
+set n_ring_left [expr {$n_left - 3.0 - $ring_w / 2}]
+set n_ring_right [expr {$n_right + 3.0 + $ring_w / 2}]
+set p_ring_left [expr {$p_left - 3.0 - $ring_w / 2}]
+set p_ring_right [expr {$p_right + 3.0 + $ring_w / 2}]
+
+set riser_half [expr {$drain_riser_w / 2}]
+set gaps [list [list [expr {$xc - $riser_half - 0.4}] [expr {$xc + $riser_half + 0.4}]]]
+set n_tracks [row_tracks {z}]
+set p_tracks [row_tracks {z}]
 
 # ------------------------------------------------------------------------------
 # Transistor rows
 # ------------------------------------------------------------------------------
-set nmos_row [mos_row [dict create top $cell prefix combiner_nmos kind sg13_lv_nmos \
+set n_edges [mos_row [dict create top $cell prefix combiner_nmos kind sg13_lv_nmos \
     w $n_w l $combiner_nmos_l order [lrepeat $n_units A] x $xc y $yn \
-    nets {A z supply vss} \
-    tracks $n_tracks gate_style shared]]
-set pmos_row [mos_row [dict create top $cell prefix combiner_pmos kind sg13_lv_pmos \
+    nets {A z supply vss} tracks $n_tracks gate_style shared gaps $gaps \
+    currents {A xcomb.xmn supply xcomb.xmn} \
+    plate_x1 [expr {$n_ring_left - $trunk_w / 2 + $ring_w / 2}] \
+    plate_x2 [expr {$n_ring_right + $trunk_w / 2 - $ring_w / 2}]]]
+set p_edges [mos_row [dict create top $cell prefix combiner_pmos kind sg13_lv_pmos \
     w $p_w l $combiner_pmos_l order [lrepeat $p_units A] x $xc y $yp \
-    nets {A z supply vddi} \
-    tracks $p_tracks gate_style shared]]
-lassign $nmos_row n_left n_right n_gate_first
-lassign $pmos_row p_left p_right p_gate_first p_gate_last
-
-# nwell and taps
-set supply_x [expr {$p_left - 1.6}]
-set ntap_y [expr {$yp + $p_w / 2 + 1.6}]
-rect nwell [expr {$supply_x - 1.2}] [expr {$yp - $p_w / 2 - 0.6}] [expr {$p_right + 1.2}] [expr {$ntap_y + 1.3}]
-tap n [expr {$supply_x - 0.6}] [expr {$ntap_y + 0.1}] [expr {$p_right + 0.6}] [expr {$ntap_y + 0.9}]
-set ptap_y [expr {$rz_y - $rz_half - 1.9}]
-tap p [expr {$supply_x - 0.6}] [expr {$ptap_y + 0.1}] [expr {$p_right + 0.6}] [expr {$ptap_y + 0.9}]
-supply_link $supply_x $p_left $yp [dict get $p_tracks vddi] [expr {$ntap_y + 0.5}]
-supply_link $supply_x $n_left $yn [dict get $n_tracks vss] [expr {$ptap_y + 0.5}]
+    nets {A z supply vddi} tracks $p_tracks gate_style shared gaps $gaps \
+    currents {A xcomb.xmp supply xcomb.xmp} \
+    plate_x1 [expr {$p_ring_left - $trunk_w / 2 + $ring_w / 2}] \
+    plate_x2 [expr {$p_ring_right + $trunk_w / 2 - $ring_w / 2}]]]
 
 # ------------------------------------------------------------------------------
-# Node z: both drains and the load resistor
+# Wells, tap rings and supplies
+# ------------------------------------------------------------------------------
+tap_ring p $n_ring_left $n_ring_bottom [expr {$n_ring_right + $ring_w}] $n_ring_top
+tap p $n_ring_left [expr {$tap_row_top - $ring_w}] [expr {$n_ring_right + $ring_w}] $tap_row_top
+rect nwell [expr {$p_ring_left - 0.6}] [expr {$p_ring_bottom - 0.6}] [expr {$p_ring_right + $ring_w + 0.6}] [expr {$p_ring_top + 0.6}]
+tap_ring n $p_ring_left $p_ring_bottom [expr {$p_ring_right + $ring_w}] $p_ring_top
+
+set vss_y [expr {$n_ring_bottom + $ring_w / 2}]
+set vddi_y [expr {$p_ring_top - $ring_w / 2}]
+supply_frame combiner_vss $n_ring_left $n_ring_right $yn [dict get $n_edges band_high] $vss_y xcomb.xmn
+lassign [supply_frame combiner_vddi $p_ring_left $p_ring_right $yp [dict get $p_edges band_high] $vddi_y xcomb.xmp] vddi_x1 vddi_x2
+
+# ------------------------------------------------------------------------------
+# Node z: drain riser from Rz to the pmos track, port pad between the rows
 # ------------------------------------------------------------------------------
 place combiner_rz_rppd $xc $rz_y
-stack $xc [expr {$rz_y + $rz_contact}] 2 4
-set z_p [expr {$yp + [track_middle $p_tracks z]}]
-rect m4 [expr {$xc - 0.3}] [expr {$rz_y + $rz_contact - 0.3}] [expr {$xc + 0.3}] [expr {$z_p + 0.3}]
-track_via $xc $yn [dict get $n_tracks z]
-track_via $xc $yp [dict get $p_tracks z]
+set y_top [expr {$rz_y + $rz_contact}]
+set y_stack [expr {$y_top + 1.5}]
+resistor_tab $xc $y_top 1 1.4 2.1
+stack [expr {$xc - 0.6}] [expr {$y_stack - 0.6}] [expr {$xc + 0.6}] [expr {$y_stack + 0.6}] 2 4
+set ptrack [dict get $p_tracks z]
+rect m4 [expr {$xc - $riser_half}] [expr {$y_stack - 0.7}] [expr {$xc + $riser_half}] [expr {$yp + [lindex $ptrack 1]}]
+riser_via $xc $yn [dict get $n_tracks z]
+riser_via $xc $yp $ptrack
+drain_paths combiner_nmos z [lrepeat $n_units A] A xcomb.xmn $xc $n_pitch $yn [dict get $n_tracks z] $xc
+drain_paths combiner_pmos z [lrepeat $p_units A] A xcomb.xmp $xc $p_pitch $yp $ptrack $xc
+riser_path combiner_riser_z $xc [expr {$y2_y + 1.5}] xcomb.xmp
+set z_pad_y [expr {$yn + $n_half + 1.4}]
+via 4 [expr {$xc - 0.9}] [expr {$z_pad_y - 0.9}] [expr {$xc + 0.9}] [expr {$z_pad_y + 0.9}]
 
 # ------------------------------------------------------------------------------
-# Node y1: nmos gates
+# vzr: lower end of Rz up to a Metal5 pad
 # ------------------------------------------------------------------------------
-set y1_bar [expr {$n_left - 1.2}]
-gate_bar $y1_bar $n_gate_first $yn $n_w
-lassign [dict get $output_tracks y1] y1_low y1_high
-set y1_middle [expr {$yn + ($y1_low + $y1_high) / 2}]
-rect m3 0 [expr {$yn + $y1_low}] [expr {$y1_bar + 0.15}] [expr {$yn + $y1_high}]
-via 2 [expr {$y1_bar - 0.1}] [expr {$y1_middle - 0.3}] [expr {$y1_bar + 0.1}] [expr {$y1_middle + 0.3}]
+set y_bottom [expr {$rz_y - $rz_contact}]
+set vzr_y [expr {$y_bottom - 2.2}]
+resistor_tab $xc $y_bottom -1 1.4 2.9
+stack [expr {$xc - 0.6}] [expr {$vzr_y - 0.6}] [expr {$xc + 0.6}] [expr {$vzr_y + 0.6}] 2 5
 
 # ------------------------------------------------------------------------------
-# Node y2: TopMetal1 over the rows to the MIM top plate
+# Node y1: Metal5 pad at the left edge, Metal2 to the nmos gate bar
+# ------------------------------------------------------------------------------
+set y1_bar_x1 [expr {$n_left - 1.45}]
+set y1_bar_x2 [expr {$n_left - 0.45}]
+gate_bar $y1_bar_x1 $y1_bar_x2 $yn $n_edges
+rect m2 1.0 [expr {$yn - 0.6}] $y1_bar_x2 [expr {$yn + 0.6}]
+stack 0.6 [expr {$yn - 0.9}] 2.4 [expr {$yn + 0.9}] 2 5
+
+# ------------------------------------------------------------------------------
+# Node y2: TopMetal1 between the rows to the MIM top plate
 # ------------------------------------------------------------------------------
 set plate [expr {$combiner_mim_w + 1.2}]
-set plate_left [expr {$p_right + 4.0}]
+set plate_left [expr {$vddi_x2 + 3.0}]
 set plate_right [expr {$plate_left + $plate}]
 set mim_x [expr {$plate_left + $plate / 2}]
-place combiner_mim $mim_x $yn
-lassign [dict get $output_tracks y2] y2_low y2_high
-set y2_middle [expr {$yn + ($y2_low + $y2_high) / 2}]
-rect m3 0 [expr {$yn + $y2_low}] 1.3 [expr {$yn + $y2_high}]
-stack 1.0 $y2_middle 3 5
-topvia 1.0 $y2_middle
-rect m6 0.05 [expr {$y2_middle - 0.95}] [expr {$plate_left + 2.0}] [expr {$y2_middle + 0.95}]
+place combiner_mim $mim_x $y2_y
+rect m6 0.0 [expr {$y2_y - 1.0}] [expr {$plate_left + 3.0}] [expr {$y2_y + 1.0}]
 
 # ------------------------------------------------------------------------------
-# Node gp: MIM bottom plate to the pmos gates and the bias resistor
+# Node gp: MIM bottom plate to the pmos gate bar and the bias resistor
 # ------------------------------------------------------------------------------
-set gp_bar [expr {$p_right + 0.65}]
-set gp_x [expr {$p_right + 2.2}]
-gate_bar $gp_bar $p_gate_last $yp $p_w
-rect m2 $gp_bar [expr {$yp - 0.3}] $gp_x [expr {$yp + 0.3}]
-stack $gp_x $yp 2 5
-rect m5 [expr {$gp_x - 0.35}] [expr {$yp - 0.35}] [expr {$plate_left + 1.0}] [expr {$yp + 0.35}]
+set gp_bar_x1 [expr {$p_right + 0.45}]
+set gp_bar_x2 [expr {$p_right + 1.45}]
+gate_bar $gp_bar_x1 $gp_bar_x2 $yp $p_edges
+set gp_x [expr {$plate_left + 1.5}]
+rect m2 $gp_bar_x1 [expr {$yp - 0.6}] $gp_x [expr {$yp + 0.6}]
+stack [expr {$gp_x - 1.0}] [expr {$yp - 1.0}] [expr {$gp_x + 1.0}] [expr {$yp + 1.0}] 2 5
 
 set rb_x [expr {$plate_right + 2.5}]
 set rb_contact [expr {$combiner_rb_l / 2 + 0.24}]
-set rb_top [expr {$yn + $rb_contact}]
-place combiner_rb_rhigh $rb_x $yn
+set rb_top [expr {$y2_y + $rb_contact}]
+place combiner_rb_rhigh $rb_x $y2_y
 rect m2 [expr {$plate_right + 0.4}] [expr {$rb_top - 0.25}] [expr {$rb_x + 0.25}] [expr {$rb_top + 0.25}]
-stack [expr {$plate_right + 0.4}] $rb_top 2 5
-rect m5 [expr {$plate_right - 1.0}] [expr {$rb_top - 0.35}] [expr {$plate_right + 0.75}] [expr {$rb_top + 0.35}]
+stack [expr {$plate_right + 0.1}] [expr {$rb_top - 0.3}] [expr {$plate_right + 0.7}] [expr {$rb_top + 0.3}] 2 5
+rect m5 [expr {$plate_right - 1.0}] [expr {$rb_top - 0.36}] [expr {$plate_right + 0.76}] [expr {$rb_top + 0.36}]
+set rb_bottom [expr {$y2_y - $rb_contact}]
+rect m2 [expr {$rb_x - 0.25}] [expr {$rb_bottom - 1.6}] [expr {$rb_x + 0.25}] [expr {$rb_bottom + 0.2}]
+stack [expr {$rb_x - 0.5}] [expr {$rb_bottom - 2.1}] [expr {$rb_x + 0.5}] [expr {$rb_bottom - 1.1}] 2 5
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-set rb_bottom [expr {$yn - $rb_contact}]
-set rz_bottom [expr {$rz_y - $rz_contact}]
-rect m2 [expr {$rb_x - 0.25}] [expr {$rb_bottom - 1.0}] [expr {$rb_x + 0.25}] [expr {$rb_bottom + 0.2}]
-rect m2 [expr {$xc - 0.5}] [expr {$rz_bottom - 1.2}] [expr {$xc + 0.5}] [expr {$rz_bottom + 0.2}]
-pin y1 m3 0 [expr {$yn + $y1_low}] 1.0 [expr {$yn + $y1_high}]
-pin y2 m3 0 [expr {$yn + $y2_low}] 0.5 [expr {$yn + $y2_high}]
-pin z m4 [expr {$xc - 0.3}] [expr {$yn - 0.5}] [expr {$xc + 0.3}] [expr {$yn + 0.5}]
-pin vbp m2 [expr {$rb_x - 0.25}] [expr {$rb_bottom - 1.0}] [expr {$rb_x + 0.25}] [expr {$rb_bottom - 0.5}]
-pin vzr m2 [expr {$xc - 0.5}] [expr {$rz_bottom - 1.2}] [expr {$xc + 0.5}] [expr {$rz_bottom - 0.7}]
-pin vddi m1 [expr {$supply_x - 0.6}] [expr {$ntap_y + 0.1}] [expr {$supply_x + 1.0}] [expr {$ntap_y + 0.9}]
-pin vss m1 [expr {$supply_x - 0.6}] [expr {$ptap_y + 0.1}] [expr {$supply_x + 1.0}] [expr {$ptap_y + 0.9}]
+pin y1 m5 0.7 [expr {$yn - 0.8}] 2.3 [expr {$yn + 0.8}]
+pin y2 m6 0.1 [expr {$y2_y - 0.9}] 1.9 [expr {$y2_y + 0.9}]
+pin z m5 [expr {$xc - 0.8}] [expr {$z_pad_y - 0.8}] [expr {$xc + 0.8}] [expr {$z_pad_y + 0.8}]
+pin vbc m5 [expr {$rb_x - 0.5}] [expr {$rb_bottom - 2.1}] [expr {$rb_x + 0.5}] [expr {$rb_bottom - 1.1}]
+pin vzr m5 [expr {$xc - 0.6}] [expr {$vzr_y - 0.6}] [expr {$xc + 0.6}] [expr {$vzr_y + 0.6}]
+pin vddi m5 [expr {$xc - 2.0}] [expr {$vddi_y - 1.0}] [expr {$xc + 2.0}] [expr {$vddi_y + 1.0}]
+pin vss m5 [expr {$xc - 2.0}] [expr {$vss_y - 1.0}] [expr {$xc + 2.0}] [expr {$vss_y + 1.0}]
 
 gds write $out_dir/pail_combiner.magic.gds
+abstract
 
 quit -noprompt
