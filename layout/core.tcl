@@ -429,7 +429,7 @@ proc mos_row {row} {
         set strap_high $wall_high
     } else {
         set strap_low [expr {$pad_low + 0.41}]
-        set strap_high [expr {$pad_low + 2.01}]
+        set strap_high [expr {$pad_low + 1.41}]
         foreach gate $gates {
             lassign $gate xg device
             set sign [expr {$device eq "A" ? 1 : -1}]
@@ -445,8 +445,6 @@ proc mos_row {row} {
             set low [expr {min($y1, $y2)}]
             set high [expr {max($y1, $y2)}]
             rect m2 [expr {$x_left - 0.3}] $low [expr {$x_right + 0.3}] $high
-            rect m3 [expr {$x_left - 0.3}] $low [expr {$x_right + 0.3}] $high
-            via_row 2 [expr {$x_left - 0.24}] [expr {$low + 0.06}] [expr {$x_right + 0.24}] [expr {$high - 0.06}]
         }
     }
     return [dict create left $x_left right $x_right g_first $g_first g_last $g_last \
@@ -646,7 +644,7 @@ set yp $y_mid
 set n_half [expr {$n_w / 2}]
 set p_half [expr {$p_w / 2}]
 set n_gate_top [expr {$n_half + 2.00}]
-set p_gate_top [expr {$p_half + 2.15}]
+set p_gate_top [expr {$p_half + 1.55}]
 
 # nwell ring around the pmos row, ptap ring top side above the nmos row
 set p_ring_top [expr {$yp + $p_gate_top + $ring_gap + $ring_w}]
@@ -791,9 +789,7 @@ foreach sign {1 -1} {
     stack [expr {$g_stack_x - 1.5}] [expr {$stack_y - 1.5}] [expr {$g_stack_x + 1.5}] [expr {$stack_y + 1.5}] 2 5
     set y1 [expr {$yp + $sign * $p_strap_low}]
     set y2 [expr {$yp + $sign * $p_strap_high}]
-    foreach layer {m2 m3} {
-        rect $layer [expr {$g_stack_x - 1.5}] [expr {min($y1, $y2)}] [expr {$p_left - 0.3}] [expr {max($y1, $y2)}]
-    }
+    rect m2 [expr {$g_stack_x - 1.5}] [expr {min($y1, $y2)}] [expr {$p_left - 0.3}] [expr {max($y1, $y2)}]
 }
 
 # ------------------------------------------------------------------------------
