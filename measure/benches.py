@@ -20,6 +20,8 @@ NS = 1e-9
 US = 1e-6
 MILLIWATT = 1e-3
 
+START_FRACTION = 0.9
+
 
 class Result:
     def __init__(self):
@@ -197,17 +199,15 @@ def settling(folder):
 
 def startup(folder):
     references = dict(read_assignments(folder / "startup_ref.txt"))
-    for name in ("i_typical", "i_operating"):
-        if references.get(name, 0) <= 0:
-            raise MeasureError(f"{folder / 'startup_ref.txt'}: {name} missing or not positive")
-    threshold = 0.5 * references["i_typical"]
+    if references.get("i_operating", 0) <= 0:
+        raise MeasureError(f"{folder / 'startup_ref.txt'}: i_operating missing or not positive")
     operating = references["i_operating"]
 
     # Both cases must start; the slower one is the figure.
     result = Result()
     times = {}
     for case, name in (("ramp", "startup.txt"), ("zero", "startup_zero.txt")):
-        times[case], failure = start_time(read_wrdata(folder / name, "time"), threshold, operating)
+        times[case], failure = start_time(read_wrdata(folder / name, "time"), operating)
         if failure:
             result.comments.append(f"{name}: not started, {failure}; the run's length is given")
     result.add("start_us", max(times.values()) / US)
@@ -216,8 +216,8 @@ def startup(folder):
     return result
 
 
-def start_time(table, threshold, operating):
-    """Last upward crossing of the threshold by i_pail, in a run that settles with the leg off.
+def start_time(table, operating):
+    """Last upward crossing by i_pail of 90% of the run's own settled current.
 
     A run that has not started by its end gives its length, a lower bound of the
     start-up time, and the reason.
@@ -229,24 +229,29 @@ def start_time(table, threshold, operating):
     end = time[-1]
     covered(time, 0, 40 * US, f"{table.path} run")
 
-    # last upward crossing
-    above = supply >= threshold
-    rises = np.flatnonzero(~above[:-1] & above[1:])
-    if rises.size == 0:
-        return end, f"i_pail never rises through {threshold:.4g} A"
-    if not above[rises[-1] + 1:].all():
-        return end, f"i_pail falls below {threshold:.4g} A after starting"
-
-    # settled state over the last 1 us
-    mean = average(time, supply, end - US, end, f"{table.path} last 1 us")
-    if abs(mean - operating) > 0.1 * operating:
-        return end, f"i_pail ends at {mean:.4g} A, more than 10% from i_operating {operating:.4g} A"
-    leg_mean = average(time, leg, end - US, end, f"{table.path} last 1 us")
-    reference_mean = average(time, reference, end - US, end, f"{table.path} last 1 us")
+    # The end state is judged first, because a dead run settles on its leakage
+    # and would cross 90% of that at once.
+    window = f"{table.path} last 1 us"
+    settled = average(time, supply, end - US, end, window)
+    if abs(settled - operating) > 0.1 * operating:
+        return end, f"i_pail ends at {settled:.4g} A, more than 10% from i_operating {operating:.4g} A"
+    leg_mean = average(time, leg, end - US, end, window)
+    reference_mean = average(time, reference, end - US, end, window)
     if reference_mean == 0:
         return end, "no reference current over the last 1 us"
     if leg_mean > 0.01 * reference_mean:
         return end, f"start-up leg still on ({leg_mean:.4g} A against a reference of {reference_mean:.4g} A)"
+
+    # last upward crossing
+    threshold = START_FRACTION * settled
+    above = supply >= threshold
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if rises.size == 0:
+        raise MeasureError(f"{table.path}: i_pail never rises through {threshold:.4g} A, "
+                           f"{100 * START_FRACTION:g}% of its settled {settled:.4g} A, so the run "
+                           "does not start below its operating point")
+    if not above[rises[-1] + 1:].all():
+        return end, f"i_pail falls below {threshold:.4g} A after its last rise"
     return crossing(time, supply, threshold, rises[-1]), None
 
 

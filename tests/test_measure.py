@@ -483,38 +483,64 @@ def test_settling_no_pulse(tmp_path):
 TIME = np.linspace(0, 40 * US, 4001)
 
 
-def startup_case(path, supply, leg=1e-7, reference=-50e-6):
-    supply = np.interp(TIME, *zip(*supply))
+def startup_case(path, supply, leg=1e-7, reference=-50e-6, ripple=0.0):
+    supply = np.interp(TIME, *zip(*supply)) + ripple * (TIME >= 38 * US) * np.cos(2 * np.pi * TIME / (0.25 * US))
     leg = np.interp(TIME, [0, 25 * US, 26 * US, 40 * US], [-1e-4, -1e-4, -leg, -leg])
     write_wrdata(path, "time", TIME,
                  {"i_pail": supply, "i_startup": leg, "i_reference": np.full(TIME.size, reference)})
 
 
-def startup_run(folder, supply, leg=1e-7, reference=-50e-6, operating=1e-3, zero=None):
-    startup_case(folder / "startup.txt", supply, leg, reference)
+def startup_run(folder, supply, leg=1e-7, reference=-50e-6, operating=1e-3, zero=None, ripple=0.0):
+    startup_case(folder / "startup.txt", supply, leg, reference, ripple)
     startup_case(folder / "startup_zero.txt", ZERO_STARTS if zero is None else zero)
-    (folder / "startup_ref.txt").write_text(f"i_typical = 1.0e-03\ni_operating = {operating:.6e}\n")
+    (folder / "startup_ref.txt").write_text(f"i_typical = 2.0e-03\ni_operating = {operating:.6e}\n")
 
 
-STARTS = [(0, 0), (20 * US, 0), (25 * US, 1e-3), (40 * US, 1e-3)]
-ZERO_STARTS = [(0, 0), (1 * US, 0), (3 * US, 1e-3), (40 * US, 1e-3)]
+# A fast rise to half the current, then a slow tail. The 90% point is at
+# 29 us, half the current is reached at 21 us and 45% at 20.9 us.
+STARTS = [(0, 0), (20 * US, 0), (21 * US, 0.5e-3), (31 * US, 1e-3), (40 * US, 1e-3)]
+ZERO_STARTS = [(0, 1e-5), (1 * US, 1e-5), (3 * US, 1e-3), (40 * US, 1e-3)]
+ZERO_AT = 1 + 2 * (0.9e-3 - 1e-5) / (1e-3 - 1e-5)
 
 
 def test_startup_starts(tmp_path):
     startup_run(tmp_path, STARTS)
-    assert figures("startup", tmp_path)["start_us"] == pytest.approx(22.5, abs=1e-9)
+    result = figures("startup", tmp_path)
+    assert result["start_us"] == pytest.approx(29.0, abs=1e-9)
+    assert result["start_ramp_us"] == pytest.approx(29.0, abs=1e-9)
+    assert result["start_zero_us"] == pytest.approx(ZERO_AT, abs=1e-9)
+
+
+def test_startup_threshold_is_the_run_own_current(tmp_path):
+    # settles 8% above i_operating, so 90% is 0.972 mA
+    startup_run(tmp_path, [(0, 0), (20 * US, 0), (21 * US, 0.54e-3), (31 * US, 1.08e-3), (40 * US, 1.08e-3)])
+    assert figures("startup", tmp_path)["start_ramp_us"] == pytest.approx(29.0, abs=1e-9)
+
+
+def test_startup_settled_current_is_a_mean(tmp_path):
+    # The ripple over the last 2 us ends on a crest 5% high, so the last sample alone
+    # would give 29.9 us.
+    startup_run(tmp_path, STARTS, ripple=0.05e-3)
+    assert figures("startup", tmp_path)["start_ramp_us"] == pytest.approx(29.0, abs=0.02)
 
 
 @pytest.mark.parametrize("ramp, zero, expected", [
-    (STARTS, ZERO_STARTS, 22.5),
-    (ZERO_STARTS, STARTS, 22.5),
-    (ZERO_STARTS, [(0, 0), (8 * US, 0), (10 * US, 1e-3), (40 * US, 1e-3)], 9.0),
+    (STARTS, ZERO_STARTS, 29.0),
+    (ZERO_STARTS, STARTS, 29.0),
+    (ZERO_STARTS, [(0, 0), (8 * US, 0), (10 * US, 1e-3), (40 * US, 1e-3)], 9.8),
 ], ids=["ramp slower", "zero state slower", "both fast"])
 def test_startup_takes_slower_case(tmp_path, ramp, zero, expected):
     startup_run(tmp_path, ramp, zero=zero)
     result = figures("startup", tmp_path)
     assert result["start_us"] == pytest.approx(expected, abs=1e-9)
     assert max(result["start_ramp_us"], result["start_zero_us"]) == result["start_us"]
+
+
+def test_startup_restart_takes_last_upward_crossing(tmp_path):
+    # The last downward crossing is at 25.2 us, the first upward one at 3.6 us.
+    startup_run(tmp_path, [(0, 0), (4 * US, 1e-3), (10 * US, 1e-3), (12 * US, 0), (20 * US, 0),
+                           (25 * US, 1e-3), (26 * US, 0.5e-3), (28 * US, 1e-3), (40 * US, 1e-3)])
+    assert figures("startup", tmp_path)["start_us"] == pytest.approx(27.6, abs=1e-9)
 
 
 def not_started(folder, case, reason):
@@ -526,31 +552,31 @@ def not_started(folder, case, reason):
 
 def test_startup_dead_zero_state(tmp_path):
     startup_run(tmp_path, STARTS, zero=[(0, 0), (40 * US, 2e-5)])
-    not_started(tmp_path, "zero", "startup_zero.txt: not started, i_pail never rises")
+    not_started(tmp_path, "zero", "startup_zero.txt: not started, i_pail ends at")
+
+
+@pytest.mark.parametrize("supply, options, reason", [
+    ([(0, 0), (20 * US, 0), (25 * US, 1e-3), (30 * US, 1e-3), (32 * US, 1e-4), (40 * US, 1e-4)], {}, "ends at"),
+    ([(0, 0), (20 * US, 0), (25 * US, 1e-3), (39.5 * US, 1e-3), (40 * US, 0.85e-3)], {}, "falls below"),
+    ([(0, 0), (20 * US, 0), (25 * US, 3e-4), (40 * US, 3e-4)], {}, "ends at"),
+    (STARTS, {"leg": 20e-6}, "leg still on"),
+    (STARTS, {"reference": 0.0, "leg": 0.0}, "no reference"),
+    (STARTS, {"operating": 1.2e-3}, "i_operating"),
+], ids=["collapses", "sags at the end", "never starts", "leg on", "dead reference", "off operating point"])
+def test_startup_not_started(tmp_path, supply, options, reason):
+    startup_run(tmp_path, supply, **options)
+    not_started(tmp_path, "ramp", reason)
+
+
+def test_startup_no_rise(tmp_path):
+    startup_run(tmp_path, STARTS, zero=[(0, 1e-3), (40 * US, 1e-3)])
+    assert_fails("startup", tmp_path, "never rises")
 
 
 def test_startup_zero_state_missing(tmp_path):
     startup_run(tmp_path, STARTS)
     (tmp_path / "startup_zero.txt").unlink()
     assert_fails("startup", tmp_path, "file missing")
-
-
-def test_startup_restart_takes_last_crossing(tmp_path):
-    startup_run(tmp_path, [(0, 0), (4 * US, 1e-3), (10 * US, 1e-3), (12 * US, 0), (20 * US, 0),
-                           (25 * US, 1e-3), (40 * US, 1e-3)])
-    assert figures("startup", tmp_path)["start_us"] == pytest.approx(22.5, abs=1e-9)
-
-
-@pytest.mark.parametrize("supply, options, reason", [
-    ([(0, 0), (20 * US, 0), (25 * US, 1e-3), (30 * US, 1e-3), (32 * US, 1e-4), (40 * US, 1e-4)], {}, "falls"),
-    ([(0, 0), (20 * US, 0), (25 * US, 3e-4), (40 * US, 3e-4)], {}, "never rises"),
-    (STARTS, {"leg": 20e-6}, "leg still on"),
-    (STARTS, {"reference": 0.0, "leg": 0.0}, "no reference"),
-    (STARTS, {"operating": 1.2e-3}, "i_operating"),
-], ids=["collapses", "never starts", "leg on", "dead reference", "off operating point"])
-def test_startup_not_started(tmp_path, supply, options, reason):
-    startup_run(tmp_path, supply, **options)
-    not_started(tmp_path, "ramp", reason)
 
 
 def test_startup_short_run(tmp_path):
@@ -560,10 +586,19 @@ def test_startup_short_run(tmp_path):
     assert_fails("startup", tmp_path, "needed")
 
 
-def test_startup_garbled_reference(tmp_path):
+@pytest.mark.parametrize("how", ["text line", "nan", "short row", "no rows"])
+def test_startup_garbled(tmp_path, how):
     startup_run(tmp_path, STARTS)
-    (tmp_path / "startup_ref.txt").write_text("i_typical = 1.0e-03\ni_operating = nan\n")
-    assert_fails("startup", tmp_path, "NaN")
+    garble(tmp_path / "startup_zero.txt", how)
+    assert_fails("startup", tmp_path)
+
+
+@pytest.mark.parametrize("text", ["i_operating = nan\n", "i_operating = 0\n", "i_typical = 9.1e-3\n",
+                                  "i_operating 1e-3\n", ""])
+def test_startup_garbled_reference(tmp_path, text):
+    startup_run(tmp_path, STARTS)
+    (tmp_path / "startup_ref.txt").write_text(text)
+    assert_fails("startup", tmp_path, "startup_ref.txt")
 
 
 # ==============================================================================
