@@ -1,6 +1,6 @@
 PAIL gain with the logic toggling on the shared rail
 * ==============================================================================
-* aggressor.sp: -40 dBm 400 MHz tone against AC S21, logic on
+* aggressor.sp: 400 MHz tone gain and clock spurs, logic on
 * ==============================================================================
 
 .include ../netlist/pail.sp
@@ -102,14 +102,14 @@ XDECAP 0 vdd 0 0 sg13_lv_nmos w=720u l=10u ng=72
 set wr_singlescale
 set wr_vecnames
 
-* AC reference at 400 MHz
-ac lin 1 400meg 400meg
+* AC reference, 400 to 928 MHz on the 4 MHz bins of the spur window
+ac lin 133 400meg 928meg
 let gain = 2*v(rfout)/v(src)
 wrdata aggressor_ac.txt gain
 
 * transient, tone and logic together
 save v(src) v(rfout)
-tran 2p 225n 0 5p
+tran 2p 350n 0 5p
 wrdata aggressor_tran.txt v(src) v(rfout)
 .endc
 

@@ -2,7 +2,7 @@
 # benches.py: figures of each PAIL testbench
 # ==============================================================================
 
-from math import gcd
+from math import ceil, floor, gcd
 
 import numpy as np
 
@@ -12,6 +12,7 @@ from .signals import REL_TOL, average, band, covered, crossing, db20, first_rise
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 R_SOURCE = 50.0
+R_LOAD = 50.0
 
 BAND_LOW = 300e6
 BAND_HIGH = 1e9
@@ -21,6 +22,13 @@ US = 1e-6
 MILLIWATT = 1e-3
 
 START_FRACTION = 0.9
+
+# bands searched for clock spurs
+SPUR_BANDS = (
+    ("spur_mics_dbm", 402 * MHZ, 405 * MHZ),
+    ("spur_868_dbm",  863 * MHZ, 870 * MHZ),
+    ("spur_915_dbm",  902 * MHZ, 928 * MHZ),
+)
 
 
 class Result:
@@ -171,7 +179,40 @@ def aggressor(folder):
     result.add("gain_db", gain_db)
     result.add("ac_gain_db", ac_gain_db)
     result.add("gain_error_db", abs(gain_db - ac_gain_db))
+
+    # Clock spurs. The 250 ns window resolves 4 MHz, which is the coarsest step
+    # with a bin inside 402 to 405 MHz, and holds whole periods of 400 and 48 MHz.
+    # Every product of the tone and the clock lies on a multiple of 16 MHz, so the
+    # one bin there (404 MHz) reads the floor of that band.
+    start, stop = covered(tran.scale, 100 * NS, 350 * NS, f"{tran.path} spur window")
+    grid, output = resample(tran.scale, tran.real("v(rfout)"), start, stop, endpoint=False)
+    for name, low, high in SPUR_BANDS:
+        result.add(name, spur_dbm(grid, output, stop - start, ac, low, high))
     return result
+
+
+def spur_dbm(grid, output, length, ac, low, high):
+    """Largest DFT bin of the output inside [low, high], referred to the input.
+
+    The bins are the multiples of 1/length. Each bin's power into the load is
+    referred to the input by the AC table's |S21| in dB, interpolated at the bin.
+    """
+    first = ceil(low * length * (1 - REL_TOL))
+    last = floor(high * length * (1 + REL_TOL))
+    bins = np.arange(first, last + 1) / length
+    if bins.size == 0:
+        raise MeasureError(f"no DFT bin of a {length:.6g} s window between "
+                           f"{low / MHZ:g} and {high / MHZ:g} MHz")
+    covered(ac.scale, bins[0], bins[-1], f"{ac.path} S21 for the spurs")
+    gain_db = db20(ac.complex("gain"))
+    spurs = [output_power_dbm(np.abs(tone(grid, output, bin_frequency)))
+             - np.interp(bin_frequency, ac.scale, gain_db) for bin_frequency in bins]
+    return max(spurs)
+
+
+def output_power_dbm(amplitude, rl=R_LOAD):
+    """Power of a sine of this peak amplitude across the load."""
+    return 10 * np.log10(amplitude ** 2 / (2 * rl) / MILLIWATT)
 
 
 def settling(folder):

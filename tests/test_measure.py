@@ -396,15 +396,17 @@ def test_psrr_short_sweep(tmp_path):
 # aggressor
 # ==============================================================================
 
-def aggressor_run(folder, gain_db, ac_gain_db, stop=230 * NS, interferer=0.02):
+def aggressor_run(folder, gain_db, ac_gain_db, stop=355 * NS, interferer=0.02, spurs=None, spur_gain_db=20.0):
     time = grid(stop, 10e-12)
     source = 0.01 * np.sin(2 * np.pi * 400 * MHZ * time)
     output = (0.6 + 0.5 * db(gain_db) * 0.01 * np.sin(2 * np.pi * 400 * MHZ * time + 1.0)
               + interferer * np.square(np.sin(2 * np.pi * 24 * MHZ * time)))
+    for frequency, amplitude in (spurs or {}).items():
+        output += amplitude * np.cos(2 * np.pi * frequency * time + 0.3)
     write_wrdata(folder / "aggressor_tran.txt", "time", time, {"v(src)": source, "v(rfout)": output})
-    frequency = np.array([100 * MHZ, 400 * MHZ * (1 + 4e-7), 1e9])
+    frequency = np.array([100 * MHZ, 400 * MHZ * (1 + 4e-7), 401 * MHZ, 1e9])
     write_wrdata(folder / "aggressor_ac.txt", "frequency", frequency,
-                 {"gain": np.array([1, db(ac_gain_db) * np.exp(2j), 1], complex)})
+                 {"gain": np.array([1, db(ac_gain_db) * np.exp(2j), db(spur_gain_db), db(spur_gain_db)], complex)})
 
 
 def test_aggressor_gain_with_48_mhz_interferer(tmp_path):
@@ -421,11 +423,10 @@ def test_aggressor_gain_above_ac(tmp_path):
 
 
 def test_aggressor_command_line(tmp_path):
-    aggressor_run(tmp_path, 14.0, 15.5)
-    done = run("aggressor", tmp_path)
-    assert done.returncode == 0, done.stderr
-    result = dict(line.split(" = ") for line in done.stdout.splitlines())
+    aggressor_run(tmp_path, 14.0, 15.5, spurs={912 * MHZ: 1e-3})
+    result, _ = printed("aggressor", tmp_path)
     assert float(result["gain_error_db"]) == pytest.approx(1.5, abs=0.005)
+    assert float(result["spur_915_dbm"]) == pytest.approx(-70.0, abs=0.1)
 
 
 def test_aggressor_window_not_covered(tmp_path):
@@ -437,6 +438,75 @@ def test_aggressor_no_400_mhz_point(tmp_path):
     aggressor_run(tmp_path, 15.0, 15.0)
     write_wrdata(tmp_path / "aggressor_ac.txt", "frequency", np.array([401 * MHZ]), {"gain": np.array([5 + 0j])})
     assert_fails("aggressor", tmp_path, "400 MHz")
+
+
+# 1 mV peak into 50 ohm is -50 dBm, so -70 dBm at the input with 20 dB of gain.
+SPURS = {404 * MHZ: 0.1e-3, 864 * MHZ: 0.3e-3, 912 * MHZ: 1e-3}
+
+
+def test_aggressor_spurs_known_amplitude(tmp_path):
+    aggressor_run(tmp_path, 15.0, 15.5, spurs=SPURS)
+    result = figures("aggressor", tmp_path)
+    assert result["spur_mics_dbm"] == pytest.approx(-90.0, abs=0.1)
+    assert result["spur_868_dbm"] == pytest.approx(-70.0 + 20 * np.log10(0.3), abs=0.1)
+    assert result["spur_915_dbm"] == pytest.approx(-70.0, abs=0.1)
+
+
+def test_aggressor_spur_twice_the_amplitude(tmp_path):
+    aggressor_run(tmp_path, 15.0, 15.5, spurs=SPURS)
+    single = figures("aggressor", tmp_path)
+    aggressor_run(tmp_path, 15.0, 15.5, spurs={**SPURS, 912 * MHZ: 2e-3})
+    double = figures("aggressor", tmp_path)
+    assert double["spur_915_dbm"] - single["spur_915_dbm"] == pytest.approx(6.02, abs=0.02)
+    assert double["spur_868_dbm"] == pytest.approx(single["spur_868_dbm"], abs=0.01)
+
+
+def test_aggressor_spur_referred_by_gain(tmp_path):
+    aggressor_run(tmp_path, 15.0, 15.5, spurs=SPURS, spur_gain_db=10.0)
+    assert figures("aggressor", tmp_path)["spur_915_dbm"] == pytest.approx(-60.0, abs=0.1)
+
+
+@pytest.mark.parametrize("low, high", [(1e-3, 0.5e-3), (0.5e-3, 1e-3)], ids=["low larger", "high larger"])
+def test_aggressor_spur_largest_in_band(tmp_path, low, high):
+    aggressor_run(tmp_path, 15.0, 15.5, spurs={904 * MHZ: low, 928 * MHZ: high})
+    assert figures("aggressor", tmp_path)["spur_915_dbm"] == pytest.approx(-70.0, abs=0.1)
+
+
+def test_aggressor_spur_outside_band_ignored(tmp_path):
+    aggressor_run(tmp_path, 15.0, 15.5, spurs={900 * MHZ: 5e-3, 912 * MHZ: 1e-3, 932 * MHZ: 5e-3})
+    assert figures("aggressor", tmp_path)["spur_915_dbm"] == pytest.approx(-70.0, abs=0.1)
+
+
+def test_aggressor_tone_and_clock_do_not_leak(tmp_path):
+    aggressor_run(tmp_path, 15.0, 15.5)
+    result = figures("aggressor", tmp_path)
+    for name in ("spur_mics_dbm", "spur_868_dbm", "spur_915_dbm"):
+        assert result[name] < -130
+
+
+def test_aggressor_spur_window_not_covered(tmp_path):
+    aggressor_run(tmp_path, 15.0, 15.0, stop=300 * NS)
+    assert_fails("aggressor", tmp_path, "spur window")
+
+
+def test_aggressor_spur_band_without_s21(tmp_path):
+    aggressor_run(tmp_path, 15.0, 15.0, spurs=SPURS)
+    frequency = np.array([400 * MHZ, 900 * MHZ])
+    write_wrdata(tmp_path / "aggressor_ac.txt", "frequency", frequency, {"gain": np.array([5 + 0j, 5 + 0j])})
+    assert_fails("aggressor", tmp_path, "aggressor_ac.txt S21 for the spurs")
+
+
+@pytest.mark.parametrize("how", ["text line", "nan", "short row", "no rows"])
+def test_aggressor_garbled(tmp_path, how):
+    aggressor_run(tmp_path, 15.0, 15.0, spurs=SPURS)
+    garble(tmp_path / "aggressor_tran.txt", how)
+    assert_fails("aggressor", tmp_path)
+
+
+def test_aggressor_transient_missing(tmp_path):
+    aggressor_run(tmp_path, 15.0, 15.0, spurs=SPURS)
+    (tmp_path / "aggressor_tran.txt").unlink()
+    assert_fails("aggressor", tmp_path, "aggressor_tran.txt: file missing")
 
 
 # ==============================================================================
