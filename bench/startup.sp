@@ -28,10 +28,7 @@ Xdut rfin rfout vdd 0 pail
 op
 let i_operating = -i(vpin)
 
-* typical supply current at tt, from the power bench
-let i_typical = 9.1e-3
-echo "i_typical = $&i_typical" > startup_ref.txt
-echo "i_operating = $&i_operating" >> startup_ref.txt
+echo "i_operating = $&i_operating" > startup_ref.txt
 
 set wr_singlescale
 set wr_vecnames

@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CONFIGS = ["pail", "pail_input", "pail_combiner", "pail_schematic"]
+CONFIGS = ["pail", "pail_rc", "pail_input", "pail_combiner", "pail_schematic"]
 RUNS = Path("build/signoff")
 OUT = Path("doc/characteristics.rst")
 
@@ -18,6 +18,7 @@ OUT = Path("doc/characteristics.rst")
 # configuration.
 SOURCES = {
     "pail": "extracted core",
+    "pail_rc": "core with wiring resistance",
     "pail_input": "extracted block",
     "pail_combiner": "extracted block",
     "pail_schematic": "schematic",

@@ -120,7 +120,8 @@ samples for the mismatch rows, whose typical figure is their mean). Each
 figure comes from the named ``signoff run`` of this release. "Extracted
 core" means that pail_input and pail_combiner are simulated from their
 layout extracted by Magic (capacitance only) and pail_driver and pail_bias
-from their schematics. The signoff table calls those runs "schematic"
+from their schematics. "Core with wiring resistance" is the same with the
+drawn cells extracted with resistance as well (signoff/pail_rc.toml). The signoff table calls those runs "schematic"
 because two of the four cells are. "Extracted block" is a drawn block alone,
 from its extraction. The rows of signoff/pail_schematic.toml read device
 names, so they run on the schematics. The model rows come from the model
@@ -154,7 +155,8 @@ rfout (psrr bench, with the logic's 100 pF on the rail):
 .. image:: img/psrr.png
 
 PAIL's supply current during the 20 us supply ramp (startup bench). The
-start-up figure is the last upward crossing of half the typical current:
+start-up figure is the last upward crossing of 90% of each run's own settled
+current, marked on each curve:
 
 .. image:: img/startup.png
 
@@ -310,8 +312,11 @@ The intercept rises because the gain falls by 4 to 6 dB.
 ---------
 
 The input stage and the combiner are drawn by layout/core.tcl from the PDK's
-device generators and signed off alone with zero DRC errors and an LVS match
-(doc/layout.rst). The table below gives their size.
+device generators, with every DC path drawn within the kit's current density
+limits, and signed off alone with zero DRC errors, an LVS match and their LEF
+abstracts, their own rows simulated with wiring resistance
+(doc/layout.rst). The table below gives their size and their wiring
+capacitance in the capacitance-only extraction.
 
 .. list-table::
    :header-rows: 1
@@ -320,11 +325,11 @@ device generators and signed off alone with zero DRC errors and an LVS match
      - Area
      - Wiring capacitance
    * - pail_input
-     - 10772 um2
-     - 196.7 fF
+     - 11838 um2
+     - 289.0 fF
    * - pail_combiner
-     - 4315 um2
-     - 85.1 fF
+     - 5029 um2
+     - 117.3 fF
 
 .. image:: img/pail_input.png
 
@@ -333,9 +338,9 @@ device generators and signed off alone with zero DRC errors and an LVS match
 8. Verification status
 ----------------------
 
-``make test`` runs the tests of the measurements, the model, the views and
-this datasheet's table, then ``signoff run`` on every configuration in
-signoff/. The last such run ended as below.
+``make test`` runs the tests of the measurements, the model, the views,
+the current-density check and this datasheet's table, then ``make
+density`` and ``signoff run`` on every configuration in signoff/. The last such run ended as below.
 
 .. list-table::
    :header-rows: 1
@@ -346,12 +351,15 @@ signoff/. The last such run ended as below.
    * - signoff/pail.toml
      - SIGNOFF PASS
      - the specification's rows, project rows and three planted faults, on the extracted core
+   * - signoff/pail_rc.toml
+     - SIGNOFF PASS
+     - S21, S11, NF and supply rejection with the margins, on the core extracted with resistance
    * - signoff/pail_input.toml
      - SIGNOFF PASS
-     - DRC, LVS, the input stage's gain and a layout fault
+     - DRC, LVS, LEF, the input stage's gain with wiring resistance and a layout fault
    * - signoff/pail_combiner.toml
      - SIGNOFF PASS
-     - DRC, LVS and the combiner's gain
+     - DRC, LVS, LEF and the combiner's gain with wiring resistance
    * - signoff/pail_schematic.toml
      - SIGNOFF PASS
      - headroom, combiner balance and bias resistor noise, on schematics

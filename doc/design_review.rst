@@ -54,9 +54,9 @@ run that now covers it. No limit of the specification was eased.
        turns off.
      - serious
      - Only the aggressor bench carries logic. start_us is the last upward
-       crossing of half the typical current by PAIL's own supply current,
-       and a leg still carrying over 1% of the reference current at 40 us
-       gives no figure.
+       crossing by PAIL's own supply current of 90% of that run's settled
+       current (R22), and a leg still carrying over 1% of the reference
+       current at 40 us counts as not started.
      - startup at every corner; the planted start-up fault is not built yet
        and is listed as open.
    * - R5
@@ -206,3 +206,83 @@ repaired; each failing case is the one that was shown by a run.
        python3-venv installed where the venv module lacks ensurepip, and
        every Python call of make runs from it.
      - .ci/run.
+
+3. Review of the drawn core and the model
+-----------------------------------------
+
+The drawn core, the model and the datasheet were reviewed on copies of the
+design, by runs at the corners, the crossings and 50 mismatch samples. No row
+of the specification failed. The table gives the findings R17 to R23. R19 to
+R21 stay open until the gain-step mode is built, because the output stage and
+the model are reworked there, and the table says so in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Every via stack of the drawn core was one cut a level, each rail had
+       about 40 ohm to its devices and x about 30 ohm. Extracted with
+       resistance, the core read NF 6.32 dB and S11 -6.3 dB at tt, and the
+       current density was 3 to 9 times the kit's limits.
+     - serious
+     - The core is redrawn with via arrays at every level, Metal4 and
+       Metal5 supply plates over each row fed by Metal5 trunks at both row
+       ends, gate walls and TopMetal1 fingers on x, tap rows on both sides
+       of the input nmos row, guard rings and ports on Metal5 or TopMetal1
+       (failure notes 9 to 12). Each drawn block's own row and a project
+       configuration of the AC benches run on the core extracted with
+       resistance.
+     - signoff run of pail_rc (s21, s11, nf, psrr and both margins at the
+       four corners), pail_input and pail_combiner (rc extraction, lef);
+       ``make density`` fails on any path above the kit's limit.
+   * - R18
+     - The layout document gave x 42.8 fF, the wiring alone, but the pmos
+       coupling MIMs' bottom plates load x through 4 pF as well.
+     - moderate
+     - The layout document gives what x carries from the extraction, the
+       bottom plates' capacitance to the supplies included.
+     - The layout document, section 5, from ``signoff extract``.
+   * - R19
+     - The model's IIP3 at ss_cold reads 2 dB above a transistor two-tone
+       on the extracted core (-18.56 against -20.53 dBm).
+     - moderate
+     - Open: built with the gain-step mode, which reworks the output stage
+       whose current causes it (R20).
+     - Open.
+   * - R20
+     - The follower's sink current follows the constant-gm bias, 3.35 mA at
+       tt and 1.94 mA at ss_cold, so the output clips at -10.7 dBm and
+       OIP3 is 0 dBm at ss_cold.
+     - moderate
+     - Open: an output current that holds over the corners is built with
+       the gain-step mode.
+     - Open.
+   * - R21
+     - requirements.txt and the datasheet name scipy and scikit-rf for the
+       model, which imports numpy only.
+     - low
+     - Open: the model's network data move to scikit-rf with the model of
+       both modes.
+     - Open.
+   * - R22
+     - Start-up was counted at half the typical current, 84% of the ss_cold
+       final current, so the figure was mostly ramp time.
+     - low
+     - Each case (the 20 us ramp and the zero-current state) is counted at
+       the last upward crossing of 90% of its own current, averaged over
+       the run's last microsecond, once the run has settled within 10% of
+       the corner's operating current with the leg off. start_us is
+       17.5 to 18.1 us over the corners.
+     - startup at every corner; planted fault startup_gate, still caught
+       at ss_cold from the zero-current state.
+   * - R23
+     - pail_combiner's bias port was named vbp but carries vbc.
+     - low
+     - The port is named vbc in the netlist and in the layout.
+     - lvs of pail_combiner.

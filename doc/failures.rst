@@ -124,3 +124,61 @@ in place, -10 dBm needs the combiner and the follower together at -4 dBm or
 better, 9 dB past attempt 2, with no more than 2.6 dB of S21 left to spend
 there. The stretch row stays open in signoff/pending with the design's own
 figure.
+
+9. Single via cuts in the first drawn core
+------------------------------------------
+
+The first drawing of the core joined every metal level by one via cut, and
+its rails climbed to Metal4 and back down at one point. Each rail had about
+40 ohm from its pin to the devices and node x about 30 ohm, and the current
+density on those paths was 3 to 9 times the kit's limits. The
+capacitance-only sign-off could not see it. Extracted with resistance
+(``parasitics = "rc"``), the core read NF 6.32 dB and S11 -6.3 dB at tt. The
+core was redrawn for its currents (the layout document, section 3), and the
+AC benches now run on the core extracted with resistance as well
+(signoff/pail_rc.toml).
+
+10. Long via strips lumped by the resistance extraction
+-------------------------------------------------------
+
+The redrawn core first joined its supply bands, plates and gate walls by via
+strips that ran the length of a row. Magic's resistance extraction treats
+each such strip as one contact, so the current was modelled as running along
+one metal to the strip's middle and only there between levels. The rails
+read 1.2 to 1.3 ohm and node x 2.75 ohm from their ports (a nodal solve of
+the extracted resistor network, port to the active devices' terminals), and
+NF on the core
+extracted with resistance was 0.24 dB above the capacitance-only figure at
+tt from the input stage alone. Every long strip is now split into arrays
+about 1.4 um long with 0.5 um between them (2.3 um for TopVia1). The rails
+fell to 0.6 to 0.8 ohm and x to 0.45 ohm.
+
+11. Gate straps fed from one end
+--------------------------------
+
+Node x first reached the 40 nmos gates through a Metal2 bar at the row's
+left end and two Metal1 and Metal2 straps 0.56 um wide and 30 um long, about
+1.3 ohm to the middle gates. x now drops onto two gate walls, Metal2 to
+Metal5 over each strap, from TopMetal1 fingers that run the row's length. The
+pmos gate straps first met their MIMs below the nmos row, and g2 climbed
+17 um on Metal3, 8.7 ohm from its MIM to the gates. The pmos row now lies
+level with the gap between the MIMs, so each strap meets its own plate's
+edge, 3.5 ohm on both. Merging one net at a time in the extracted netlist
+showed the share of each before the change (NF at tt): g1 and g2 0.046 dB,
+vss 0.048 dB, vddi 0.022 dB and x 0.009 dB.
+
+12. Supply metal loaded the drains
+----------------------------------
+
+The first version of the redrawn core put full-height Metal2 on every source
+strip, 1.23 um drain tracks 0.25 um from the supply bands and a Metal4 plate
+over the whole row. y1 carried 75 fF of wiring against 33 fF in the first
+drawing, x 108 fF against 43 fF, and S11 at ss_hot on the capacitance-only
+core fell from -10.96 to -10.18 dB, 0.18 dB from the project's margin row.
+Runs on the schematic with added wire load put the cost at 0.29 dB of S11 for
+30 fF on each y and 0.24 dB for 50 fF on x at ss_hot. Sources now reach
+Metal2 only in the bands, the drain tracks are 0.85 um wide and 0.53 um from
+the bands, Metal4 covers the bands only, under a Metal5 plate over the whole
+row, and the walls over the x gate straps stand 0.6 um from the supply
+plates. y1 carries 50 fF, x 91 fF, and S11 at ss_hot is -10.52 dB with
+capacitance only and -10.23 dB with resistance.

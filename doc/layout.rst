@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. layout.rst: floorplan, matching and parasitics of the drawn core
+.. layout.rst: floorplan, wiring, matching and parasitics of the drawn core
 .. ==============================================================================
 
 PAIL core layout
@@ -11,16 +11,19 @@ PAIL core layout
 The drawn core consists of two cells, pail_input and pail_combiner, drawn by
 one Magic script, ``layout/core.tcl``, from the PDK's device generators
 (sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh and cap_cmim). Devices are placed
-by hand and joined by drawn straps and vias. ``make layout`` writes
-``build/layout/pail_input.gds`` and ``build/layout/pail_combiner.gds`` in
-about one second. Magic leaves EXTBlock off both poly resistors and nSD off
-rhigh, so ``layout/fix_gds.py`` adds them and flattens each cell. Every
-device size is set in the table at the top of the script, so a size change
-in a schematic is a one-line edit there. The finger width is w/ng of the
-schematic, and the number of fingers of each device must be even.
+by hand and joined by drawn straps and via arrays. ``make layout`` writes
+into ``build/layout/`` the GDS of each cell, its LEF abstract (Magic's
+``lef write -hide``: every port a pin, the rest of the metal an obstruction)
+and its list of current paths, in about 25 seconds. Magic leaves EXTBlock off
+both poly resistors and nSD off rhigh, so ``layout/fix_gds.py`` adds them and
+flattens each cell. Every device size is set in the table at the top of the
+script, so a size change in a schematic is a one-line edit there. The finger
+width is w/ng of the schematic, and the number of fingers of each device must
+be even.
 
-The ports are labelled on metal in the top cell as listed below. The
-substrate is tapped by vss only, and every nwell is tapped by vddi.
+The ports are labelled in the top cell on Metal5 or TopMetal1, as listed
+below. The substrate is tapped by vss only, and every nwell is tapped by
+vddi.
 
 .. list-table::
    :header-rows: 1
@@ -31,52 +34,57 @@ substrate is tapped by vss only, and every nwell is tapped by vddi.
      - Place
    * - pail_input
      - x
-     - Metal2
-     - bar left of the nmos row
+     - TopMetal1
+     - strap between the two MIM top plates
    * - pail_input
      - y1, y2
-     - Metal3
-     - right edge, level with the nmos row
+     - Metal5
+     - pads at the right edge, level with the nmos row
    * - pail_input
      - vbp
-     - Metal2
+     - Metal5
      - left edge, between the bias resistors
    * - both
-     - vddi, vss
-     - Metal1
-     - ntap row on top, ptap row below
+     - vddi
+     - Metal5
+     - strap over the n-well ring's top side
+   * - both
+     - vss
+     - Metal5
+     - strap over the p+ ring's bottom side
    * - pail_combiner
-     - y1, y2
-     - Metal3
-     - left edge, at the same heights as in pail_input
+     - y1
+     - Metal5
+     - pad at the left edge, level with the nmos row
+   * - pail_combiner
+     - y2
+     - TopMetal1
+     - strap between the rows, from the left edge to the MIM top plate
    * - pail_combiner
      - z
-     - Metal4
-     - strap from the drains to Rz
+     - Metal5
+     - pad on the drain riser above the nmos row
    * - pail_combiner
-     - vbp, vzr
-     - Metal2
+     - vbc, vzr
+     - Metal5
      - lower ends of XRBC and XRZ
 
 2. Floorplan
 ------------
 
 In pail_input the two 52 x 52 um MIMs are stacked on the left, with the
-rhigh bias resistors outside them. The pmos row, the nmos row and the
-feedback resistors Rf1 and Rf2 are stacked on the right. The nmos row sits
-level with the 1.2 um gap between the MIMs, where TopMetal1 joins both top
-plates and a via stack drops to a Metal2 bar beside the nmos gate straps.
-The route from the top plates to the gate straps is about 8 um of Metal2.
-Rf1 and Rf2 stand side by side, both vertical, with their x ends next to the
-lower gate strap, and a dummy resistor stands on each outer side of the pair.
-Each pmos gate node reaches its MIM's Metal5 bottom plate through a via stack
-at the plate's edge.
+rhigh bias resistors outside them. The pmos row lies level with the 1.2 um
+gap between the MIMs, so that the upper gate strap (g1) meets the upper MIM's
+bottom plate and the lower strap (g2) the lower MIM's, each through a via
+array at the plate's edge. The nmos row lies below the pmos row, and the
+feedback resistors Rf1 and Rf2 below the nmos row, side by side between two
+dummies. A p+ guard ring surrounds the nmos row and the resistors, with a tap
+row between the two, so the nmos row has taps on both long sides. An n-well
+ring surrounds the pmos row.
 
-pail_combiner is placed to the right of pail_input. Its nmos row lies at the
-same height as the input nmos row, and its left edge meets the ends of the
-y1 and y2 tracks of pail_input. y1 goes to the nmos gate straps on Metal2,
-and y2 climbs to TopMetal1 and crosses the rows to the top plate of XCC on
-the right. Rz stands below the nmos row. Neither MIM plate exceeds 5625 um2
+pail_combiner is drawn the same way at a smaller scale: the nmos row (gate
+on y1) with Rz below it in a p+ ring, the pmos row (gate on gp) above it in
+an n-well ring, and the MIM to the right. No MIM plate exceeds 5625 um2
 (MIM.g).
 
 .. image:: img/pail_input.png
@@ -86,7 +94,8 @@ the right. Rz stands below the nmos row. Neither MIM plate exceeds 5625 um2
    :width: 45%
 
 The images are drawn from the GDS by ``make layout-plot``. The table below
-gives the size of each cell.
+gives the size of each cell, from the GDS that ``make layout`` writes, and
+the area that ``signoff run`` reports.
 
 .. list-table::
    :header-rows: 1
@@ -96,15 +105,85 @@ gives the size of each cell.
      - Height (um)
      - area_um2
    * - pail_input
-     - 100.1
+     - 110.0
      - 107.6
-     - 10772
+     - 11838
    * - pail_combiner
-     - 81.1
+     - 94.5
      - 53.2
-     - 4315
+     - 5029
 
-3. Matching
+3. Wiring for current
+---------------------
+
+Every path that carries DC current is drawn for the current of the ff_cold
+corner, the largest, within the kit's limits (tech LEF, average DC current
+density: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, Via1 to Via4 0.4 mA a
+cut, TopVia1 1.4 mA a cut).
+
+Supplies. Each source strip runs the whole finger width in Metal1 and meets
+a supply band along each long side of its row through its own via column.
+In the band, Metal2, Metal3 and Metal4 run the row's length, joined by via
+arrays, under a Metal5 plate that covers the whole row. At both row ends a
+Metal5 trunk, 5 um wide, takes the plate through a via array of 50 to 60
+cuts and runs to a Metal5 strap, 4 um wide, over the ring's outer side,
+which joins both trunks and carries the port. The rails never climb and
+fall back. The ring under the strap reaches it through via stacks every
+6 um.
+
+Drains. Each drain strip climbs to its Metal3 track (0.85 um) over the
+middle of the row, only under that track. A Metal4 riser, 2 um wide, joins
+the pmos track of each inverter to its nmos track and carries the
+inverter's whole drain current, so the tracks carry only their own side's
+share. The Metal4 supply bands are cut where a riser crosses them, and the
+Metal5 plate bridges the cut. In pail_input the risers also take the y ends
+of Rf1 and Rf2.
+
+Gates. Node x carries no DC current, but its resistance adds noise directly
+at the input. x runs on TopMetal1 from the MIM gap to a spine at the nmos
+row's left end and on two TopMetal1 fingers along the row. Each finger drops
+through a TopVia1 row onto a wall of Metal3 to Metal5 over Metal1 and Metal2
+gate straps that run the row's length. The pmos gate straps are Metal2,
+1.0 um wide.
+
+Magic's resistance extraction treats one via strip as one contact at its
+middle, so every long via strip is drawn as arrays about 1.4 um long with
+0.5 um between them (2.3 um for TopVia1), and each array is a contact of its
+own (failure note 10). The table below gives the via cuts of each cell by
+level, counted in the GDS that ``make layout`` writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Via1
+     - Via2
+     - Via3
+     - Via4
+     - TopVia1
+   * - pail_input
+     - 579
+     - 1121
+     - 805
+     - 1147
+     - 54
+   * - pail_combiner
+     - 251
+     - 270
+     - 208
+     - 535
+     - 0
+
+The layout script lists every DC path as a window on one layer, with the
+devices whose current it carries and its share of that current.
+``make density`` runs the operating-point bench at the four corners, reads
+each window's metal width or cut count from the GDS, and fails if any path
+exceeds its limit at any corner. It writes the table below, whose currents
+are the schematic's drain currents.
+
+.. include:: current_density.rst
+
+4. Matching
 -----------
 
 Each transistor is split into units of two fingers that share their drain,
@@ -147,29 +226,26 @@ In the nmos row the centroids of XMN1 and XMN2 coincide. With 15 units a
 device the pmos row cannot be exactly common-centroid, and the centroids of
 XMP1 and XMP2 lie one fifteenth of a unit pitch apart (0.08 um). The pmos
 gates are split by strap: XMP1's gates reach a Metal2 strap above the row,
-XMP2's a strap below it. Each source or drain strip climbs to its Metal3
-track only under that track, because full-height Metal2 on every strip nearly
-doubled the drain-to-source wiring capacitance. Contacts cover the middle 60%
-of each strip, which shortens the Metal1 strips and cuts the sidewall
-capacitance between drain and source strips by about a third.
+XMP2's a strap below it. Contacts cover the middle 60% of each strip, which
+shortens the drain strips and cuts the sidewall capacitance between drain
+and source by about a third.
 
-The feedback resistors have dummies as well. Rf1 and Rf2 stand between
-two dummy rppd strips, in the order dummy, Rf1, Rf2, dummy at a pitch of
-4 um. The dummies are placed from the same generated cell as Rf1 and Rf2
+The feedback resistors have dummies as well. Rf1 and Rf2 stand between two
+dummy rppd strips, in the order dummy, Rf1, Rf2, dummy at a pitch of 4 um.
+The dummies are placed from the same generated cell as Rf1 and Rf2
 (w = 2 um, l = 9 um, bar 0) in the same orientation. Both ends of each dummy
-reach the ptap row through a Metal1 strip on its outer side, which keeps vss
-metal away from node x. All three terminals of a dummy are on vss, so LVS
-drops it as a shorted device and the schematic does not carry it.
+reach the ring's bottom side through a Metal1 strip on its outer side, which
+keeps vss metal away from node x. All three terminals of a dummy are on vss,
+so LVS drops it as a shorted device and the schematic does not carry it.
 
-4. Node capacitance
+5. Node capacitance
 -------------------
 
-The figures below come from the extracted layout, the Magic capacitance
-extraction written by the pex check of ``signoff run
-signoff/pail_input.toml`` and ``signoff run signoff/pail_combiner.toml``
-(``signoff extract`` writes the same netlist). They give the total wiring
-capacitance of each signal node and its largest parts. y1 and y2
-appear in both cells, and the top level adds its own wire load between them.
+The figures below come from the capacitance-only extraction of the core
+that ``signoff run signoff/pail.toml`` simulates (``signoff extract
+signoff/pail.toml`` writes the same netlist). They give the total wiring
+capacitance of each signal node and its largest parts. y1 and y2 appear in
+both cells, and the top level adds its own wire load between them.
 
 .. list-table::
    :header-rows: 1
@@ -180,66 +256,100 @@ appear in both cells, and the top level adds its own wire load between them.
      - Largest parts (fF)
    * - pail_input
      - x
-     - 42.8
-     - vss 28.2, g2 5.6, g1 4.4, y1 2.0, y2 1.9
+     - 90.6
+     - vss 67.2, g2 5.3, g1 4.8, vddi 4.4, y2 4.2
    * - pail_input
      - y1
-     - 33.1
-     - vddi 14.1, y2 7.6, vss 7.1, x 2.0, g1 1.3
+     - 50.2
+     - vddi 20.1, vss 15.9, y2 8.1, x 4.2, g1 1.2
    * - pail_input
      - y2
-     - 32.6
-     - vddi 11.0, vss 9.7, y1 7.6, x 1.9, g2 1.6
+     - 49.7
+     - vddi 19.6, vss 15.9, y1 8.1, x 4.2, g2 1.3
    * - pail_input
      - g1
-     - 47.6
-     - vss 26.9, vddi 9.3, g2 5.0, x 4.4, y1 1.3
+     - 55.1
+     - vss 27.4, vddi 16.5, g2 4.8, x 4.8, y1 1.2
    * - pail_input
      - g2
-     - 48.6
-     - vss 28.3, vddi 7.3, x 5.6, g1 5.0, y2 1.6
+     - 54.5
+     - vss 27.3, vddi 15.2, x 5.3, g1 4.8, y2 1.3
    * - pail_combiner
      - y1
-     - 7.7
-     - vss 5.6, z 1.4
+     - 15.3
+     - vss 13.7, z 1.3
    * - pail_combiner
      - y2
-     - 14.5
-     - vss 9.6, gp 4.0
+     - 15.7
+     - vss 10.1, gp 4.0, vddi 1.0
    * - pail_combiner
      - z
-     - 21.5
-     - vddi 11.7, vss 6.2, gp 1.5, y1 1.4
+     - 28.9
+     - vddi 15.8, vss 9.6, gp 1.5, y1 1.3
    * - pail_combiner
      - gp
-     - 41.0
-     - vss 28.1, vddi 7.0, y2 4.0, z 1.5
+     - 53.2
+     - vss 28.2, vddi 19.3, y2 4.0, z 1.5
 
-Node x carries the 40 gate fingers of XMN1 and XMN2 with their two Metal1
-straps, the x ends of Rf1 and Rf2, the TopMetal1 top plates of XCC1 and
-XCC2 and the via stack between them. About 15 fF of its capacitance to vss is
-the fringe of the two TopMetal1 plates as Magic's rules count it. A single
-52 x 52 um cap_cmim extracted by Magic with the PDK's rules gives 7.4 fF from
-its top plate to the substrate and 5.2 fF between its plates outside the
-device. The upper ends of the dummy resistors lie about 1 um below the lower
-gate strap and add 0.07 fF between x and vss. The drain nodes are dominated
-by the sidewall coupling of each drain strip to the source strips on both
-sides.
+Node x carries more than its own wiring. The pmos coupling MIMs (4 pF) tie
+g1 and g2 to x at RF, so their capacitance to the supplies, mostly the MIM
+bottom plates' to the substrate, loads x as well: 43.9 fF from g1 and 42.5 fF
+from g2. With its own 90.6 fF, x carries 177 fF of wiring and plates, beside
+the gates of XMN1 and XMN2 and the MIMs themselves. Most of x's own wiring
+capacitance to vss lies between the gate straps and walls and the supply
+bands and plates beside them. The total wiring capacitance of the extraction
+is 289.0 fF in pail_input and 117.3 fF in pail_combiner.
 
-5. Sign-off
+6. Wiring resistance
+--------------------
+
+signoff/pail_rc.toml runs the sparam, noise and psrr benches with both drawn
+cells extracted with resistance, against the specification's limits and the
+margins of signoff/pail.toml. The table below compares the worst figures over
+300 MHz to 1 GHz with those of the capacitance-only core (``signoff sim`` of
+each configuration at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NF, c / rc (dB)
+     - S11, c / rc (dB)
+     - S21, c / rc (dB)
+   * - tt
+     - 2.61 / 2.72
+     - -13.38 / -13.03
+     - 22.11 / 21.95
+   * - ss_cold
+     - 2.63 / 2.72
+     - -11.48 / -11.14
+     - 19.66 / 19.53
+   * - ss_hot
+     - 3.54 / 3.66
+     - -10.52 / -10.23
+     - 18.81 / 18.68
+   * - ff_cold
+     - 1.96 / 2.07
+     - -12.46 / -12.95
+     - 24.65 / 24.46
+
+The wiring resistance costs at most 0.11 dB of NF and 0.35 dB of S11, and
+S11 is nearest the project's -10 dB margin at ss_hot.
+
+7. Sign-off
 -----------
 
 Each cell has its own configuration of kind analog, with the corners tt
 (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V,
--20 C, bcs passives) and one row on the cell alone. The input row measures
-the gain from x to y1 at 900 MHz with x fed from 50 ohm through the 30 pF
-input DC block and the combiner as load. The combiner row measures z over y1
-at 900 MHz with the input stage driving y1 and y2 and the driver as load.
-Both benches take the supply through 1 nH and 0.1 ohm from vdd and bias the
-blocks from pail_bias. Each limit lies about 2 dB below the schematic's
-ss_hot figure. The table below gives the results of ``signoff run
-signoff/pail_input.toml`` and ``signoff run signoff/pail_combiner.toml`` on
-the extracted layout, both with the verdict SIGNOFF PASS.
+-20 C, bcs passives), its LEF abstract, and one row on the cell alone,
+simulated from its extraction with resistance. The input row measures the
+gain from x to y1 at 900 MHz with x fed from 50 ohm through the 30 pF input
+DC block and the combiner as load. The combiner row measures z over y1 at
+900 MHz with the input stage driving y1 and y2 and the driver as load. Both
+benches take the supply through 1 nH and 0.1 ohm from vdd and bias the
+blocks from pail_bias. The table below gives the results of ``signoff run
+signoff/pail_input.toml`` and ``signoff run signoff/pail_combiner.toml``,
+both with the verdict SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -253,32 +363,23 @@ the extracted layout, both with the verdict SIGNOFF PASS.
    * - lvs
      - match
      - match
-   * - area_um2
-     - 10772
-     - 4315
-   * - wiring_fF (all nets)
-     - 196.7
-     - 85.1
+   * - lef
+     - size, pins and obstructions
+     - size, pins and obstructions
    * - Row limit (dB)
      - gain at least 15.5
      - gain at least 7.2
    * - tt (dB)
-     - 18.79
-     - 10.73
+     - 18.35
+     - 10.74
    * - ss_hot (dB)
-     - 17.36
-     - 9.28
+     - 16.93
+     - 9.31
    * - ff_cold (dB)
-     - 19.95
+     - 19.47
      - 12.00
-
-The schematic of pail_input gives 19.02, 17.64 and 20.11 dB on the same
-bench at tt, ss_hot and ff_cold, so the drawn parasitics cost 0.16 to
-0.29 dB of the input gain. Magic extracts the body of every rppd as a node
-of its own, and the wiring figure of pail_input includes 2.9 fF from each
-dummy body to vss. The schematic of pail_combiner gives 10.65, 9.22
-and 11.91 dB, within 0.1 dB of the extracted layout.
 
 The planted fault ``layout_finger`` leaves one two-finger unit of XMP2 out of
 the pmos row. ``signoff run signoff/pail_input.toml`` builds it with ``make
-layout`` and LVS reports XMP2 at W = 140 um against 150 um in the schematic.
+layout``, and LVS fails: the layout then has ten nets against the
+schematic's eight, and g1 and g2 no longer match.

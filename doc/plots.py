@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from PIL import Image
 
-from measure.benches import BAND_HIGH, BAND_LOW, MHZ, NS, US, noise_figure_db
+from measure.benches import BAND_HIGH, BAND_LOW, MHZ, NS, US, noise_figure_db, start_time
 from measure.files import MeasureError, read_assignments, read_wrdata
 from measure.signals import band, covered, db20, resample
 from model import params as parameter_file
@@ -130,18 +130,19 @@ def psrr_plot(layout):
 
 def startup_plot(layout):
     figure, axis = plt.subplots(figsize=(6, 4))
-    thresholds = set()
     for corner, folder in runs(layout, "startup").items():
         table = read_wrdata(folder / "startup.txt", "time")
-        axis.plot(table.scale / US, table.real("i_pail") * 1e3, label=corner)
+        lines = axis.plot(table.scale / US, table.real("i_pail") * 1e3, label=corner)
         references = dict(read_assignments(folder / "startup_ref.txt"))
-        if references.get("i_typical", 0) <= 0:
-            raise MeasureError(f"{folder / 'startup_ref.txt'}: i_typical missing or not positive")
-        thresholds.add(0.5 * references["i_typical"])
+        if references.get("i_operating", 0) <= 0:
+            raise MeasureError(f"{folder / 'startup_ref.txt'}: i_operating missing or not positive")
 
-    # start threshold and limit
-    for threshold in thresholds:
-        axis.axhline(threshold * 1e3, color="k", linestyle=":", linewidth=0.8, label="start threshold")
+        # each run's own start point, 90% of its settled current
+        start, failure = start_time(table, references["i_operating"])
+        if failure is None:
+            level = np.interp(start, table.scale, table.real("i_pail"))
+            axis.plot(start / US, level * 1e3, "o", color=lines[0].get_color(), markersize=4)
+
     axis.axvline(30, color="k", linewidth=1.2, label="limit")
     axis.set(xlim=(0, 40), xlabel="time from the start of the 20 us supply ramp (us)",
              ylabel="supply current (mA)",

@@ -31,14 +31,13 @@ layout; the driver and the bias block are schematics.
 |---|---|---|
 | Top level | pail.sp | rfin rfout vdd vss |
 | Input stage | pail_input.sp | x y1 y2 vbp vddi vss |
-| Combining stage | pail_combiner.sp | y1 y2 z vbp vzr vddi vss |
+| Combining stage | pail_combiner.sp | y1 y2 z vbc vzr vddi vss |
 | Output driver | pail_driver.sp | z out vbg vbs vdd vss |
 | Bias block | pail_bias.sp | vbp vbc vzr vbg vbs vddi vdd vss |
 
-The combiner's pmos bias pin (vbp of pail_combiner) is fed from the bias
-block's line vbc, a diode of its own that runs the combiner pmos at lower
-overdrive than the inverters' pmos, so that the combiner's two gm agree
-within 5%.
+The combiner's pmos bias pin vbc is fed from the bias block's line of the
+same name, a diode of its own that runs the combiner pmos at lower overdrive
+than the inverters' pmos, so that the combiner's two gm agree within 5%.
 
 ## 2. Results
 
