@@ -11,7 +11,7 @@ VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .DEFAULT_GOAL := all
-.PHONY: all results plots datasheet crossings linearity test pytest signoff venv clean layout layout-plot views $(BENCHES)
+.PHONY: all results plots datasheet crossings linearity test pytest signoff venv clean layout layout-plot density views $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Python packages, in a venv so that no system Python is touched
@@ -61,6 +61,17 @@ layout-plot: layout
 	python3 layout/plot.py
 
 # ------------------------------------------------------------------------------
+# Current density of the drawn core at the operating point of every corner
+# ------------------------------------------------------------------------------
+DENSITY_CORNERS := tt,ss_cold,ss_hot,ff_cold
+DENSITY_RUN     := signoff sim --out build/density signoff/pail_schematic.toml op --corner $(DENSITY_CORNERS) --schematic
+
+density: venv layout
+	$(DENSITY_RUN)
+	python3 layout/density.py --op build/density/spec/op --corners $(DENSITY_CORNERS) \
+	  --run "$(DENSITY_RUN)" --out doc/current_density.rst $(addprefix build/layout/,$(LAYOUT_CELLS))
+
+# ------------------------------------------------------------------------------
 # Touchstone and noise figure views at every corner
 # ------------------------------------------------------------------------------
 # Leave out --corner, so every row keeps its own corners and the rows of the
@@ -92,7 +103,7 @@ linearity: venv layout
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest signoff
+test: pytest density signoff
 
 pytest: venv
 	python3 -m pytest -q tests

@@ -126,8 +126,9 @@ Tests and sign-off (this is what CI runs):
 
     make test
 
-`make test` runs the tests of the measurements and the model, draws the core (`make layout`) and
-runs `signoff run` on every configuration in signoff/. `bash .ci/run`
+`make test` runs the tests of the measurements and the model, draws the core (`make layout`),
+checks the DC current density of its paths at every corner (`make density`, which writes
+doc/current_density.rst) and runs `signoff run` on every configuration in signoff/. `bash .ci/run`
 installs what is missing first and prints the pending list and each
 configuration's run time. Outside CI, `make crossings` runs the crossings
 of the operating range, `make linearity` the transistor two-tone at tt and
