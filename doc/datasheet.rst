@@ -23,11 +23,11 @@ filters the core's own rail.
 Features, each the worst figure over the four corners and ten mismatch
 samples of the extracted core (section 4):
 
-- S21 of 19.1 dB or more and S11 of -11.0 dB or less from 300 MHz to 1 GHz
-- noise figure of 3.50 dB or less, 2.58 dB at the typical corner (290 K source)
-- supply rejection of 31 dB or more from 20 to 200 MHz, with the bond wire
+- S21 of 18.8 dB or more and S11 of -10.5 dB or less from 300 MHz to 1 GHz
+- noise figure of 3.54 dB or less, 2.61 dB at the typical corner (290 K source)
+- supply rejection of 30.8 dB or more from 20 to 200 MHz, with the bond wire
 - 10.95 mW from 1.2 V at the typical corner
-- bias start-up within 17.7 us of the start of a 20 us supply ramp
+- bias start-up within 18.1 us of the start of a 20 us supply ramp
 - unconditionally stable (mu at least 1.10 from 10 MHz to 10 GHz)
 - a Python model of gain, noise and IIP3 whose noise figure agrees with the
   transistors within 0.04 dB
@@ -165,6 +165,43 @@ rail toggles at 48 MHz (aggressor bench):
 
 .. image:: img/aggressor.png
 
+The same run gives the largest clock product at rfout in three radio bands,
+referred to the input through the bench's own AC S21 at that frequency. It
+is a DFT over 100 to 350 ns, whose 4 MHz bins hold whole periods of the tone
+and of the clock. Harmonics of 48 MHz fall at 864 and 912 MHz. No product of
+the tone and the clock falls in 402 to 405 MHz, whose only bin (404 MHz)
+reads the floor. These figures have no row. The table below gives them
+beside the gain error, from ``signoff run signoff/pail.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain error
+     - 402 to 405 MHz
+     - 863 to 870 MHz
+     - 902 to 928 MHz
+   * - tt
+     - 0.108 dB
+     - -135.0 dBm
+     - -96.1 dBm
+     - -100.2 dBm
+   * - ss_cold
+     - 0.171 dB
+     - -131.9 dBm
+     - -96.4 dBm
+     - -99.8 dBm
+   * - ss_hot
+     - 0.112 dB
+     - -136.9 dBm
+     - -95.0 dBm
+     - -98.4 dBm
+   * - ff_cold
+     - 0.097 dB
+     - -134.8 dBm
+     - -97.0 dBm
+     - -101.8 dBm
+
 6. Model and its agreement
 --------------------------
 
@@ -205,29 +242,29 @@ gives both figures at each corner, from ``signoff run signoff/pail.toml``.
      - Transistors, 900 MHz
      - nf_error_db
    * - tt
+     - 2.429 dB
      - 2.418 dB
-     - 2.407 dB
-     - 2.565 dB
-     - 2.536 dB
-     - 0.029 dB
+     - 2.592 dB
+     - 2.562 dB
+     - 0.030 dB
    * - ss_cold
+     - 2.396 dB
      - 2.385 dB
-     - 2.374 dB
-     - 2.569 dB
-     - 2.538 dB
-     - 0.031 dB
+     - 2.599 dB
+     - 2.568 dB
+     - 0.032 dB
    * - ss_hot
-     - 3.233 dB
-     - 3.221 dB
-     - 3.467 dB
-     - 3.432 dB
-     - 0.036 dB
+     - 3.247 dB
+     - 3.235 dB
+     - 3.506 dB
+     - 3.469 dB
+     - 0.037 dB
    * - ff_cold
+     - 1.855 dB
      - 1.846 dB
-     - 1.838 dB
-     - 1.936 dB
-     - 1.912 dB
-     - 0.024 dB
+     - 1.955 dB
+     - 1.931 dB
+     - 0.025 dB
 
 The model's noise figure over the band, against the transistors' (model
 bench):
@@ -391,7 +428,7 @@ row, so it is aimed at the noise figure, which it fails at ss_hot. It also
 fails S11 at ss_hot and ss_cold (-8.57 and -8.94 dB).
 
 signoff/pending holds one open item, the stretch row iip3: the model's IIP3
-at 900 MHz is at worst -18.56 dBm (ss_cold) against -10 dBm, after three
+at 900 MHz is at worst -18.36 dBm (ss_cold) against -10 dBm, after three
 recorded attempts. The transistor two-tone of ``make linearity``, the
 crossings of ``make crossings`` and the Touchstone files of ``make views``
 (build/views/, S-parameters at each corner and the 50 ohm noise figure, no

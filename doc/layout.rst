@@ -178,8 +178,9 @@ The layout script lists every DC path as a window on one layer, with the
 devices whose current it carries and its share of that current.
 ``make density`` runs the operating-point bench at the four corners, reads
 each window's metal width or cut count from the GDS, and fails if any path
-exceeds its limit at any corner. It writes the table below, whose currents
-are the schematic's drain currents.
+exceeds its limit at any corner. The currents are the schematic's drain
+currents, and the highest ratio is 0.88 at ff_cold, on the Metal3 drain
+tracks beside the y2 riser.
 
 .. include:: current_density.rst
 

@@ -313,14 +313,24 @@ proc mos_row {row} {
         }
         set devices [dict get $currents $role]
         if {$role eq "supply"} {
-            set share [expr {1.0 / $units}]
+            # the strip's current splits between the two bands
+            set share [expr {0.5 / $units}]
             current_path ${prefix}_source Metal1 [expr {$xs - 0.3}] [expr {$y + $band_low - 0.2}] [expr {$xs + 0.3}] [expr {$y + $band_low - 0.1}] y $devices $share
             current_path ${prefix}_source Via1 [expr {$xs - 0.3}] [expr {$y + $band_low}] [expr {$xs + 0.3}] [expr {$y + $band_high}] - $devices $share
         } else {
             set net [dict get $nets $role]
             lassign [dict get $tracks $net] low high
+            # Metal1 on the longer side of the track carries that side's contacts
+            set below [expr {$low + $contacted}]
+            set above [expr {$contacted - $high}]
+            set share [expr {max($below, $above) / (2 * $contacted) / [dict get $units_of $role]}]
+            if {$below >= $above} {
+                set y_cut [expr {$y + $low - 0.1}]
+            } else {
+                set y_cut [expr {$y + $high + 0.1}]
+            }
+            current_path ${prefix}_drain_$net Metal1 [expr {$xs - 0.3}] [expr {$y_cut - 0.05}] [expr {$xs + 0.3}] [expr {$y_cut + 0.05}] y $devices $share
             set share [expr {1.0 / [dict get $units_of $role]}]
-            current_path ${prefix}_drain_$net Metal1 [expr {$xs - 0.3}] [expr {$y + $high + 0.05}] [expr {$xs + 0.3}] [expr {$y + $high + 0.15}] y $devices $share
             current_path ${prefix}_drain_$net Via1 [expr {$xs - 0.3}] [expr {$y + $low}] [expr {$xs + 0.3}] [expr {$y + $high}] - $devices $share
             current_path ${prefix}_drain_$net Via2 [expr {$xs - 0.3}] [expr {$y + $low}] [expr {$xs + 0.3}] [expr {$y + $high}] - $devices $share
         }
@@ -554,7 +564,12 @@ proc supply_frame {net ring_left ring_right y_row band_high y_strap devices} {
     ring_strap $ring_left [expr {$ring_right + $::ring_w}] $y_strap
 
     # each trunk and each half of the strap carries half the row's current
-    set y_half [expr {($y_row + $y_strap) / 2}]
+    # midway between the plate's edge and the strap's
+    if {$y_strap > $y_row} {
+        set y_half [expr {($y_row + $band_high + $y_strap - $strap_half) / 2}]
+    } else {
+        set y_half [expr {($y_row - $band_high + $y_strap + $strap_half) / 2}]
+    }
     current_path ${net}_trunk Metal5 [expr {$x1 - 0.01}] [expr {$y_half - 0.1}] [expr {$x1 + $::trunk_w + 0.01}] [expr {$y_half + 0.1}] y $devices 0.5
     current_path ${net}_trunk Via4 $x1 [expr {$y_row - $band_high}] [expr {$x1 + $::trunk_w}] [expr {$y_row + $band_high}] - $devices 0.5
     set x_half [expr {$x1 + $::trunk_w + 1.0}]

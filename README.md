@@ -49,7 +49,10 @@ The table below gives the worst figure over the corners tt, ss_cold, ss_hot
 and ff_cold and ten fixed-seed mismatch samples at tt. The extracted figures
 come from `signoff run signoff/pail.toml`, which simulates the input stage
 and the combiner from their extracted layout (capacitance only) and the
-driver and bias block from their schematics. The schematic figures come from
+driver and bias block from their schematics. The column "With wiring
+resistance" comes from `signoff run signoff/pail_rc.toml`, the same with
+the drawn cells extracted with resistance as well, which holds the AC rows
+to the same limits and margins. The schematic figures come from
 a run of the same configuration with its two [[cell]] layout entries taken
 out, so that every block is a schematic and the drawn blocks carry no wire
 load. The last three rows come from
@@ -57,41 +60,50 @@ load. The last three rows come from
 read device names. The two model rows come from the model bench of
 `signoff run signoff/pail.toml`, which simulates the extracted core.
 
-| Row | Limit | Extracted core | Corner | Schematic |
-|---|---|---|---|---|
-| S21, 300 MHz to 1 GHz | at least 12 dB | 19.07 dB | ss_hot | 19.52 dB |
-| S11, 300 MHz to 1 GHz | at most -9 dB | -10.96 dB | ss_hot | -11.34 dB |
-| NF, 300 MHz to 1 GHz, 290 K source | at most 4.0 dB | 3.50 dB | ss_hot | 3.46 dB |
-| NF at tt | at most 3.5 dB | 2.58 dB | tt | 2.56 dB |
-| Supply rejection, 20 to 200 MHz | at least 20 dB | 31.07 dB | ss_hot | 31.65 dB |
-| Supply rejection, 300 MHz to 1 GHz (project row) | at least 30 dB | 34.99 dB | ss_hot | 35.53 dB |
-| Stability factor mu, 10 MHz to 10 GHz | above 1 (project row 1.02) | 1.104 | ss_hot | 1.104 |
-| Ringing 20 to 40 ns after a 1 ns pulse | at most -20 dB | -51.6 dB | ss_hot | -51.8 dB |
-| Start-up, 20 us ramp and zero-current state | at most 30 us | 17.7 us | ss_cold | 17.7 us |
-| Power at 1.2 V | at most 12 mW | 10.95 mW | tt | 10.95 mW |
-| Gain error, logic toggling | at most 1 dB | 0.17 dB | ss_cold | 0.18 dB |
-| Transient gain, logic toggling | at least 12 dB | 22.3 dB | ss_hot | 22.4 dB |
-| S21, mismatch samples | at least 12 dB | 21.77 dB | tt sample 10 | 22.35 dB |
-| NF, mismatch samples | at most 4.0 dB | 2.65 dB | tt sample 10 | 2.62 dB |
-| Model NF against the transistors, 400 and 900 MHz | at most 0.5 dB | 0.036 dB | ss_hot | |
-| IIP3 at 900 MHz, model (stretch, open) | at least -10 dBm | -18.56 dBm | ss_cold | |
-| Least Vds - Vdsat of a signal device (project row) | at least 0.15 V | | ss_hot | 0.22 V |
-| Combiner nmos gm over pmos gm (project row) | 0.9 to 1.1 | | ss_hot | 0.957 |
-| Gate bias resistors' share of output noise (project row) | at most 2% | | ff_cold | 0.33% |
+| Row | Limit | Extracted core | With wiring resistance | Corner | Schematic |
+|---|---|---|---|---|---|
+| S21, 300 MHz to 1 GHz | at least 12 dB | 18.81 dB | 18.68 dB | ss_hot | 19.52 dB |
+| S11, 300 MHz to 1 GHz | at most -9 dB (project row -10 dB) | -10.52 dB | -10.23 dB | ss_hot | -11.34 dB |
+| NF, 300 MHz to 1 GHz, 290 K source | at most 4.0 dB (project row 3.8 dB) | 3.54 dB | 3.66 dB | ss_hot | 3.46 dB |
+| NF at tt | at most 3.5 dB | 2.61 dB | 2.72 dB | tt | 2.56 dB |
+| Supply rejection, 20 to 200 MHz | at least 20 dB | 30.83 dB | 30.65 dB | ss_hot | 31.65 dB |
+| Supply rejection, 300 MHz to 1 GHz (project row) | at least 30 dB | 34.75 dB | | ss_hot | 35.53 dB |
+| Stability factor mu, 10 MHz to 10 GHz | above 1 (project row 1.02) | 1.104 | | ss_hot | 1.104 |
+| Ringing 20 to 40 ns after a 1 ns pulse | at most -20 dB | -51.6 dB | | ss_hot | -51.8 dB |
+| Start-up, 20 us ramp and zero-current state | at most 30 us | 18.1 us | | ss_cold | 18.1 us |
+| Power at 1.2 V | at most 12 mW | 10.95 mW | | tt | 10.95 mW |
+| Gain error, logic toggling | at most 1 dB | 0.17 dB | | ss_cold | 0.18 dB |
+| Transient gain, logic toggling | at least 12 dB | 22.2 dB | | ss_hot | 22.4 dB |
+| S21, mismatch samples | at least 12 dB | 21.76 dB | | tt sample 10 | 22.35 dB |
+| NF, mismatch samples | at most 4.0 dB | 2.67 dB | | tt sample 10 | 2.62 dB |
+| Model NF against the transistors, 400 and 900 MHz | at most 0.5 dB | 0.037 dB | | ss_hot | |
+| IIP3 at 900 MHz, model (stretch, open) | at least -10 dBm | -18.36 dBm | | ss_cold | |
+| Least Vds - Vdsat of a signal device (project row) | at least 0.15 V | | | ss_hot | 0.22 V |
+| Combiner nmos gm over pmos gm (project row) | 0.9 to 1.1 | | | ss_hot | 0.957 |
+| Gate bias resistors' share of output noise (project row) | at most 2% | | | ff_cold | 0.33% |
 
 S11 and NF are the rows nearest their limits at ss_hot. The project rows
 s11_margin (at most -10 dB) and nf_margin (at most 3.8 dB) hold 1 dB and
-0.2 dB of margin on them at every corner of the extracted core.
+0.2 dB of margin on them at every corner, both on the extracted core and
+with wiring resistance. The wiring resistance costs at most 0.11 dB of NF
+and 0.35 dB of S11 at any corner. The start-up figure is counted against
+each run's own settled current. The schematic's start-up figure comes from
+`signoff sim signoff/pail.toml startup --schematic`, after that change.
 
 Each drawn block is also signed off alone, with zero DRC errors, an LVS
-match and one row of its own (doc/layout.rst). The table below gives those
-figures, from `signoff run signoff/pail_input.toml` and
-`signoff run signoff/pail_combiner.toml` on the extracted layout.
+match, its LEF abstract and one row of its own, simulated with its wiring
+resistance (doc/layout.rst). Every path of the drawn core that carries DC
+current lies within the kit's current density limits at every corner, at
+worst 0.88 of the limit (`make density`, doc/current_density.rst). The
+table below gives each block's figures, from
+`signoff run signoff/pail_input.toml` and
+`signoff run signoff/pail_combiner.toml`. The wiring capacitance is that of
+the capacitance-only extraction simulated by `signoff run signoff/pail.toml`.
 
 | Cell | Area | Wiring capacitance | Row | Worst |
 |---|---|---|---|---|
-| pail_input | 10772 um2 | 196.7 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 17.36 dB, ss_hot |
-| pail_combiner | 4315 um2 | 85.1 fF | gain y1 to z at 900 MHz, at least 7.2 dB | 9.28 dB, ss_hot |
+| pail_input | 11838 um2 | 289.0 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 16.93 dB, ss_hot |
+| pail_combiner | 5029 um2 | 117.3 fF | gain y1 to z at 900 MHz, at least 7.2 dB | 9.31 dB, ss_hot |
 
 Four planted faults are caught by `signoff run`: C_core on vdd instead of
 vddi fails the supply rejection row, the start-up pull-up's gate on the
