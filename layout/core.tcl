@@ -577,6 +577,22 @@ proc supply_frame {net ring_left ring_right y_row band_high y_strap devices} {
     return [list $x1 $x2]
 }
 
+# p+ ring around the nmos row and the resistors below it, with a tap row
+# between the two, and an n-well ring around the pmos row
+proc rings {n_left n_right n_bottom n_top tap_top p_left p_right p_bottom p_top} {
+    set width $::ring_w
+    tap_ring p $n_left $n_bottom [expr {$n_right + $width}] $n_top
+    tap p $n_left [expr {$tap_top - $width}] [expr {$n_right + $width}] $tap_top
+    rect nwell [expr {$p_left - 0.6}] [expr {$p_bottom - 0.6}] [expr {$p_right + $width + 0.6}] [expr {$p_top + 0.6}]
+    tap_ring n $p_left $p_bottom [expr {$p_right + $width}] $p_top
+}
+
+# Extent of a row's supply plate, from trunk to trunk
+proc plate_span {ring_left ring_right} {
+    set half [expr {$::trunk_w / 2 - $::ring_w / 2}]
+    return [list plate_x1 [expr {$ring_left - $half}] plate_x2 [expr {$ring_right + $half}]]
+}
+
 # Ring side under a strap, taken up to Metal5 by via arrays every 6 um
 proc ring_strap {x1 x2 y_ring} {
     set half [expr {$::ring_w / 2}]
@@ -693,22 +709,18 @@ set n_edges [mos_row [dict create top $cell prefix input_nmos kind sg13_lv_nmos 
     w $n_w l $input_nmos_l order [centroid_order $n_units_each] x $xc y $yn \
     nets {A y1 B y2 supply vss} tracks $n_tracks gate_style wall gaps $gaps \
     currents {A xin.xmn1 B xin.xmn2 supply xin.xmn1,xin.xmn2} \
-    plate_x1 [expr {$n_ring_left - $trunk_w / 2 + $ring_w / 2}] \
-    plate_x2 [expr {$n_ring_right + $trunk_w / 2 - $ring_w / 2}]]]
+    {*}[plate_span $n_ring_left $n_ring_right]]]
 set p_edges [mos_row [dict create top $cell prefix input_pmos kind sg13_lv_pmos \
     w $p_w l $input_pmos_l order [centroid_order $p_units_each] x $xc y $yp \
     nets {A y1 B y2 supply vddi} tracks $p_tracks gate_style split gaps $gaps \
     currents {A xin.xmp1 B xin.xmp2 supply xin.xmp1,xin.xmp2} \
-    plate_x1 [expr {$p_ring_left - $trunk_w / 2 + $ring_w / 2}] \
-    plate_x2 [expr {$p_ring_right + $trunk_w / 2 - $ring_w / 2}]]]
+    {*}[plate_span $p_ring_left $p_ring_right]]]
 
 # ------------------------------------------------------------------------------
 # Wells and tap rings
 # ------------------------------------------------------------------------------
-tap_ring p $n_ring_left $n_ring_bottom [expr {$n_ring_right + $ring_w}] $n_ring_top
-tap p $n_ring_left [expr {$tap_row_top - $ring_w}] [expr {$n_ring_right + $ring_w}] $tap_row_top
-rect nwell [expr {$p_ring_left - 0.6}] [expr {$p_ring_bottom - 0.6}] [expr {$p_ring_right + $ring_w + 0.6}] [expr {$p_ring_top + 0.6}]
-tap_ring n $p_ring_left $p_ring_bottom [expr {$p_ring_right + $ring_w}] $p_ring_top
+rings $n_ring_left $n_ring_right $n_ring_bottom $n_ring_top $tap_row_top \
+    $p_ring_left $p_ring_right $p_ring_bottom $p_ring_top
 
 # ------------------------------------------------------------------------------
 # Supplies: trunks at both row ends and a strap over each ring's outer side
@@ -914,22 +926,18 @@ set n_edges [mos_row [dict create top $cell prefix combiner_nmos kind sg13_lv_nm
     w $n_w l $combiner_nmos_l order [lrepeat $n_units A] x $xc y $yn \
     nets {A z supply vss} tracks $n_tracks gate_style shared gaps $gaps \
     currents {A xcomb.xmn supply xcomb.xmn} \
-    plate_x1 [expr {$n_ring_left - $trunk_w / 2 + $ring_w / 2}] \
-    plate_x2 [expr {$n_ring_right + $trunk_w / 2 - $ring_w / 2}]]]
+    {*}[plate_span $n_ring_left $n_ring_right]]]
 set p_edges [mos_row [dict create top $cell prefix combiner_pmos kind sg13_lv_pmos \
     w $p_w l $combiner_pmos_l order [lrepeat $p_units A] x $xc y $yp \
     nets {A z supply vddi} tracks $p_tracks gate_style shared gaps $gaps \
     currents {A xcomb.xmp supply xcomb.xmp} \
-    plate_x1 [expr {$p_ring_left - $trunk_w / 2 + $ring_w / 2}] \
-    plate_x2 [expr {$p_ring_right + $trunk_w / 2 - $ring_w / 2}]]]
+    {*}[plate_span $p_ring_left $p_ring_right]]]
 
 # ------------------------------------------------------------------------------
 # Wells, tap rings and supplies
 # ------------------------------------------------------------------------------
-tap_ring p $n_ring_left $n_ring_bottom [expr {$n_ring_right + $ring_w}] $n_ring_top
-tap p $n_ring_left [expr {$tap_row_top - $ring_w}] [expr {$n_ring_right + $ring_w}] $tap_row_top
-rect nwell [expr {$p_ring_left - 0.6}] [expr {$p_ring_bottom - 0.6}] [expr {$p_ring_right + $ring_w + 0.6}] [expr {$p_ring_top + 0.6}]
-tap_ring n $p_ring_left $p_ring_bottom [expr {$p_ring_right + $ring_w}] $p_ring_top
+rings $n_ring_left $n_ring_right $n_ring_bottom $n_ring_top $tap_row_top \
+    $p_ring_left $p_ring_right $p_ring_bottom $p_ring_top
 
 set vss_y [expr {$n_ring_bottom + $ring_w / 2}]
 set vddi_y [expr {$p_ring_top - $ring_w / 2}]
