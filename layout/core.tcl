@@ -587,6 +587,12 @@ proc rings {n_left n_right n_bottom n_top tap_top p_left p_right p_bottom p_top}
     tap_ring n $p_left $p_bottom [expr {$p_right + $width}] $p_top
 }
 
+# Left edges of a ring's two sides beside a row, where the trunks stand
+proc ring_sides {row_left row_right} {
+    set half [expr {$::ring_w / 2}]
+    return [list [expr {$row_left - 3.0 - $half}] [expr {$row_right + 3.0 + $half}]]
+}
+
 # Extent of a row's supply plate, from trunk to trunk
 proc plate_span {ring_left ring_right} {
     set half [expr {$::trunk_w / 2 - $::ring_w / 2}]
@@ -694,10 +700,8 @@ set rf_y [expr {$tap_row_top - $ring_w - $ring_gap - $rf_half}]
 set n_ring_bottom [expr {$rf_y - $rf_contact - 3.0 - $ring_w}]
 
 # trunks at the row ends, over the ring sides
-set n_ring_left [expr {$n_left - 3.0 - $ring_w / 2}]
-set n_ring_right [expr {$n_right + 3.0 + $ring_w / 2}]
-set p_ring_left [expr {$p_left - 3.0 - $ring_w / 2}]
-set p_ring_right [expr {$p_right + 3.0 + $ring_w / 2}]
+lassign [ring_sides $n_left $n_right] n_ring_left n_ring_right
+lassign [ring_sides $p_left $p_right] p_ring_left p_ring_right
 
 set riser_half [expr {$drain_riser_w / 2}]
 set gaps [list [list [expr {$rf1_x - $riser_half - 0.4}] [expr {$rf2_x + $riser_half + 0.4}]]]
@@ -909,10 +913,8 @@ set tap_row_top [expr {$yn - $n_gate_top - $ring_gap}]
 set rz_y [expr {$tap_row_top - $ring_w - $ring_gap - $rz_half}]
 set n_ring_bottom [expr {$rz_y - $rz_contact - 5.5 - $ring_w}]
 
-set n_ring_left [expr {$n_left - 3.0 - $ring_w / 2}]
-set n_ring_right [expr {$n_right + 3.0 + $ring_w / 2}]
-set p_ring_left [expr {$p_left - 3.0 - $ring_w / 2}]
-set p_ring_right [expr {$p_right + 3.0 + $ring_w / 2}]
+lassign [ring_sides $n_left $n_right] n_ring_left n_ring_right
+lassign [ring_sides $p_left $p_right] p_ring_left p_ring_right
 
 set riser_half [expr {$drain_riser_w / 2}]
 set gaps [list [list [expr {$xc - $riser_half - 0.4}] [expr {$xc + $riser_half + 0.4}]]]
