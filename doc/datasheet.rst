@@ -293,19 +293,19 @@ doc/linearity.rst), both on the extracted core.
      - Combiner alone
      - Follower alone
    * - tt
-     - -18.17 dBm
-     - -18.99 dBm
-     - -5.78 dBm
-     - -14.86 dBm
-     - -14.95 dBm
+     - -18.02 dBm
+     - -18.79 dBm
+     - -5.77 dBm
+     - -14.72 dBm
+     - -14.77 dBm
    * - ss_hot
-     - -18.04 dBm
-     - -18.53 dBm
-     - -8.62 dBm
-     - -14.81 dBm
-     - -14.17 dBm
+     - -17.86 dBm
+     - -18.28 dBm
+     - -8.61 dBm
+     - -14.63 dBm
+     - -13.93 dBm
 
-The model reads 0.8 dB and 0.5 dB above the transistors. The combiner and
+The model reads 0.8 dB and 0.4 dB above the transistors. The combiner and
 the follower limit together. The three trades of gain for linearity that
 were tried are in doc/failures.rst (note 8).
 
@@ -322,27 +322,27 @@ applied (``signoff sim``).
      - Model IIP3, design
      - Model IIP3, fault
    * - tt
-     - 2.565 dB
-     - 3.489 dB
-     - -18.17 dBm
-     - -14.98 dBm
+     - 2.592 dB
+     - 3.530 dB
+     - -18.02 dBm
+     - -14.75 dBm
    * - ss_cold
-     - 2.569 dB
-     - 3.690 dB
-     - -18.56 dBm
-     - -16.13 dBm
+     - 2.599 dB
+     - 3.745 dB
+     - -18.36 dBm
+     - -15.84 dBm
    * - ss_hot
-     - 3.467 dB
-     - 4.694 dB
-     - -18.04 dBm
-     - -13.22 dBm
+     - 3.506 dB
+     - 4.757 dB
+     - -17.86 dBm
+     - -12.94 dBm
    * - ff_cold
-     - 1.936 dB
-     - 2.610 dB
-     - -18.27 dBm
-     - -16.01 dBm
+     - 1.955 dB
+     - 2.638 dB
+     - -18.15 dBm
+     - -15.83 dBm
 
-With the fault the model still agrees with the transistors within 0.04 dB.
+With the fault the model still agrees with the transistors within 0.042 dB.
 The intercept rises because the gain falls by 4 to 6 dB.
 
 7. Layout
@@ -418,14 +418,15 @@ copy. Each is caught as listed below.
      - startup (ss_cold, zero-current state)
    * - reference_width
      - reference rppd XRS 1 um wide instead of 2 um
-     - nf (4.76 dB at ss_hot); it also moves the model (section 6)
+     - nf (4.84 dB at ss_hot); it also moves the model (section 6)
    * - layout_finger
      - one pmos unit of inverter 2 left out of the layout
      - LVS of pail_input
 
-The reference_width fault leaves S21 at 12.66 dB at ss_hot, above the 12 dB
+The reference_width fault leaves S21 at 12.32 dB at ss_hot, above the 12 dB
 row, so it is aimed at the noise figure, which it fails at ss_hot. It also
-fails S11 at ss_hot and ss_cold (-8.57 and -8.94 dB).
+fails S11 at ss_hot and ss_cold (-8.11 and -8.44 dB). These figures come from
+``signoff sim`` of the sparam and noise benches on a copy with the patch applied.
 
 signoff/pending holds one open item, the stretch row iip3: the model's IIP3
 at 900 MHz is at worst -18.36 dBm (ss_cold) against -10 dBm, after three

@@ -55,11 +55,11 @@ the IIP3 per tone of the extracted core.
      - tt
      - ss_hot
    * - IIP3, 895 and 905 MHz (dBm)
-     - -18.99
-     - -18.53
+     - -18.79
+     - -18.28
    * - IIP3, 395 and 405 MHz (dBm)
-     - -21.61
-     - -21.64
+     - -21.54
+     - -21.55
 
 The stretch row iip3_transistors (at least -10 dBm at 900 MHz) is missed
 by about 9 dB at both corners. It gates nothing.
@@ -80,15 +80,16 @@ core.
      - Two-tone, 895 and 905 MHz
      - Model less two-tone
    * - tt
-     - -18.17 dBm
-     - -18.99 dBm
-     - 0.82 dB
+     - -18.02 dBm
+     - -18.79 dBm
+     - 0.77 dB
    * - ss_hot
-     - -18.04 dBm
-     - -18.53 dBm
-     - 0.49 dB
+     - -17.86 dBm
+     - -18.28 dBm
+     - 0.42 dB
 
-The two agree within 1 dB. The model's cascade leaves out the second-order
+The two agree within 1 dB at these two corners. The design review found the
+model 2 dB above a two-tone at ss_cold (finding R19), which stays open. The model's cascade leaves out the second-order
 products that a later stage mixes again, and its DC sweeps hold neither the
 coupling capacitors' loss nor the stages' roll-off at 900 MHz. How much of
 the difference each accounts for was not measured.
