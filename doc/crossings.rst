@@ -93,25 +93,25 @@ are listed here.
      - ff_cold_wcs
    * - S21, least (dB)
      - 12
-     - 23.23
-     - 20.77
-     - 21.07
-     - 18.87
-     - 25.07
+     - 23.00
+     - 20.58
+     - 20.84
+     - 18.66
+     - 24.86
    * - S11, greatest (dB)
      - -9
-     - -13.62
-     - -13.20
-     - -11.31
-     - -13.21
-     - -13.50
+     - -13.10
+     - -12.89
+     - -10.93
+     - -12.77
+     - -13.13
    * - NF, greatest (dB)
      - 4.0
-     - 2.21
-     - 3.11
+     - 2.24
      - 3.15
-     - 3.45
-     - 1.98
+     - 3.19
+     - 3.49
+     - 2.00
    * - mu, least
      - 1.02
      - 1.103
@@ -121,32 +121,32 @@ are listed here.
      - 1.102
    * - Supply rejection, 20 to 200 MHz (dB)
      - 20
-     - 32.63
-     - 33.93
-     - 32.25
-     - 32.86
-     - 33.81
+     - 32.41
+     - 33.76
+     - 32.03
+     - 32.67
+     - 33.61
    * - Supply rejection, 300 MHz to 1 GHz (dB)
      - 30
-     - 36.49
-     - 35.68
-     - 35.76
-     - 34.93
-     - 37.32
+     - 36.27
+     - 35.50
+     - 35.53
+     - 34.73
+     - 37.13
    * - Start-up, 20 us ramp (us)
      - 30
-     - 14.68
-     - 12.33
-     - 13.04
-     - 14.66
-     - 12.30
+     - 17.34
+     - 17.91
+     - 17.39
+     - 18.41
+     - 16.75
    * - Start-up, zero-current state (us)
      - 30
-     - 4.06
-     - 0.70
-     - 1.79
-     - 1.22
-     - 2.57
+     - 7.85
+     - 2.68
+     - 5.30
+     - 2.90
+     - 7.30
    * - Least Vds - Vdsat (V)
      - 0.15
      - 0.379
@@ -162,9 +162,10 @@ are listed here.
      - 0.965
      - 1.012
 
-With the 1 us ramp the bias starts in 5.51 us at ss_cold and 0.85 us at
-ff_cold, and from the zero-current state in 6.84 us and 1.01 us, so the
-start-up figure is 6.84 us and 1.01 us.
+With the 1 us ramp the bias starts in 6.67 us at ss_cold and 2.06 us at
+ff_cold, and from the zero-current state in 8.01 us and 3.64 us, so the
+start-up figure is 8.01 us and 3.64 us. Each case is counted at the last
+upward crossing of 90% of its own settled current.
 
 3. Reading
 ----------
