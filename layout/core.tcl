@@ -109,13 +109,6 @@ proc stack {x1 y1 x2 y2 from to} {
     }
 }
 
-# The same, centred on (x, y)
-proc stack_at {x y width height from to} {
-    set half_w [expr {$width / 2.0}]
-    set half_h [expr {$height / 2.0}]
-    stack [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}] $from $to
-}
-
 proc tap {kind x1 y1 x2 y2} {
     if {$kind eq "p"} {
         rect psd [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
@@ -475,11 +468,6 @@ proc row_tracks {nets} {
         set high [expr {$high - $width - $gap}]
     }
     return $tracks
-}
-
-proc track_middle {tracks net} {
-    lassign [dict get $tracks $net] low high
-    return [expr {($low + $high) / 2}]
 }
 
 # Metal4 drain riser at x joined to a row's track by a via array
