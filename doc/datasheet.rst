@@ -205,7 +205,7 @@ beside the gain error, from ``signoff run signoff/pail.toml``.
 6. Model and its agreement
 --------------------------
 
-The model (model/, Python with numpy, scipy and scikit-rf) runs as the
+The model (model/, Python with numpy) runs as the
 command bench model of signoff/pail.toml at every corner. It simulates each
 block of PAIL alone at its ports. The other blocks only set the DC levels,
 through a 1 H choke at each port, while 1 F and a noiseless sense resistor
@@ -428,9 +428,11 @@ row, so it is aimed at the noise figure, which it fails at ss_hot. It also
 fails S11 at ss_hot and ss_cold (-8.11 and -8.44 dB). These figures come from
 ``signoff sim`` of the sparam and noise benches on a copy with the patch applied.
 
-signoff/pending holds one open item, the stretch row iip3: the model's IIP3
-at 900 MHz is at worst -18.36 dBm (ss_cold) against -10 dBm, after three
-recorded attempts. The transistor two-tone of ``make linearity``, the
+signoff/pending holds three open items. The stretch row iip3 is unmet: the
+model's IIP3 at 900 MHz is at worst -18.36 dBm (ss_cold) against -10 dBm,
+after three recorded attempts. The gain-step mode, which the specification
+defers, is not built yet, and the model uses numpy only, not yet scipy and
+scikit-rf (design review R21). The transistor two-tone of ``make linearity``, the
 crossings of ``make crossings`` and the Touchstone files of ``make views``
 (build/views/, S-parameters at each corner and the 50 ohm noise figure, no
 noise parameters) run outside CI.

@@ -127,7 +127,10 @@ Python packages in requirements.txt are installed into build/venv by
 `make venv`, which every target below calls. Only a run that ends with
 SIGNOFF PASS is signed off. Every configuration ends with SIGNOFF PASS. The
 stretch row iip3 is unmet and gates nothing, so it stands open under a key
-of the project's own in signoff/pending, which CI prints.
+of the project's own in signoff/pending, which CI prints. The same list holds
+the two parts of the specification not built yet: the gain-step mode, which
+the specification defers, and the model's use of scipy and scikit-rf (it
+uses numpy only).
 
 Main job, every bench of the whole circuit at the typical corner with a
 results table:
