@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CONFIG  := signoff/pail.toml
-BENCHES := sparam noise psrr aggressor settling startup power
+BENCHES := sparam lowgain noise noise_low psrr aggressor mode settling startup power
 CORNER  := tt
 VENV    := build/venv
 
@@ -72,13 +72,14 @@ density: venv layout
 	  --run "$(DENSITY_RUN)" --out doc/current_density.rst $(addprefix build/layout/,$(LAYOUT_CELLS))
 
 # ------------------------------------------------------------------------------
-# Touchstone and noise figure views at every corner
+# Touchstone and noise figure views at every corner, both modes, transistors and model
 # ------------------------------------------------------------------------------
 # Leave out --corner, so every row keeps its own corners and the rows of the
 # typical corner alone are not judged at the others.
 views: venv layout
-	signoff sim $(CONFIG) sparam --samples 0
-	signoff sim $(CONFIG) noise --samples 0
+	@for bench in sparam noise lowgain noise_low model; do \
+	  signoff sim $(CONFIG) $$bench --samples 0 || exit 1; \
+	done
 	rm -rf build/views
 	PYTHONPATH=. python3 views/touchstone.py
 
@@ -94,11 +95,11 @@ crossings: venv layout
 	done
 
 # ------------------------------------------------------------------------------
-# Two-tone IIP3 of the transistors, outside CI
+# Two-tone IIP3 of the transistors in both modes, outside CI
 # ------------------------------------------------------------------------------
 linearity: venv layout
-	signoff sim sweeps/linearity.toml linearity --corner tt
-	signoff sim sweeps/linearity.toml linearity --corner ss_hot
+	signoff sim sweeps/linearity.toml linearity
+	signoff sim sweeps/linearity.toml linearity_low
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -16,7 +16,11 @@ Vs  src   0     dc 0 ac 1 sin(0 6.325m 400meg)
 Rs  src   rfin  50
 RL  rfout 0     50
 
-Xdut rfin rfout vdd 0 pail
+* gain_low from a logic buffer on the die's vdd, held low for high gain
+Vmode mode 0     dc 0
+Xmode gain_low mode vdd 0 sg13g2_buf_1
+
+Xdut rfin rfout vdd 0 gain_low pail
 
 * ------------------------------------------------------------------------------
 * Logic on the die's vdd

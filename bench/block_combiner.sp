@@ -7,6 +7,7 @@ PAIL combiner gain, driver as load
 .include ../netlist/pail_combiner.sp
 .include ../netlist/pail_driver.sp
 .include ../netlist/pail_bias.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply through the bond wire
 Vpin  pin  0    {vdd}
@@ -28,9 +29,13 @@ XCOUT3 out rfout cap_cmim w=58u l=58u
 XCOUT4 out rfout cap_cmim w=58u l=58u
 RL     rfout 0   50
 
+* gain_low from a logic buffer, held low for high gain
+Vmode mode 0 dc 0
+Xmode gain_low mode vdd 0 sg13g2_buf_1
+
 Xin   x  y1 y2 vbp vddi 0             pail_input
 Xdut  y1 y2 z  vbc vzr  vddi 0        pail_combiner
-Xdrv  z  out vbg vbs vdd 0            pail_driver
+Xdrv  z  out vbg vbs vzr gain_low vdd 0 pail_driver
 Xbias vbp vbc vzr vbg vbs vddi vdd 0  pail_bias
 
 .control

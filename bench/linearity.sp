@@ -4,6 +4,7 @@ PAIL two-tone intermodulation at 900 and 400 MHz
 * ==============================================================================
 
 .include ../netlist/pail.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply through the bond wire
 Vpin  pin  0    {vdd}
@@ -16,7 +17,11 @@ Vs2 mid   0     dc 0 sin(0 6.325m 905meg)
 Rs  src   rfin  50
 RL  rfout 0     50
 
-Xdut rfin rfout vdd 0 pail
+* gain_low from a logic buffer on the die's vdd, held low for high gain
+Vmode mode 0     dc 0
+Xmode gain_low mode vdd 0 sg13g2_buf_1
+
+Xdut rfin rfout vdd 0 gain_low pail
 
 * The 200 ns window after 100 ns of settling holds whole periods of 5 MHz, so
 * every tone and IM3 product falls on a bin. The 8 ps step is kept because 4 ps

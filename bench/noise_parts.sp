@@ -4,6 +4,7 @@ PAIL noise contributions at 300 MHz, schematic
 * ==============================================================================
 
 .include ../netlist/pail.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply through the bond wire
 Vpin  pin  0    {vdd}
@@ -15,7 +16,11 @@ Vs  src   0     dc 0 ac 1
 Rs  src   rfin  50 noisy=0
 RL  rfout 0     50 noisy=0
 
-Xdut rfin rfout vdd 0 pail
+* gain_low from a logic buffer on the die's vdd, held low for high gain
+Vmode mode 0     dc 0
+Xmode gain_low mode vdd 0 sg13g2_buf_1
+
+Xdut rfin rfout vdd 0 gain_low pail
 
 .control
 set wr_singlescale

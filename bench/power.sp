@@ -4,6 +4,7 @@ PAIL supply power from a transient
 * ==============================================================================
 
 .include ../netlist/pail.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply through the bond wire
 Vpin  pin  0    {vdd}
@@ -14,7 +15,11 @@ Rbond wire vdd  0.1
 Rs  rfin  0 50
 RL  rfout 0 50
 
-Xdut rfin rfout vdd 0 pail
+* gain_low from a logic buffer on the die's vdd, held low for high gain
+Vmode mode 0     dc 0
+Xmode gain_low mode vdd 0 sg13g2_buf_1
+
+Xdut rfin rfout vdd 0 gain_low pail
 
 .control
 save v(pin) i(vpin)

@@ -4,6 +4,7 @@ PAIL settling after a 1 ns input pulse
 * ==============================================================================
 
 .include ../netlist/pail.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply through the bond wire
 Vpin  pin  0    {vdd}
@@ -15,7 +16,11 @@ Vs  src   0     pulse(0 10m 10n 50p 50p 1n 1)
 Rs  src   rfin  50
 RL  rfout 0     50
 
-Xdut rfin rfout vdd 0 pail
+* gain_low from a logic buffer on the die's vdd, held low for high gain
+Vmode mode 0     dc 0
+Xmode gain_low mode vdd 0 sg13g2_buf_1
+
+Xdut rfin rfout vdd 0 gain_low pail
 
 .control
 save v(src) v(rfout)

@@ -4,6 +4,7 @@ PAIL bias start-up from a supply ramp and from the zero-current state
 * ==============================================================================
 
 .include ../netlist/pail.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The dc value serves the operating point; the transient starts from the
 * ramp's 0 V. The crossings set a shorter ramp through the parameter.
@@ -16,7 +17,11 @@ Rbond wire vdd  0.1
 Rs  rfin  0 50
 RL  rfout 0 50
 
-Xdut rfin rfout vdd 0 pail
+* gain_low from a logic buffer on the die's vdd, held low for high gain
+Vmode mode 0     dc 0
+Xmode gain_low mode vdd 0 sg13g2_buf_1
+
+Xdut rfin rfout vdd 0 gain_low pail
 
 * The reference's nmos gates and the start-up leg's gate start at 0 V. On the
 * ramp every node starts there anyway. At full supply this is the reference's

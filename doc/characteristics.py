@@ -23,7 +23,13 @@ SOURCES = {
     "pail_combiner": "extracted block",
     "pail_schematic": "schematic",
 }
-MODEL_SOURCES = {"model_nf": "model against extracted core", "iip3": "model of extracted core"}
+MODEL_SOURCES = {
+    "model_nf":         "model against extracted core",
+    "model_nf_low":     "model against extracted core",
+    "iip3":             "model of extracted core",
+    "iip3_low":         "model of extracted core",
+    "iip3_low_stretch": "model of extracted core",
+}
 
 
 class TableError(Exception):

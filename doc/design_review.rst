@@ -213,8 +213,8 @@ repaired; each failing case is the one that was shown by a run.
 The drawn core, the model and the datasheet were reviewed on copies of the
 design, by runs at the corners, the crossings and 50 mismatch samples. No row
 of the specification failed. The table gives the findings R17 to R23. R19 to
-R21 stay open until the gain-step mode is built, because the output stage and
-the model are reworked there, and the table says so in its last column.
+R21 were closed with the gain-step mode, which reworked the output stage and
+the model.
 
 .. list-table::
    :header-rows: 1
@@ -252,24 +252,31 @@ the model are reworked there, and the table says so in its last column.
      - The model's IIP3 at ss_cold reads 2 dB above a transistor two-tone
        on the extracted core (-18.56 against -20.53 dBm).
      - moderate
-     - Open: built with the gain-step mode, which reworks the output stage
-       whose current causes it (R20).
-     - Open.
+     - The DC sweeps missed the follower's second-order products at the
+       difference frequency, worst at ss_cold's low current (failure note
+       14). Each stage's IM3 now comes from a 900 MHz two-tone of that stage
+       driven at its own inputs, added with its phase, in both modes.
+     - The model bench of pail (iip3, iip3_low) against ``make linearity``
+       at the four corners in both modes (doc/linearity.rst).
    * - R20
      - The follower's sink current follows the constant-gm bias, 3.35 mA at
        tt and 1.94 mA at ss_cold, so the output clips at -10.7 dBm and
        OIP3 is 0 dBm at ss_cold.
      - moderate
-     - Open: an output current that holds over the corners is built with
-       the gain-step mode.
-     - Open.
+     - The sink takes a threshold-referenced current, Vgs/R, which rises
+       where the constant-gm current falls: 3.33 mA at tt and 3.19 mA at
+       ss_cold (failure note 15).
+     - The op bench of pail_schematic (driver current at the four corners,
+       doc/operating_point.rst) and the power row.
    * - R21
      - requirements.txt and the datasheet name scipy and scikit-rf for the
        model, which imports numpy only.
      - low
-     - Open: the model's network data move to scikit-rf with the model of
-       both modes.
-     - Open.
+     - The model builds its prediction as a scikit-rf network, takes its
+       physical constants from scipy.constants and inverts its nodal matrix
+       with scipy.linalg. ``make views`` writes the model's Touchstone files
+       in both modes beside the transistors'.
+     - tests/test_model.py and tests/test_views.py; ``make views``.
    * - R22
      - Start-up was counted at half the typical current, 84% of the ss_cold
        final current, so the figure was mostly ramp time.

@@ -182,3 +182,79 @@ the bands, Metal4 covers the bands only, under a Metal5 plate over the whole
 row, and the walls over the x gate straps stand 0.6 um from the supply
 plates. y1 carries 50 fF, x 91 fF, and S11 at ss_hot is -10.52 dB with
 capacitance only and -10.23 dB with resistance.
+
+13. Gain-step switch distorting the low-gain mode
+-------------------------------------------------
+
+The first gain step was a 200 um nmos switch at L = 0.3 um from z to vzr,
+its gate driven straight from the local buffer. Both of its ends sit at
+vzr's 0.51 V, so its gate drive is only vdd less 0.51 V, with body effect,
+and at ss_cold it conducts little above threshold. The step met its rows,
+but the transistor two-tone in the low-gain mode (895 and 905 MHz, -40 dBm a
+tone) read IIP3 -16.80 dBm at ss_cold against the -12 dBm budget, while the
+model, which took the switch as linear, read -10.87 dBm. Splitting the
+two-tone's IM3 at y1, z and out by stage put nearly all of it at z. Runs at
+ss_cold on copies of the design, each the whole circuit's two-tone in the
+low-gain mode, found the cause. The table below gives them.
+
+========================================================== ============ ==================
+Change at ss_cold                                          IIP3         Least step
+========================================================== ============ ==================
+First switch, 200 um at L = 0.3 um                         -16.80 dBm   14.9 dB
+Switch replaced by an ideal 25 ohm resistor                -5.55 dBm    not run
+vzr held at 10 MHz by an ideal 1 uF                        -12.06 dBm   not run
+300 um at L = 1 um                                         -14.39 dBm   12.5 dB
+260 um at L = 0.5 um                                       -15.39 dBm   15.0 dB
+Gate through 20 kohm                                       -15.43 dBm   14.9 dB
+13 ohm rppd in series, 600 um switch, gate through 20 kohm -8.25 dBm    15.9 dB
+========================================================== ============ ==================
+
+The switch's own nonlinearity dominates, and vzr, whose 50 pF is about
+300 ohm at the 10 MHz difference frequency, makes it worse. The rppd in
+series now takes about half of the shunt's voltage, and the wider switch
+keeps the shunt near 25 ohm. The gate resistor lets the gate follow the
+channel's midpoint at RF. It also puts the switch's two overlap capacitances
+in series in the off state, which took back 0.25 dB of high-gain S21. The
+last line was taken into the design. It cost high-gain S21 at ss_hot 0.84 dB
+against the first switch, 17.42 dB against 18.26 dB on the extracted core.
+
+14. Model IIP3 from DC sweeps, 2 dB optimistic at ss_cold
+---------------------------------------------------------
+
+The model took each stage's intercept from the Taylor coefficients of a DC
+sweep, with the stage loaded by the conductance that the rest of PAIL shows
+at 900 MHz. On the committed design before this change it read -18.36 dBm at
+ss_cold, where the transistor two-tone read -20.28 dBm. To place the error,
+the two-tone was rerun with v(y1), v(z) and v(out) saved, and the IM3 that
+each stage adds was split off at its output: the IM3 at a node less the IM3
+of the node before it, carried by the stage's own gain. The table below sets
+each stage's share, referred to the source, beside the model's figure for
+the same stage alone.
+
+======================= ============================ ============================
+Stage                   tt, split / sweep            ss_cold, split / sweep
+======================= ============================ ============================
+Input stage             -3.38 / -5.77 dBm            -4.23 / -5.88 dBm
+Combiner                -14.48 / -14.72 dBm          -12.36 / -12.55 dBm
+Follower                -16.64 / -14.77 dBm          -19.50 / -16.69 dBm
+Whole amplifier         -18.76 / -18.02 dBm          -20.25 / -18.36 dBm
+======================= ============================ ============================
+
+The follower's sweep was 1.9 dB optimistic at tt and 2.8 dB at ss_cold,
+where its current had fallen to 1.94 mA. Driven alone at z by ideal tones,
+the follower reached an intercept of 0.953 V at z at ss_cold against 1.105 V
+from its sweep, and 1.509 V against 1.656 V at tt. Its second-order products
+at the 10 MHz difference frequency see the out node behind Cout, a far
+higher impedance than the 900 MHz load of the sweep, and they mix again in
+the follower. The input stage's sweep erred the other way, so at tt the two
+errors cancelled in part. In the low-gain mode a DC sweep cannot see the
+switch's distortion or its bootstrapped gate at all (note 13). Loading the
+sweeps by the magnitude of each load admittance instead moved the model the
+wrong way (-17.89 dBm at ss_cold).
+
+The model now takes each stage's IM3 from a 900 MHz two-tone of the whole
+amplifier in which only that stage is driven, at its own inputs, by ideal
+tones at the level that the network gives it. The stages' IM3 ratios are
+added with their phases (the datasheet, section 6). With the sink current
+of note 15 the model and the transistor two-tone agree within 0.6 dB at
+every corner in the high-gain mode.

@@ -17,7 +17,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 from PIL import Image
 
-from measure.benches import BAND_HIGH, BAND_LOW, MHZ, NS, US, noise_figure_db, start_time
+from measure.benches import (BAND_HIGH, BAND_LOW, MHZ, MODE_TONE, MODE_WINDOW, NS, US, noise_figure_db,
+                             start_time, windowed_gain)
 from measure.files import MeasureError, read_assignments, read_wrdata
 from measure.signals import band, covered, db20, resample
 from model import params as parameter_file
@@ -96,6 +97,45 @@ def noise_plot(layout):
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     save(figure, "noise.png")
+
+
+# ==============================================================================
+# Gain step
+# ==============================================================================
+
+def gain_step_plot(layout):
+    figure, (axis, step_axis) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
+    for index, (corner, folder) in enumerate(runs(layout, "lowgain").items()):
+        color = f"C{index}"
+        high = read_wrdata(folder / "sparam_high.txt", "frequency")
+        low = read_wrdata(folder / "sparam_low.txt", "frequency")
+        x, high_db = band(high.scale, db20(high.complex("s_2_1")), BAND_LOW, BAND_HIGH, f"{high.path} S21")
+        _, low_db = band(low.scale, db20(low.complex("s_2_1")), BAND_LOW, BAND_HIGH, f"{low.path} S21")
+        axis.plot(x / MHZ, high_db, color=color, label=f"high gain {corner}")
+        axis.plot(x / MHZ, low_db, "--", color=color, label=f"low gain {corner}")
+        step_axis.plot(x / MHZ, high_db - low_db, color=color, label=corner)
+    step_axis.axhline(12.0, color="k", linewidth=0.8)
+    axis.set(ylabel="S21 (dB)", title="S21 in both modes, extracted core, signoff run")
+    step_axis.set(xlabel="frequency (MHz)", ylabel="step (dB)")
+    for each in (axis, step_axis):
+        each.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    step_axis.legend(fontsize=7, ncol=4)
+    save(figure, "gain_step.png")
+
+
+def mode_plot(layout):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner, folder in runs(layout, "mode").items():
+        table = read_wrdata(folder / "mode.txt", "time")
+        ends, gain = windowed_gain(table.scale, table.real("v(src)"), table.real("v(rfout)"),
+                                   MODE_TONE, MODE_WINDOW, str(table.path))
+        axis.plot(ends / NS, gain, label=corner)
+    axis.set(xlabel="end of the 10 ns window (ns)", ylabel="gain of a 400 MHz tone (dB)",
+             title="gain_low high from 300 to 650 ns, extracted core, signoff run")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    save(figure, "mode.png")
 
 
 # ==============================================================================
@@ -192,7 +232,7 @@ def model_plot(layout):
     figure, axis = plt.subplots(figsize=(6, 4))
     for index, (corner, folder) in enumerate(runs(layout, "model").items()):
         color = f"C{index}"
-        table = read_wrdata(folder / "model" / "circuit_noise" / "circuit_noise.txt", "frequency")
+        table = read_wrdata(folder / "model" / "high" / "circuit_noise" / "circuit_noise.txt", "frequency")
         axis.plot(table.scale / MHZ, noise_figure_db(table.real("inoise_spectrum")), color=color,
                   label=f"transistors {corner}")
         try:
@@ -208,7 +248,8 @@ def model_plot(layout):
     save(figure, "model.png")
 
 
-PLOTS = [sparam_plot, noise_plot, psrr_plot, startup_plot, aggressor_plot, model_plot]
+PLOTS = [sparam_plot, noise_plot, gain_step_plot, mode_plot, psrr_plot, startup_plot, aggressor_plot,
+         model_plot]
 
 
 if __name__ == "__main__":

@@ -5,11 +5,13 @@
 from math import ceil, floor, gcd
 
 import numpy as np
+from scipy import constants
 
 from .files import MeasureError, read_assignments, read_wrdata
-from .signals import REL_TOL, average, band, covered, crossing, db20, first_rise, resample, tone
+from .signals import REL_TOL, STEP, average, band, covered, crossing, db20, first_rise, resample, tone
 
-BOLTZMANN = 1.380649e-23
+BOLTZMANN = constants.k
+ZERO_CELSIUS = constants.zero_Celsius
 T0 = 290.0
 R_SOURCE = 50.0
 R_LOAD = 50.0
@@ -44,11 +46,13 @@ class Result:
 # Small signal
 # ==============================================================================
 
-def sparam(folder):
-    path = folder / "sparam.txt"
+def read_sparam(path):
     table = read_wrdata(path, "frequency")
-    frequency = table.scale
-    s11, s21, s12, s22 = (table.complex(name) for name in ("s_1_1", "s_2_1", "s_1_2", "s_2_2"))
+    return table.scale, [table.complex(name) for name in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")]
+
+
+def sparam_figures(path):
+    frequency, (s11, s21, s12, s22) = read_sparam(path)
 
     # stability factor mu
     delta = s11 * s22 - s12 * s21
@@ -66,13 +70,36 @@ def sparam(folder):
     return result
 
 
+def sparam(folder):
+    return sparam_figures(folder / "sparam.txt")
+
+
+def gain_step(high_path, low_path):
+    """Least of high-gain S21 less low-gain S21 over the band, and its spread."""
+    high_frequency, high = read_sparam(high_path)
+    low_frequency, low = read_sparam(low_path)
+    if len(high_frequency) != len(low_frequency) or not np.allclose(high_frequency, low_frequency,
+                                                                     rtol=REL_TOL):
+        raise MeasureError(f"{low_path}: frequencies differ from {high_path}")
+    step = db20(high[1]) - db20(low[1])
+    _, inside = band(high_frequency, step, BAND_LOW, BAND_HIGH, f"{low_path} gain step")
+    return inside.min(), inside.max() - inside.min()
+
+
+def lowgain(folder):
+    result = sparam_figures(folder / "sparam_low.txt")
+    step, flatness = gain_step(folder / "sparam_high.txt", folder / "sparam_low.txt")
+    result.add("step_min_db", step)
+    result.add("step_flatness_db", flatness)
+    return result
+
+
 def noise_figure_db(inoise):
     """NF of the amplifier's own input noise (V/sqrt(Hz)), 290 K source."""
     return 10 * np.log10(1 + inoise ** 2 / (4 * BOLTZMANN * T0 * R_SOURCE))
 
 
-def noise(folder):
-    path = folder / "noise.txt"
+def noise_figures(path):
     table = read_wrdata(path, "frequency")
     frequency = table.scale
     nf = noise_figure_db(table.real("inoise_spectrum"))
@@ -83,6 +110,14 @@ def noise(folder):
     result.add("nf_400_db", np.interp(400 * MHZ, x, y))
     result.add("nf_900_db", np.interp(900 * MHZ, x, y))
     return result
+
+
+def noise(folder):
+    return noise_figures(folder / "noise.txt")
+
+
+def noise_low(folder):
+    return noise_figures(folder / "noise_low.txt")
 
 
 def noise_parts(folder):
@@ -215,6 +250,96 @@ def output_power_dbm(amplitude, rl=R_LOAD):
     return 10 * np.log10(amplitude ** 2 / (2 * rl) / MILLIWATT)
 
 
+MODE_TONE = 400 * MHZ
+MODE_WINDOW = 10 * NS
+MODE_SETTLED = 100 * NS
+MODE_TOLERANCE_DB = 0.5
+
+
+def mode(folder):
+    """Time from each gain_low edge until the tone's gain stays within 0.5 dB
+    of the new mode's settled gain."""
+    table = read_wrdata(folder / "mode.txt", "time")
+    time = table.scale
+    edges = level_edges(time, table.real("v(gain_low)"), f"{table.path} v(gain_low)")
+    if [direction for direction, _ in edges] != ["rise", "fall"]:
+        raise MeasureError(f"{table.path}: v(gain_low) must rise once and then fall once, "
+                           f"found {[direction for direction, _ in edges]}")
+    ends, gain = windowed_gain(time, table.real("v(src)"), table.real("v(rfout)"), MODE_TONE,
+                               MODE_WINDOW, f"{table.path}")
+
+    result = Result()
+    stops = [edge for _, edge in edges[1:]] + [time[-1]]
+    settled, settles = {}, []
+    for (direction, edge), stop in zip(edges, stops):
+        settled[direction], settle = settle_time(ends, gain, edge, stop, f"{table.path} after the {direction}")
+        settles.append(settle)
+        result.add(f"settle_{direction}_ns", settle / NS)
+    result.add("settle_ns", max(settles) / NS)
+    result.add("gain_low_db", settled["rise"])
+    result.add("gain_high_db", settled["fall"])
+    result.add("step_db", settled["fall"] - settled["rise"])
+    return result
+
+
+def level_edges(time, level, what):
+    """Crossings of a logic level through half its swing, in order."""
+    low, high = level.min(), level.max()
+    if high - low < 0.5:
+        raise MeasureError(f"{what}: swings {high - low:.3g} V, it does not toggle")
+    middle = (low + high) / 2
+    above = level >= middle
+    changes = np.flatnonzero(above[:-1] != above[1:])
+    return [("rise" if above[index + 1] else "fall", crossing(time, level, middle, index))
+            for index in changes]
+
+
+def windowed_gain(time, source, output, frequency, length, what):
+    """Tone gain 2|out|/|source| in dB over sliding windows of whole periods,
+    one period apart; each window is stamped at its end."""
+    period = 1 / frequency
+    per_window = int(round(length / period))
+    if per_window < 1 or abs(per_window * period - length) > REL_TOL * length:
+        raise MeasureError(f"{what}: a {length:.6g} s window is no whole number of periods")
+    start, stop = covered(time, time[0], time[-1], what)
+    grid, source = resample(time, source, start, stop, endpoint=False)
+    _, output = resample(time, output, start, stop, endpoint=False)
+    points = int(round(period / STEP))
+    periods = len(grid) // points
+    if periods < per_window:
+        raise MeasureError(f"{what}: shorter than one {length:.6g} s window")
+
+    # one DFT sum per period, then sliding sums of whole windows
+    phase = np.exp(-2j * np.pi * frequency * grid[:periods * points])
+    source_sums = (source[:periods * points] * phase).reshape(periods, points).sum(axis=1)
+    output_sums = (output[:periods * points] * phase).reshape(periods, points).sum(axis=1)
+    kernel = np.ones(per_window)
+    source_window = np.abs(np.convolve(source_sums, kernel, "valid"))
+    output_window = np.abs(np.convolve(output_sums, kernel, "valid"))
+    if (source_window == 0).any():
+        raise MeasureError(f"{what}: the source has no tone at {frequency / MHZ:g} MHz")
+    ends = start + period * np.arange(per_window, periods + 1)
+    return ends, db20(2 * output_window / source_window)
+
+
+def settle_time(ends, gain, edge, stop, what):
+    """Settled gain over the last 100 ns before stop, and the time from the edge
+    to the end of the first window after which every window stays within
+    0.5 dB of it."""
+    after = (ends - MODE_WINDOW >= edge) & (ends <= stop)
+    tail = after & (ends > stop - MODE_SETTLED)
+    if not tail.any() or (ends[after][0] > stop - MODE_SETTLED):
+        raise MeasureError(f"{what}: fewer than {MODE_SETTLED / NS:g} ns of windows before the next edge")
+    settled = gain[tail].mean()
+    if np.ptp(gain[tail]) > MODE_TOLERANCE_DB:
+        raise MeasureError(f"{what}: the gain moves {np.ptp(gain[tail]):.3g} dB over its last "
+                           f"{MODE_SETTLED / NS:g} ns, it has not settled")
+    times = ends[after]
+    outside = np.flatnonzero(np.abs(gain[after] - settled) > MODE_TOLERANCE_DB)
+    settle = times[outside[-1] + 1] if outside.size else times[0]
+    return settled, settle - edge
+
+
 def settling(folder):
     table = read_wrdata(folder / "settling.txt", "time")
     time = table.scale
@@ -336,14 +461,8 @@ def iip3_dbm(table, low, high, settle):
 
     # window at the end of the run, whole periods of every bin
     frequencies = (low, high, lower, upper) + empty
-    period = 1 / gcd(*(int(round(frequency)) for frequency in frequencies))
+    start, stop = dft_window(table, frequencies, settle)
     time = table.scale
-    periods = int(np.floor((time[-1] - settle) / period + REL_TOL))
-    if periods < 1:
-        raise MeasureError(f"{table.path}: {time[-1] - settle:.6g} s after {settle:.6g} s of settling "
-                           f"is too short for one whole period of {period:.6g} s")
-    stop = time[-1]
-    start, stop = covered(time, stop - periods * period, stop, f"{table.path} DFT window")
     grid, source = resample(time, table.real("v(src)"), start, stop, endpoint=False)
     _, output = resample(time, table.real("v(rfout)"), start, stop, endpoint=False)
 
@@ -365,6 +484,18 @@ def iip3_dbm(table, low, high, settle):
         figures.append(available_power_dbm(emf[fundamental])
                        + (db20(out[fundamental]) - db20(out[product])) / 2)
     return min(figures)
+
+
+def dft_window(table, frequencies, settle):
+    """The longest window at the end of the run, after settle, that holds whole
+    periods of every frequency."""
+    period = 1 / gcd(*(int(round(frequency)) for frequency in frequencies))
+    time = table.scale
+    periods = int(np.floor((time[-1] - settle) / period + REL_TOL))
+    if periods < 1:
+        raise MeasureError(f"{table.path}: {time[-1] - settle:.6g} s after {settle:.6g} s of settling "
+                           f"is too short for one whole period of {period:.6g} s")
+    return covered(time, time[-1] - periods * period, time[-1], f"{table.path} DFT window")
 
 
 def available_power_dbm(emf_amplitude, rs=R_SOURCE):
@@ -419,10 +550,13 @@ def op(folder):
 
 BENCHES = {
     "sparam":    sparam,
+    "lowgain":   lowgain,
     "noise":     noise,
+    "noise_low": noise_low,
     "noise_parts": noise_parts,
     "psrr":      psrr,
     "aggressor": aggressor,
+    "mode":      mode,
     "settling":  settling,
     "startup":   startup,
     "power":     power,

@@ -8,12 +8,15 @@ import os
 import sys
 from pathlib import Path
 
+from measure.benches import ZERO_CELSIUS
+
 from . import params as parameter_file
 from .network import ModelError
 from .predict import index_at, intercept, small_signal
-from .simulate import block_parameters, circuit_noise
+from .simulate import MODES, block_parameters, circuit_noise
 
 AGREEMENT_HZ = (400e6, 900e6)
+PARAMETER_FILES = {"high": "params.json", "low": "params_low.json"}
 
 
 def _at(frequency, values, target):
@@ -37,30 +40,43 @@ def model_figures(params):
 
 
 def bench():
-    """Block runs, model, whole-circuit noise, and the agreement figure."""
+    """Block runs, model, whole-circuit noise and the agreement figure, in each mode."""
     needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         raise ModelError(f"not run by signoff: {', '.join(missing)} unset")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    temperature_k = float(os.environ["SIGNOFF_TEMP"]) + ZERO_CELSIUS
 
-    raw = block_parameters(folder / "model", Path(os.environ["SIGNOFF_HEADER"]),
-                           Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_CORNER"],
-                           temperature_k)
-    path = folder / "params.json"
-    parameter_file.save(raw, path)
-    figures = model_figures(parameter_file.load(path))
+    figures = []
+    for mode in MODES:
+        work = folder / "model" / mode
+        raw = block_parameters(work, Path(os.environ["SIGNOFF_HEADER"]),
+                               Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_CORNER"],
+                               temperature_k, mode)
+        path = folder / PARAMETER_FILES[mode]
+        parameter_file.save(raw, path)
+        own = model_figures(parameter_file.load(path))
 
-    frequency, nf = circuit_noise(folder / "model")
-    transistors = {}
-    for target in AGREEMENT_HZ:
-        mhz = int(target / 1e6)
-        transistors[mhz] = _at(frequency, nf, target)
-        figures.append((f"nf_transistor_{mhz}_db", transistors[mhz]))
-    model = {mhz: dict(figures)[f"nf_model_{mhz}_db"] for mhz in transistors}
-    figures.append(("nf_error_db", agreement(model, transistors)))
+        frequency, nf = circuit_noise(work, mode)
+        transistors = {}
+        for target in AGREEMENT_HZ:
+            mhz = int(target / 1e6)
+            transistors[mhz] = _at(frequency, nf, target)
+            own.append((f"nf_transistor_{mhz}_db", transistors[mhz]))
+        model = {mhz: dict(own)[f"nf_model_{mhz}_db"] for mhz in transistors}
+        own.append(("nf_error_db", agreement(model, transistors)))
+        figures += [(mode_name(name, mode), value) for name, value in own]
     return figures
+
+
+def mode_name(name, mode):
+    """Figure name in a mode: the high-gain mode keeps the plain names, the
+    others put the mode before the unit (iip3_dbm becomes iip3_low_dbm)."""
+    if mode == "high":
+        return name
+    stem, _, unit = name.rpartition("_")
+    return f"{stem}_{mode}_{unit}"
 
 
 def agreement(model, transistors):

@@ -73,20 +73,24 @@ def to_db(factor):
 # Third-order intercept
 # ==============================================================================
 
-def intercept_amplitude(a1, a3):
-    """Input amplitude at the third-order intercept of y = a1 x + a2 x^2 + a3 x^3."""
-    return np.sqrt(4.0 / 3.0 * abs(a1 / a3))
+def im3_ratio(fundamental, im3, first, second):
+    """IM3 of a stage over its fundamental per volt squared of drive, with the
+    drive's phases taken out: for y = a1 x + a3 x^3 it is 3 a3 / (4 a1). first
+    is the tone next to the IM3 product, second the other one."""
+    return im3 / (fundamental * first * np.conj(second))
 
 
-def cascade_intercept_amplitude(amplitudes, gains):
-    """Cascade formula, in amplitudes at the first stage's input: stage k's
-    intercept is divided by the voltage gain of every stage before it."""
-    if len(gains) != len(amplitudes) - 1:
-        raise ValueError("one gain is needed between each two stages")
-    inverse = 0.0
-    ahead = 1.0
-    for index, amplitude in enumerate(amplitudes):
-        inverse += (ahead / amplitude) ** 2
-        if index < len(gains):
-            ahead *= abs(gains[index])
-    return 1 / np.sqrt(inverse)
+def cascade_intercept_amplitude(ratios, gains, bounds=None):
+    """Source amplitude at the third-order intercept of stages in cascade: each
+    stage's IM3 ratio is referred to the source by the square of its input's
+    gain, and the stages add with their phases. A ratio that is only a bound
+    adds in magnitude, as if in phase with the rest."""
+    bounds = bounds or [False] * len(ratios)
+    if not len(ratios) == len(gains) == len(bounds):
+        raise ValueError("one gain and one bound flag are needed for each stage")
+    terms = [ratio * abs(gain) ** 2 for ratio, gain in zip(ratios, gains)]
+    total = (abs(sum(term for term, bound in zip(terms, bounds) if not bound))
+             + sum(abs(term) for term, bound in zip(terms, bounds) if bound))
+    if total == 0:
+        raise ValueError("no stage has any IM3")
+    return 1 / np.sqrt(total)

@@ -8,6 +8,7 @@ current to the output. With the capacitances set to zero and ideal blocks, the
 result is the closed form of equations.py (tests/test_model.py checks this)."""
 
 import numpy as np
+from scipy import linalg
 
 from .equations import R_SOURCE, noise_factor, thermal_current_psd
 
@@ -77,9 +78,11 @@ class Network:
     def impedance(self):
         if self._impedance is None:
             try:
-                self._impedance = np.linalg.inv(self.matrix)
-            except np.linalg.LinAlgError:
+                self._impedance = linalg.inv(self.matrix)
+            except linalg.LinAlgError:
                 raise ModelError("the nodal matrix is singular") from None
+            except ValueError:
+                raise ModelError("the nodal matrix holds NaN or inf") from None
         return self._impedance
 
     def transfer(self, a, b, output):

@@ -25,6 +25,8 @@ STAGES = ["input", "combiner", "driver"]
 # ==============================================================================
 
 def plain(value):
+    if isinstance(value, complex):
+        return {"real": value.real, "imag": value.imag}
     if isinstance(value, np.ndarray):
         if np.iscomplexobj(value):
             return {"real": value.real.tolist(), "imag": value.imag.tolist()}
@@ -89,7 +91,7 @@ def load(path):
 
 
 def check(raw, where="parameters", stages=True):
-    params = {"corner": str(_require(raw, "corner", where))}
+    params = {"corner": str(_require(raw, "corner", where)), "mode": str(raw.get("mode", "high"))}
     params["temperature_k"] = _number(_require(raw, "temperature_k", where), f"{where}: temperature_k")
     if params["temperature_k"] <= 0:
         raise ModelError(f"{where}: temperature_k must be above 0 K")
@@ -128,15 +130,24 @@ def check(raw, where="parameters", stages=True):
     if not stages:
         return params
 
-    # Taylor coefficients of each stage's transfer
-    coefficients = {}
+    # IM3 ratios of each stage's own two-tone run, one for each side
+    ratios = {}
     raw_stages = _require(raw, "stages", where)
     for name in STAGES:
         stage = _require(raw_stages, name, f"{where}: stages")
         here = f"{where}: stages.{name}"
-        coefficients[name] = {key: _number(_require(stage, key, here), f"{here}.{key}")
-                              for key in ("a1", "a2", "a3")}
-        if coefficients[name]["a1"] == 0 or coefficients[name]["a3"] == 0:
-            raise ModelError(f"{here}: a1 and a3 must be nonzero")
-    params["stages"] = coefficients
+        ratios[name] = {}
+        for side in ("low", "high"):
+            value = _require(stage, f"ratio_{side}", here)
+            where_ratio = f"{here}.ratio_{side}"
+            ratio = complex(_number(_require(value, "real", where_ratio), f"{where_ratio}.real"),
+                            _number(_require(value, "imag", where_ratio), f"{where_ratio}.imag"))
+            if ratio == 0:
+                raise ModelError(f"{where_ratio}: the IM3 ratio must be nonzero")
+            bound = stage.get(f"bound_{side}", False)
+            if not isinstance(bound, bool):
+                raise ModelError(f"{here}.bound_{side}: {bound!r} is not true or false")
+            ratios[name][f"ratio_{side}"] = ratio
+            ratios[name][f"bound_{side}"] = bound
+    params["stages"] = ratios
     return params

@@ -2,32 +2,50 @@
 # simulate.py: block simulations that give the model its parameters
 # ==============================================================================
 
+import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from measure.benches import noise_figure_db
+from measure.benches import R_SOURCE, dft_window, noise_figure_db
 from measure.files import MeasureError, read_assignments, read_wrdata
+from measure.signals import resample, tone
 
+from .equations import im3_ratio
 from .network import ModelError
 from .params import check, plain
-from .predict import STAGE_OUTPUTS, stage_loads
+from .predict import STAGE_INPUTS, STAGE_OUTPUTS, stage_drives
 
 DECKS = Path(__file__).parent / "decks"
 TOP = Path("netlist/pail.sp")
 CELLS = ["pail_input", "pail_combiner", "pail_driver", "pail_bias"]
 SENSE_OHMS = 1e-3
 GROUND = "vss"
+
+# Logic inputs are held at a rail by a buffer, as a supply is, so they are no
+# signal ports of a block. The value is the level in the low-gain mode.
+CONTROLS = ("gain_low",)
+MODES = {"high": 0, "low": 1}
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FREQUENCIES = "lin 15 300meg 1g"
 BLOCK_NAMES = {"pail_input": "input", "pail_combiner": "combiner", "pail_driver": "driver",
                "pail_bias": "bias", "pail_passives": "passives"}
 
-# sweep steps and order of the polynomial fit
-SWEEP_STEPS = {"input": 0.5e-3, "combiner": 1e-3, "driver": 2e-3}
-FIT_ORDER = 7
+# Two-tone runs of the stages, at the source level of the transistors' own
+# two-tone in each mode. The low-gain mode runs 10 dB hotter, because at
+# -40 dBm its IM3 lies within 20 dB of what the difference tone's settling
+# leaves in the empty bins; every stage is still 20 dB below its intercept.
+TONES = (895e6, 905e6)
+SPACING = TONES[1] - TONES[0]
+IM3 = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
+EMPTY = (TONES[0] - SPACING / 2, (TONES[0] + TONES[1]) / 2, TONES[1] + SPACING / 2)
+TONE_DBM = {"high": -40.0, "low": -30.0}
+SETTLE = 100e-9
+STAGE_CELLS = {"input": "pail_input", "combiner": "pail_combiner", "driver": "pail_driver"}
 
 
 # ==============================================================================
@@ -89,14 +107,26 @@ def _node(net):
     return "0" if net == GROUND else net
 
 
-def block_deck(cell, blocks):
+def signal_ports(nets):
+    return [net for net in nets if net != GROUND and net not in CONTROLS]
+
+
+def control_sources(mode):
+    """DC sources that hold each logic input at its level in this mode."""
+    if mode not in MODES:
+        raise ModelError(f"no mode '{mode}', known: {', '.join(MODES)}")
+    return [f"V{net} {net} 0 dc {{{MODES[mode]}*vdd}}" for net in CONTROLS]
+
+
+def block_deck(cell, blocks, mode="high"):
     """Deck that measures one block at its ports. The other blocks only set the
     DC levels: each port of the block under test hangs on its net by a 1 H
     choke, and is shorted for AC by 1 F and a noiseless 1 mohm sense resistor
     into its own source. So the block keeps its operating point, sees nothing
     else at RF, and a port's short-circuit noise current reads as a voltage."""
-    ports = [net for net in blocks[cell] if net != GROUND]
-    lines = [f"PAIL model, {cell} at its ports", ".include header.spice", ".include cells.spice", ""]
+    ports = signal_ports(blocks[cell])
+    lines = [f"PAIL model, {cell} at its ports, {mode}-gain mode", ".include header.spice",
+             ".include cells.spice", ""]
 
     if cell == "pail_passives":
         # no DC levels to keep: every port is a grounded source
@@ -105,12 +135,13 @@ def block_deck(cell, blocks):
             lines += [f"Rp_{net} {net} p_{net}_b 1m noisy=0", f"Vp_{net} p_{net}_b 0 dc 0 ac 0"]
     else:
         lines += ["* supply through the bond wire", "Vpin  pin  0    {vdd}",
-                  "Lbond pin  wire 1n", "Rbond wire vdd  0.1", "", "* DC environment"]
+                  "Lbond pin  wire 1n", "Rbond wire vdd  0.1", "", "* logic inputs",
+                  *control_sources(mode), "", "* DC environment"]
         for other in CELLS:
             if other != cell:
                 lines.append(f"X{other} {' '.join(_node(net) for net in blocks[other])} {other}")
         lines += ["", "* block under test and its ports"]
-        lines.append(f"Xdut {' '.join('0' if net == GROUND else f'p_{net}' for net in blocks[cell])} {cell}")
+        lines.append(f"Xdut {' '.join(f'p_{net}' if net in ports else _node(net) for net in blocks[cell])} {cell}")
         for net in ports:
             lines += [f"Lp_{net} {net} p_{net} 1", f"Cp_{net} p_{net} p_{net}_a 1",
                       f"Rp_{net} p_{net}_a p_{net}_b 1m noisy=0", f"Vp_{net} p_{net}_b 0 dc 0 ac 0"]
@@ -157,6 +188,7 @@ def run_deck(work, name, text, levels=None):
     folder.mkdir(parents=True)
     for shared in ("header.spice", "cells.spice"):
         (folder / shared).symlink_to(work / shared)
+    (folder / "stdcells.spice").symlink_to(Path(os.path.expandvars(STDCELLS)))
     if levels is not None:
         lines = [f".param {key}={float(value)!r}" for key, value in levels.items()]
         (folder / "levels.spice").write_text("\n".join(lines) + "\n")
@@ -226,55 +258,103 @@ def read_levels(folder, ports):
     return levels
 
 
-def read_sweep(folder, node, step):
-    """Taylor coefficients a1, a2, a3 of the swept transfer about its rest point."""
+def tone_emf(mode):
+    """Source EMF amplitude of one tone of the mode's two-tone."""
+    return 2 * np.sqrt(2 * R_SOURCE * 10 ** (TONE_DBM[mode] / 10) * 1e-3)
+
+
+def two_tone_deck(stage, blocks, mode, drives):
+    """The whole amplifier with one stage driven by two tones at its own inputs.
+    Each driven input hangs on its net by a 1 H choke, which keeps its DC level,
+    and takes ideal tones through 1 F, so the stages before it play no part."""
+    cell = STAGE_CELLS[stage]
+    emf = tone_emf(mode) if stage == "input" else 0.0
+    lines = [f"PAIL model, {stage} stage two-tone, {mode}-gain mode", ".include header.spice",
+             ".include cells.spice", "", "* supply through the bond wire", "Vpin  pin  0    {vdd}",
+             "Lbond pin  wire 1n", "Rbond wire vdd  0.1", "", "* logic inputs", *control_sources(mode), "",
+             "* source and load",
+             f"Vs1 src smid dc 0 sin(0 {emf:.9g} {TONES[0]:.9g})", f"Vs2 smid 0 dc 0 sin(0 {emf:.9g} {TONES[1]:.9g})",
+             f"Rs src rfin {R_SOURCE:g}", "RL rfout 0 50", "", "* blocks"]
+    for other in CELLS + ["pail_passives"]:
+        nets = [f"p_{net}" if other == cell and net in drives else _node(net) for net in blocks[other]]
+        lines.append(f"X{other} {' '.join(nets)} {other}")
+    # Each drive's phase is a start delay, so that every tone starts from zero.
+    for net, phasor in drives.items():
+        delay = (-np.angle(phasor) % (2 * np.pi)) / (2 * np.pi * np.mean(TONES))
+        lines += ["", f"* tones at {net}", f"Lp_{net} {net} p_{net} 1", f"Cp_{net} p_{net} t_{net} 1",
+                  f"Vt1_{net} t_{net} tm_{net} dc 0 sin(0 {abs(phasor):.9g} {TONES[0]:.9g} {delay:.6g})",
+                  f"Vt2_{net} tm_{net} 0 dc 0 sin(0 {abs(phasor):.9g} {TONES[1]:.9g} {delay:.6g})"]
+    probe = f"v(p_{STAGE_INPUTS[stage][0]})" if drives else "v(src)"
+    output = f"v({STAGE_OUTPUTS[stage]})"
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probe} {output}",
+              f"tran 1p {SETTLE + 2e-7:.9g} 0 8p", f"wrdata two_tone.txt {probe} {output}", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_two_tone(folder, drive, output):
+    """IM3 ratio on each side of a stage's run, from whole periods after 100 ns."""
     try:
-        table = read_wrdata(folder / "sweep.txt", "v-sweep")
-        output = table.real(f"v({node})")
+        table = read_wrdata(folder / "two_tone.txt", "time")
+        start, stop = dft_window(table, TONES + IM3 + EMPTY, SETTLE)
+        phasors = {}
+        for name in (drive, output):
+            grid, values = resample(table.scale, table.real(name), start, stop, endpoint=False)
+            phasors[name] = {frequency: tone(grid, values, frequency) for frequency in TONES + IM3 + EMPTY}
     except MeasureError as error:
         raise ModelError(str(error)) from None
-    offset = table.scale
-    if len(offset) < 2 * FIT_ORDER or not np.any(np.isclose(offset, 0, atol=step / 10)):
-        raise ModelError(f"{folder / 'sweep.txt'}: sweep too short or without its rest point")
-    rest = output[np.argmin(abs(offset))]
-    fit = np.polynomial.polynomial.polyfit(offset, output - rest, FIT_ORDER)
-    return {"a1": fit[1], "a2": fit[2], "a3": fit[3]}
+
+    # An IM3 product within 20 dB of the empty bins is taken at 20 dB above
+    # them and kept as a bound.
+    first, second = (phasors[drive][frequency] for frequency in TONES)
+    out = phasors[output]
+    floor = max(abs(out[frequency]) for frequency in EMPTY)
+    ratios = {}
+    for side, near, far, product, fundamental in (("low", first, second, IM3[0], out[TONES[0]]),
+                                                   ("high", second, first, IM3[1], out[TONES[1]])):
+        bound = not abs(out[product]) > 10 * floor
+        im3 = 10 * floor if bound else out[product]
+        ratios[f"ratio_{side}"] = complex(im3_ratio(fundamental, im3, near, far))
+        ratios[f"bound_{side}"] = bound
+    return ratios
 
 
 # ==============================================================================
 # All block runs of one corner
 # ==============================================================================
 
-def block_parameters(work, header, netlist, corner, temperature_k):
+def block_parameters(work, header, netlist, corner, temperature_k, mode="high"):
     nets = prepare(work, header, netlist)
-    blocks, levels = {}, {}
+    control_sources(mode)
+    blocks = {}
     frequency = None
     for cell, name in BLOCK_NAMES.items():
-        ports = [net for net in nets[cell] if net != GROUND]
-        folder = run_deck(work, name, block_deck(cell, nets))
+        ports = signal_ports(nets[cell])
+        folder = run_deck(work, name, block_deck(cell, nets, mode))
         frequency, y, noise = read_block(folder, ports, frequency)
         blocks[name] = {"ports": ports, "y": y, "noise": noise}
         if cell != "pail_passives":
-            own = read_levels(folder, ports)
-            blocks[name]["levels"] = own
-            levels.update({key: value for key, value in own.items() if key not in levels})
+            blocks[name]["levels"] = read_levels(folder, ports)
 
-    # Taylor coefficients, each stage loaded by what follows it at 900 MHz
-    raw = {"corner": corner, "temperature_k": temperature_k, "frequency_hz": frequency,
+    # each stage's two-tone run at the drive that the network gives it
+    raw = {"corner": corner, "temperature_k": temperature_k, "mode": mode, "frequency_hz": frequency,
            "blocks": blocks}
-    loads = stage_loads(check(plain(raw), "block runs", stages=False))
-    stages = {}
-    for stage, node in STAGE_OUTPUTS.items():
-        folder = run_static(work, f"sweep_{stage}", {**levels, **loads})
-        stages[stage] = read_sweep(folder, node, SWEEP_STEPS[stage])
-    raw["stages"] = stages
-    raw["loads"] = loads
+    drives = stage_drives(check(plain(raw), "block runs", stages=False), tone_emf(mode))
+
+    def stage_run(stage):
+        deck = two_tone_deck(stage, nets, mode, drives[stage])
+        folder = run_deck(work, f"two_tone_{stage}", deck)
+        probe = f"v(p_{STAGE_INPUTS[stage][0]})" if drives[stage] else "v(src)"
+        return read_two_tone(folder, probe, f"v({STAGE_OUTPUTS[stage]})")
+
+    with ThreadPoolExecutor(max_workers=len(STAGE_CELLS)) as pool:
+        raw["stages"] = dict(zip(STAGE_CELLS, pool.map(stage_run, STAGE_CELLS)))
     return raw
 
 
-def circuit_noise(work):
+def circuit_noise(work, mode="high"):
     """Transistor noise figure of the whole circuit, as the noise bench forms it."""
-    folder = run_static(work, "circuit_noise")
+    control_sources(mode)
+    folder = run_static(work, "circuit_noise", {"mode_low": MODES[mode]})
     try:
         table = read_wrdata(folder / "circuit_noise.txt", "frequency")
         nf = noise_figure_db(table.real("inoise_spectrum"))

@@ -7,7 +7,7 @@
 .include pail_driver.sp
 .include pail_bias.sp
 
-.subckt pail rfin rfout vdd vss
+.subckt pail rfin rfout vdd vss gain_low
 
 * ------------------------------------------------------------------------------
 * Input DC block, 30 pF
@@ -23,7 +23,7 @@ XCIN4 x rfin cap_cmim w=71u l=71u
 * ------------------------------------------------------------------------------
 Xin   x  y1 y2 vbp vddi vss         pail_input
 Xcomb y1 y2 z  vbc vzr vddi vss     pail_combiner
-Xdrv  z  out vbg vbs vdd vss        pail_driver
+Xdrv  z  out vbg vbs vzr gain_low vdd vss  pail_driver
 Xbias vbp vbc vzr vbg vbs vddi vdd vss  pail_bias
 
 * ------------------------------------------------------------------------------
@@ -47,7 +47,7 @@ XCWRFOUT rfout vss cparasitic c=200f               $ Cout bottom plate to substr
 XCWX     x     vss cparasitic c=40f
 XCWY1    y1    vss cparasitic c=20f
 XCWY2    y2    vss cparasitic c=20f
-XCWZ     z     vss cparasitic c=20f
+XCWZ     z     vss cparasitic c=40f                $ z runs on to the gain step
 XCWOUT   out   vss cparasitic c=30f
 XCWVBP   vbp   vss cparasitic c=20f
 XCWVBC   vbc   vss cparasitic c=20f

@@ -52,10 +52,17 @@ XCBP2   vbp         vddi  cap_cmim           w=57u  l=57u
 
 XMZP    vzr   vbp   vddi  vddi  sg13_lv_pmos w=15u  l=0.2u ng=3  $ three pmos units, 180 uA at tt
 XMZN    vzr   vzr   vss   vss   sg13_lv_nmos w=10.5u l=0.3u ng=2 $ core nmos at 1:10
-XCZ1    vzr   vss   cap_cmim                 w=65u  l=65u        $ four 6.3 pF plates, 16 ohm at 400 MHz
+* vzr also returns the gain step's shunt current, so it carries eight plates:
+* with 25 pF its reactance was comparable to the switch at tt and ff_cold, and
+* the low-gain S21 fell 8 dB across the band.
+XCZ1    vzr   vss   cap_cmim                 w=65u  l=65u        $ eight 6.3 pF plates, 8 ohm at 400 MHz
 XCZ2    vzr   vss   cap_cmim                 w=65u  l=65u
 XCZ3    vzr   vss   cap_cmim                 w=65u  l=65u
 XCZ4    vzr   vss   cap_cmim                 w=65u  l=65u
+XCZ5    vzr   vss   cap_cmim                 w=65u  l=65u
+XCZ6    vzr   vss   cap_cmim                 w=65u  l=65u
+XCZ7    vzr   vss   cap_cmim                 w=65u  l=65u
+XCZ8    vzr   vss   cap_cmim                 w=65u  l=65u
 
 * ==============================================================================
 * vbc, combiner pmos bias from its own diode
@@ -72,7 +79,15 @@ XCBC    vbc        vddi        cap_cmim                w=60u  l=60u             
 * vbs, driver sink unit
 * ==============================================================================
 
-XMBP    vbs   vbp   vddi  vddi  sg13_lv_pmos w=5u   l=0.2u ng=1  $ one pmos unit, 60 uA at tt
+* The sink takes a threshold-referenced current, Vgs/R, so that it holds up at
+* ss_cold where the constant-gm current falls to 58% of tt. XMBT and XRBT share
+* three reference units. XMBS pulls a copy of XMBT's part from another three
+* units at vbs, which leaves the sink unit exactly the resistor's current.
+XMBP    vtr   vbp   vddi  vddi  sg13_lv_pmos w=15u  l=0.2u ng=3  $ three pmos units, 180 uA at tt
+XMBT    vtr   vtr   vss   vss   sg13_lv_nmos w=40u  l=0.13u ng=8 $ Vgs near threshold
+XRBT    vtr   vss   vss         rppd         w=2u   l=46u  b=0   $ 6 kohm, 67 uA at tt
+XMBQ    vbs   vbp   vddi  vddi  sg13_lv_pmos w=15u  l=0.2u ng=3  $ as XMBP
+XMBS    vbs   vtr   vss   vss   sg13_lv_nmos w=40u  l=0.13u ng=8 $ as XMBT
 XMBN    vbs   vbs   vss   vss   sg13_lv_nmos w=4u   l=0.5u ng=1  $ driver sink unit
 XCBS1   vbs   vss   cap_cmim                 w=57u  l=57u        $ two 4.9 pF plates
 XCBS2   vbs   vss   cap_cmim                 w=57u  l=57u

@@ -1,8 +1,8 @@
 * ==============================================================================
-* pail_driver.sp: nmos source-follower output driver
+* pail_driver.sp: gain step and nmos source-follower output driver
 * ==============================================================================
 
-.subckt pail_driver z out vbg vbs vdd vss
+.subckt pail_driver z out vbg vbs vzr gain_low vdd vss
 
 * ------------------------------------------------------------------------------
 * Follower
@@ -20,9 +20,28 @@ XRbias   vbg   gate  vss        rhigh        w=0.5u l=73u  b=0   $ 240 kohm, noi
 XMsink   out   vbs   vss  vss  sg13_lv_nmos w=200u l=0.5u ng=50  $ 60 uA per finger at tt, as the vbs unit
 
 * ------------------------------------------------------------------------------
+* Gain step
+* ------------------------------------------------------------------------------
+* A shunt from z to vzr in parallel with Rz. Both ends sit at vzr's level, so no
+* DC flows, but the switch sees only vdd - 0.51 V of gate drive with body effect
+* and is far from linear. The rppd in series takes most of the shunt's voltage,
+* and the gate resistor lets the gate follow the channel at RF, which also puts
+* the overlap capacitances in series in the off state.
+XRstep   z     step_s   vss       rppd         w=26u  l=1.8u b=0  $ 20 ohm
+XMstep   step_s step_g  vzr  vss  sg13_lv_nmos w=900u l=0.3u ng=90 $ 8 ohm at ss_hot; L = 0.3u gives the least on-resistance per width at ss
+XRgate   step  step_g   vss       rppd         w=0.5u l=9.5u b=0  $ 5 kohm, 12 ns with the switch's gate, settled within a two-tone's 100 ns
+
+* Local buffer on the die's vdd, so the switch's gate swings rail to rail
+XMbufp1  step_n gain_low vdd  vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+XMbufn1  step_n gain_low vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMbufp2  step   step_n   vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=1
+XMbufn2  step   step_n   vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 * The Metal5 bottom plate of XCcpl faces the gate, so its 32 fF is counted here.
 XCw_gate gate  vss              cparasitic   c=40f
+XCw_step step_s vss             cparasitic   c=40f  $ wide strap from the resistor to the switch
 
 .ends pail_driver

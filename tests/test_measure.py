@@ -123,9 +123,9 @@ def test_reader_rejects_complex_where_real_expected():
 FREQUENCY = np.unique(np.concatenate((np.geomspace(10 * MHZ, 10e9, 61), [300 * MHZ, 1e9])))
 
 
-def two_port(folder, s11=0.1, s21=10.0, s12=0.01, s22=0.1, frequency=FREQUENCY):
+def two_port(folder, s11=0.1, s21=10.0, s12=0.01, s22=0.1, frequency=FREQUENCY, name="sparam.txt"):
     ones = np.ones(frequency.size, complex)
-    write_wrdata(folder / "sparam.txt", "frequency", frequency,
+    write_wrdata(folder / name, "frequency", frequency,
                  {name: ones * value for name, value in
                   (("s_1_1", s11), ("s_2_1", s21), ("s_1_2", s12), ("s_2_2", s22))})
 
@@ -261,9 +261,9 @@ def test_missing_folder(tmp_path):
 # noise
 # ==============================================================================
 
-def noise_run(folder, nf_db, frequency=FREQUENCY, parts=None):
+def noise_run(folder, nf_db, frequency=FREQUENCY, parts=None, name="noise.txt"):
     inoise = np.sqrt((10 ** (nf_db / 10) - 1) * 4 * BOLTZMANN * 290 * 50)
-    write_wrdata(folder / "noise.txt", "frequency", frequency, {"inoise_spectrum": inoise})
+    write_wrdata(folder / name, "frequency", frequency, {"inoise_spectrum": inoise})
     (folder / "noise_parts.txt").write_text(parts or PARTS)
 
 
@@ -341,6 +341,163 @@ def test_noise_band_not_covered(tmp_path):
     frequency = FREQUENCY[FREQUENCY > 400 * MHZ]
     noise_run(tmp_path, np.full(frequency.size, 3.0), frequency=frequency)
     assert_fails("noise", tmp_path, "needed")
+
+
+# ==============================================================================
+# Low-gain mode
+# ==============================================================================
+
+def step_run(folder, low_s21, high_s21=db(20), low_s11=0.3, frequency=FREQUENCY):
+    two_port(folder, s21=high_s21, frequency=frequency, name="sparam_high.txt")
+    two_port(folder, s11=low_s11, s21=low_s21, frequency=frequency, name="sparam_low.txt")
+
+
+@pytest.mark.parametrize("first, last", [(-6.0, 0.0), (0.0, -6.0)])
+def test_lowgain_step_least_in_band(tmp_path, first, last):
+    low = at(300 * MHZ, db(first), db(-3))
+    low[FREQUENCY == 1e9] = db(last) * 1j
+    low[FREQUENCY > 1.1e9] = db(19)
+    step_run(tmp_path, low)
+    result = figures("lowgain", tmp_path)
+    assert result["step_min_db"] == pytest.approx(20.0, abs=1e-6)
+    assert result["step_flatness_db"] == pytest.approx(6.0, abs=1e-6)
+
+
+def test_lowgain_step_sign(tmp_path):
+    # low-gain S21 above the high-gain one gives a negative step
+    step_run(tmp_path, np.full(FREQUENCY.size, db(26), complex))
+    assert figures("lowgain", tmp_path)["step_min_db"] == pytest.approx(-6.0, abs=1e-6)
+
+
+def test_lowgain_match_and_gain_from_the_low_file(tmp_path):
+    step_run(tmp_path, np.full(FREQUENCY.size, db(4), complex), low_s11=db(-11))
+    result = figures("lowgain", tmp_path)
+    assert result["s11_max_db"] == pytest.approx(-11.0, abs=1e-6)
+    assert result["s21_min_db"] == pytest.approx(4.0, abs=1e-6)
+    assert result["step_min_db"] == pytest.approx(16.0, abs=1e-6)
+
+
+def test_lowgain_frequencies_differ(tmp_path):
+    moved = FREQUENCY.copy()
+    moved[30] *= 1.001
+    two_port(tmp_path, name="sparam_high.txt")
+    two_port(tmp_path, frequency=moved, name="sparam_low.txt")
+    assert_fails("lowgain", tmp_path, "frequencies differ")
+
+
+def test_lowgain_high_file_missing(tmp_path):
+    two_port(tmp_path, name="sparam_low.txt")
+    assert_fails("lowgain", tmp_path, "sparam_high.txt: file missing")
+
+
+@pytest.mark.parametrize("how", ["text line", "nan", "short row", "no rows", "renamed column"])
+def test_lowgain_garbled(tmp_path, how):
+    step_run(tmp_path, np.full(FREQUENCY.size, db(4), complex))
+    garble(tmp_path / "sparam_low.txt", how)
+    assert_fails("lowgain", tmp_path)
+
+
+def test_noise_low_reads_its_own_file(tmp_path):
+    noise_run(tmp_path, np.full(FREQUENCY.size, 2.0))
+    noise_run(tmp_path, np.full(FREQUENCY.size, 6.5), name="noise_low.txt")
+    assert figures("noise_low", tmp_path)["nf_max_db"] == pytest.approx(6.5, abs=1e-6)
+
+
+# ==============================================================================
+# mode
+# ==============================================================================
+
+MODE_EMF = 6.325e-3
+RISE, FALL, MODE_STOP = 300 * NS, 650 * NS, 1000 * NS
+
+
+def mode_run(folder, tau_rise=25 * NS, tau_fall=12 * NS, high_db=24.0, low_db=4.0,
+             edges=((RISE, 1), (FALL, 0)), stop=MODE_STOP):
+    """Tone whose gain moves exponentially from one mode's to the other's after each edge."""
+    time = grid(stop, 10e-12, extra=[edge for edge, _ in edges])
+    high, low = db(high_db) * MODE_EMF / 2, db(low_db) * MODE_EMF / 2
+    amplitude = np.full(time.size, high)
+    level = np.zeros(time.size)
+    for edge, value in edges:
+        after = time >= edge
+        level[after] = 1.2 * value
+        start = amplitude[np.argmax(after)] if after.any() else high
+        target = low if value else high
+        tau = tau_rise if value else tau_fall
+        amplitude[after] = target + (start - target) * np.exp(-(time[after] - edge) / tau)
+    source = MODE_EMF * np.sin(2 * np.pi * 400 * MHZ * time)
+    output = 0.5 + amplitude * np.sin(2 * np.pi * 400 * MHZ * time - 0.7)
+    write_wrdata(folder / "mode.txt", "time", time,
+                 {"v(src)": source, "v(rfout)": output, "v(gain_low)": level})
+
+
+def expected_settle(tau, start_db, target_db, window=10 * NS):
+    """End of the first 10 ns window, on a 2.5 ns grid, after which the mean
+    envelope over every window stays within 0.5 dB of the target."""
+    start, target = db(start_db), db(target_db)
+    ends = np.arange(window, 400 * NS, 2.5 * NS)
+    mean = target + (start - target) * tau / window * (np.exp(-(ends - window) / tau) - np.exp(-ends / tau))
+    outside = np.flatnonzero(np.abs(20 * np.log10(mean / target)) > 0.5)
+    return ends[outside[-1] + 1]
+
+
+def test_mode_settling_both_edges(tmp_path):
+    mode_run(tmp_path)
+    result = figures("mode", tmp_path)
+    rise = expected_settle(25 * NS, 24.0, 4.0)
+    fall = expected_settle(12 * NS, 4.0, 24.0)
+    assert result["settle_rise_ns"] == pytest.approx(rise / NS, abs=2.6)
+    assert result["settle_fall_ns"] == pytest.approx(fall / NS, abs=2.6)
+    assert result["gain_low_db"] == pytest.approx(4.0, abs=0.01)
+    assert result["gain_high_db"] == pytest.approx(24.0, abs=0.01)
+    assert result["step_db"] == pytest.approx(20.0, abs=0.02)
+
+
+@pytest.mark.parametrize("tau_rise, tau_fall", [(25 * NS, 5 * NS), (5 * NS, 25 * NS)])
+def test_mode_worst_edge(tmp_path, tau_rise, tau_fall):
+    mode_run(tmp_path, tau_rise=tau_rise, tau_fall=tau_fall)
+    result = figures("mode", tmp_path)
+    slower = max(expected_settle(tau_rise, 24.0, 4.0), expected_settle(tau_fall, 4.0, 24.0))
+    assert result["settle_ns"] == pytest.approx(slower / NS, abs=2.6)
+    assert result["settle_ns"] == max(result["settle_rise_ns"], result["settle_fall_ns"])
+
+
+def test_mode_instant_step_counts_one_window(tmp_path):
+    mode_run(tmp_path, tau_rise=1e-15, tau_fall=1e-15)
+    result = figures("mode", tmp_path)
+    assert result["settle_rise_ns"] == pytest.approx(10.0, abs=2.6)
+    assert result["settle_fall_ns"] == pytest.approx(10.0, abs=2.6)
+
+
+def test_mode_command_line(tmp_path):
+    mode_run(tmp_path)
+    values, _ = printed("mode", tmp_path)
+    assert set(values) == {"settle_rise_ns", "settle_fall_ns", "settle_ns", "gain_low_db",
+                           "gain_high_db", "step_db"}
+
+
+@pytest.mark.parametrize("options, reason", [
+    (dict(edges=((RISE, 1),)), "rise once and then fall once"),
+    (dict(edges=((FALL, 0), (RISE, 1))), "rise once and then fall once"),
+    (dict(edges=((200 * NS, 1), (400 * NS, 0), (600 * NS, 1))), "rise once and then fall once"),
+    (dict(tau_rise=400 * NS), "has not settled"),
+    (dict(edges=((RISE, 1), (FALL, 0)), stop=700 * NS), "fewer than 100 ns"),
+], ids=["one edge", "fall first", "three edges", "slow", "short tail"])
+def test_mode_failures(tmp_path, options, reason):
+    mode_run(tmp_path, **options)
+    assert_fails("mode", tmp_path, reason)
+
+
+def test_mode_gain_low_does_not_toggle(tmp_path):
+    mode_run(tmp_path, edges=((RISE, 0.1), (FALL, 0)))
+    assert_fails("mode", tmp_path, "does not toggle")
+
+
+@pytest.mark.parametrize("how", ["text line", "nan", "short row", "no rows"])
+def test_mode_garbled(tmp_path, how):
+    mode_run(tmp_path)
+    garble(tmp_path / "mode.txt", how)
+    assert_fails("mode", tmp_path)
 
 
 # ==============================================================================

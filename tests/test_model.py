@@ -10,16 +10,19 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import equations as eq  # noqa: E402
 from model import params as parameter_file  # noqa: E402
-from model.__main__ import agreement  # noqa: E402
-from model.network import ModelError, Network, inverter_parts, source_analysis  # noqa: E402
-from model.predict import intercept, small_signal  # noqa: E402
-from model.simulate import read_block, read_sweep, run_deck  # noqa: E402
+from model.__main__ import agreement, mode_name  # noqa: E402
+from model.network import ModelError, Network, inverter_parts, pail_network, source_analysis  # noqa: E402
+from model.predict import intercept, model_network, port_admittance, small_signal  # noqa: E402
+from model.simulate import (TONES, block_deck, control_sources, read_block, read_two_tone, run_deck,  # noqa: E402
+                            top_level)
+from measure.signals import resample, tone  # noqa: E402
 from test_measure import write_wrdata  # noqa: E402
 
 GM = 0.030
@@ -154,22 +157,42 @@ def test_negative_noise_is_refused():
 # Third-order intercept
 # ==============================================================================
 
-def test_intercept_of_a_cubic():
-    # y = a1 x + a3 x^3: the fundamental and IM3 of two tones of amplitude A are
-    # a1 A + (9/4) a3 A^3 and (3/4) a3 A^3, equal in size at A^2 = 4/3 |a1/a3|.
-    assert eq.intercept_amplitude(2.0, -0.5) == pytest.approx(np.sqrt(16 / 3), rel=1e-12)
-    assert eq.intercept_amplitude(-2.0, 0.5) == pytest.approx(np.sqrt(16 / 3), rel=1e-12)
-    assert eq.intercept_amplitude(2.0, -2.0) == pytest.approx(np.sqrt(4 / 3), rel=1e-12)
+def cubic_run(a1, a3, amplitude=0.01, phases=(0.4, -1.1), floor=0.0, stop=300e-9):
+    """Time, drive and response of y = a1 x + a3 x^3 to two tones at 895 and 905 MHz."""
+    time = np.arange(0, stop + 1e-13, 2e-12)
+    drive = sum(amplitude * np.cos(2 * np.pi * frequency * time + phase)
+                for frequency, phase in zip(TONES, phases))
+    noise = floor * np.cos(2 * np.pi * 900e6 * time + 0.3)
+    return time, drive, a1 * drive + a3 * drive ** 3 + noise
+
+
+def test_im3_ratio_of_a_cubic():
+    # fundamental a1 A (1 + 9 a3 A^2 / 4 a1) and IM3 3 a3 A^3 / 4 at A = 10 mV
+    time, drive, output = cubic_run(2.0, -0.5)
+    grid, x = resample(time, drive, 100e-9, 300e-9, endpoint=False)
+    _, y = resample(time, output, 100e-9, 300e-9, endpoint=False)
+    first, second = tone(grid, x, TONES[0]), tone(grid, x, TONES[1])
+    ratio = eq.im3_ratio(tone(grid, y, TONES[0]), tone(grid, y, 885e6), first, second)
+    assert ratio == pytest.approx(0.75 * -0.5 / 2.0, rel=1e-3)
+    assert eq.cascade_intercept_amplitude([ratio], [1.0]) == pytest.approx(np.sqrt(16 / 3), rel=1e-3)
 
 
 def test_cascade_intercept():
-    # a stage behind a gain of 10 limits as much as one at the input with a tenth of its intercept
-    assert eq.cascade_intercept_amplitude([1.0, 10.0], [10.0]) == pytest.approx(1 / np.sqrt(2))
-    assert eq.cascade_intercept_amplitude([1.0, 10.0], [-10.0]) == pytest.approx(1 / np.sqrt(2))
-    assert eq.cascade_intercept_amplitude([1.0, 100.0], [1.0]) == pytest.approx(1 / np.sqrt(1.0001))
-    assert eq.cascade_intercept_amplitude([100.0, 1.0], [1.0]) == pytest.approx(1 / np.sqrt(1.0001))
+    ratio = -0.1875
+    alone = 1 / np.sqrt(-ratio)
+    # a stage behind a gain of 10 limits as much as one at the input with 100 times its ratio
+    assert eq.cascade_intercept_amplitude([ratio, ratio / 100], [1.0, 10.0]) == pytest.approx(alone / np.sqrt(2))
+    assert eq.cascade_intercept_amplitude([ratio, ratio / 100], [1.0, -10.0]) == pytest.approx(alone / np.sqrt(2))
+    # stages add with their phases, and a bound adds in magnitude
+    assert eq.cascade_intercept_amplitude([ratio, -0.5 * ratio], [1.0, 1.0]) == pytest.approx(alone * np.sqrt(2))
+    assert eq.cascade_intercept_amplitude([ratio, 0.5j * ratio], [1.0, 1.0]) == \
+        pytest.approx(alone / np.sqrt(abs(1 + 0.5j)))
+    assert eq.cascade_intercept_amplitude([ratio, -0.5 * ratio], [1.0, 1.0], [False, True]) == \
+        pytest.approx(alone / np.sqrt(1.5))
     with pytest.raises(ValueError):
-        eq.cascade_intercept_amplitude([1.0, 2.0], [])
+        eq.cascade_intercept_amplitude([ratio, -ratio], [1.0, 1.0])
+    with pytest.raises(ValueError):
+        eq.cascade_intercept_amplitude([1.0, 2.0], [1.0])
 
 
 def test_available_power():
@@ -227,20 +250,41 @@ def test_read_block_gives_admittances_and_noise(tmp_path):
         read_block(tmp_path, ["a", "b"])
 
 
-def test_read_sweep_recovers_taylor_coefficients(tmp_path):
-    offset = np.linspace(-0.05, 0.05, 101)
-    write_wrdata(tmp_path / "sweep.txt", "v-sweep", offset,
-                 {"v(z)": 0.6 - 3.0 * offset + 0.5 * offset ** 2 + 20.0 * offset ** 3 - 40 * offset ** 5})
-    taylor = read_sweep(tmp_path, "z", 1e-3)
-    assert taylor["a1"] == pytest.approx(-3.0, rel=1e-6)
-    assert taylor["a2"] == pytest.approx(0.5, rel=1e-4)
-    assert taylor["a3"] == pytest.approx(20.0, rel=1e-4)
+def two_tone_file(folder, a1, a3, floor=1e-9):
+    time, drive, output = cubic_run(a1, a3, floor=floor)
+    write_wrdata(folder / "two_tone.txt", "time", time, {"v(p_z)": drive, "v(out)": output})
 
+
+def test_read_two_tone_gives_the_ratio_of_each_side(tmp_path):
+    two_tone_file(tmp_path, 0.5, -0.25)
+    ratios = read_two_tone(tmp_path, "v(p_z)", "v(out)")
+    for side in ("low", "high"):
+        assert ratios[f"ratio_{side}"] == pytest.approx(0.75 * -0.25 / 0.5, rel=1e-3)
+        assert ratios[f"bound_{side}"] is False
+
+
+def test_read_two_tone_keeps_a_product_in_the_floor_as_a_bound(tmp_path):
+    # IM3 of 1.9e-8 V against a floor of 1e-7 V at the empty bins
+    two_tone_file(tmp_path, 0.5, -1e-4, floor=1e-7)
+    ratios = read_two_tone(tmp_path, "v(p_z)", "v(out)")
+    assert ratios["bound_low"] is True and ratios["bound_high"] is True
+    assert abs(ratios["ratio_low"]) == pytest.approx(10 * 1e-7 / (0.5 * 0.01 * 0.01 * 0.01), rel=1e-2)
+
+
+def test_read_two_tone_failures(tmp_path):
+    two_tone_file(tmp_path, 0.5, -0.25)
     with pytest.raises(ModelError):
-        read_sweep(tmp_path, "out", 1e-3)
-    (tmp_path / "sweep.txt").unlink()
+        read_two_tone(tmp_path, "v(p_z)", "v(rfout)")
+    (tmp_path / "two_tone.txt").write_text(" time v(p_z) v(out)\n 0 1 2\n 1e-9 x 3\n")
     with pytest.raises(ModelError):
-        read_sweep(tmp_path, "z", 1e-3)
+        read_two_tone(tmp_path, "v(p_z)", "v(out)")
+    (tmp_path / "two_tone.txt").unlink()
+    with pytest.raises(ModelError):
+        read_two_tone(tmp_path, "v(p_z)", "v(out)")
+    time, drive, output = cubic_run(0.5, -0.25, stop=150e-9)
+    write_wrdata(tmp_path / "two_tone.txt", "time", time, {"v(p_z)": drive, "v(out)": output})
+    with pytest.raises(ModelError):
+        read_two_tone(tmp_path, "v(p_z)", "v(out)")
 
 
 def test_failed_simulation_fails(tmp_path):
@@ -287,9 +331,10 @@ def synthetic_params():
         "bias": {"ports": ["vbp"], "y": bias, "noise": np.zeros((count, 1))},
         "passives": {"ports": ["rfin", "x", "out", "rfout"], "y": passives, "noise": np.zeros((count, 4))},
     }
-    stages = {"input": {"a1": -6.0, "a2": 0.0, "a3": 60.0},
-              "combiner": {"a1": -3.0, "a2": 0.0, "a3": 20.0},
-              "driver": {"a1": 0.5, "a2": 0.0, "a3": -0.25}}
+    # IM3 ratios 3 a3 / 4 a1 of memoryless cubics
+    stages = {name: {"ratio_low": complex(ratio), "ratio_high": complex(ratio), "bound_low": False,
+                     "bound_high": False}
+              for name, ratio in (("input", -7.5), ("combiner", -5.0), ("driver", -0.375))}
     return {"corner": "tt", "temperature_k": eq.T0, "frequency_hz": FREQUENCY,
             "blocks": blocks, "stages": stages}
 
@@ -355,7 +400,9 @@ def test_missing_or_garbled_parameter_file_fails(tmp_path):
         lambda raw: raw["blocks"]["input"].__setitem__("ports", ["y1", "x", "y2"]),
         lambda raw: raw["blocks"]["combiner"]["noise"][0].__setitem__(0, -1e-22),
         lambda raw: raw["blocks"]["driver"]["y"]["real"][0][0].__setitem__(0, "nan"),
-        lambda raw: raw["stages"]["driver"].__setitem__("a3", 0.0),
+        lambda raw: raw["stages"]["driver"].__setitem__("ratio_low", {"real": 0.0, "imag": 0.0}),
+        lambda raw: raw["stages"]["combiner"].pop("ratio_high"),
+        lambda raw: raw["stages"]["input"].__setitem__("bound_low", "no"),
         lambda raw: raw.__setitem__("temperature_k", -3.0),
         lambda raw: raw.__setitem__("frequency_hz", list(reversed(raw["frequency_hz"]))),
     ):
@@ -375,3 +422,69 @@ def test_command_fails_without_its_inputs(tmp_path):
         assert result.returncode != 0
         assert result.stdout == ""
         assert "model:" in result.stderr
+
+
+# ==============================================================================
+# Modes
+# ==============================================================================
+
+def test_mode_names():
+    assert mode_name("iip3_dbm", "high") == "iip3_dbm"
+    assert mode_name("iip3_dbm", "low") == "iip3_low_dbm"
+    assert mode_name("nf_error_db", "low") == "nf_error_low_db"
+    assert mode_name("nf_model_400_db", "low") == "nf_model_400_low_db"
+
+
+def test_control_levels():
+    assert control_sources("high") == ["Vgain_low gain_low 0 dc {0*vdd}"]
+    assert control_sources("low") == ["Vgain_low gain_low 0 dc {1*vdd}"]
+    with pytest.raises(ModelError):
+        control_sources("medium")
+
+
+@pytest.mark.parametrize("mode, level", [("high", "{0*vdd}"), ("low", "{1*vdd}")])
+def test_block_deck_holds_gain_low_at_a_rail(mode, level):
+    _, _, blocks = top_level(ROOT / "netlist" / "pail.sp")
+    deck = block_deck("pail_driver", blocks, mode)
+    dut = next(line for line in deck.splitlines() if line.startswith("Xdut"))
+    assert dut.split()[1:] == ["p_z", "p_out", "p_vbg", "p_vbs", "p_vzr", "gain_low", "p_vdd", "0",
+                               "pail_driver"]
+    assert f"Vgain_low gain_low 0 dc {level}" in deck
+    assert "Lp_gain_low" not in deck and "Lp_vzr" in deck
+
+
+# ==============================================================================
+# Network data
+# ==============================================================================
+
+def test_series_resistor_between_ports():
+    network = Network(["rfin", "rfout"])
+    network.admittance("rfin", None, 1 / RS)
+    network.admittance("rfout", None, 1 / 50.0)
+    network.admittance("rfin", "rfout", 1 / 100.0)
+    y = port_admittance(network)
+    assert y == pytest.approx(np.array([[0.01, -0.01], [-0.01, 0.01]]), abs=1e-12)
+    s = skrf.network.y2s(y[None], z0=50.0)[0]
+    assert s[1, 0] == pytest.approx(0.5, abs=1e-12)
+    assert s[0, 0] == pytest.approx(0.5, abs=1e-12)
+
+
+def test_network_agrees_with_the_source_analysis():
+    params = synthetic_params()
+    network, nf = model_network(params)
+    assert isinstance(network, skrf.Network)
+    assert network.f == pytest.approx(FREQUENCY)
+    for k, row in enumerate(small_signal(params)):
+        analysis = source_analysis(pail_network(params, k), "rfin", {"rfout": 1.0})
+        gamma = (analysis["z_in"] - RS) / (analysis["z_in"] + RS)
+        assert network.s[k, 1, 0] == pytest.approx(2 * analysis["gain"], rel=1e-9)
+        assert network.s[k, 0, 0] == pytest.approx(gamma, rel=1e-9)
+        assert nf[k] == pytest.approx(row["nf_db"])
+
+
+def test_nodal_matrix_with_nan_is_refused():
+    network = Network(["a"])
+    network.admittance("a", None, float("nan"))
+    with pytest.raises(ModelError, match="NaN"):
+        network.impedance()
+

@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.benches import BOLTZMANN  # noqa: E402
 from model import params as parameter_file  # noqa: E402
-from test_measure import garble, write_wrdata  # noqa: E402
+from model.predict import small_signal  # noqa: E402
+from test_measure import garble, mode_run, write_wrdata  # noqa: E402
 from test_model import synthetic_params  # noqa: E402
 
 FREQUENCY = np.logspace(7, 10, 41)
@@ -29,24 +30,37 @@ S21 = 10 * np.exp(-1j * np.pi * FREQUENCY / 2e9)
 # ==============================================================================
 
 def runs(folder):
-    sparam = folder / "sparam" / "tt"
-    noise = folder / "noise" / "tt"
-    sparam.mkdir(parents=True)
-    noise.mkdir(parents=True)
+    """One corner of each run that the views read, in folders named by bench."""
     small = np.full(FREQUENCY.size, 0.1 + 0.05j)
-    write_wrdata(sparam / "sparam.txt", "frequency", FREQUENCY,
-                 {"s_1_1": small, "s_2_1": S21, "s_1_2": small / 100, "s_2_2": small})
+    files = []
+    for bench, name, s21 in (("sparam", "sparam.txt", S21), ("lowgain", "sparam_low.txt", S21 / 8)):
+        (folder / bench / "tt").mkdir(parents=True)
+        files.append(folder / bench / "tt" / name)
+        write_wrdata(files[-1], "frequency", FREQUENCY,
+                     {"s_1_1": small, "s_2_1": s21, "s_1_2": small / 100, "s_2_2": small})
 
-    # 3 dB over the band
-    inoise = np.full(NOISE_FREQUENCY.size, np.sqrt((10 ** 0.3 - 1) * 4 * BOLTZMANN * 290 * 50))
-    write_wrdata(noise / "noise.txt", "frequency", NOISE_FREQUENCY, {"inoise_spectrum": inoise})
-    return sparam / "sparam.txt", noise / "noise.txt"
+    # 3 dB and 6 dB over the band
+    for bench, nf_db in (("noise", 3.0), ("noise_low", 6.0)):
+        (folder / bench / "tt").mkdir(parents=True)
+        files.append(folder / bench / "tt" / f"{bench}.txt")
+        inoise = np.full(NOISE_FREQUENCY.size, np.sqrt((10 ** (nf_db / 10) - 1) * 4 * BOLTZMANN * 290 * 50))
+        write_wrdata(files[-1], "frequency", NOISE_FREQUENCY, {"inoise_spectrum": inoise})
+
+    model = folder / "model" / "tt"
+    model.mkdir(parents=True)
+    for name in ("params.json", "params_low.json"):
+        files.append(model / name)
+        parameter_file.save(synthetic_params(), files[-1])
+
+    # the low-gain bench's own high-gain reference, read by the step curve
+    write_wrdata(folder / "lowgain" / "tt" / "sparam_high.txt", "frequency", FREQUENCY,
+                 {"s_1_1": small, "s_2_1": S21, "s_1_2": small / 100, "s_2_2": small})
+    return files
 
 
 def views(folder):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "views/touchstone.py", "tt",
-                           "--sparam", str(folder / "sparam"), "--noise", str(folder / "noise"),
+    return subprocess.run([sys.executable, "views/touchstone.py", "tt", "--runs", str(folder / "{bench}"),
                            "--out", str(folder / "views")],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
 
@@ -68,7 +82,30 @@ def test_s21_reads_back(tmp_path):
     assert nf[:, 1] == pytest.approx(3.0, abs=1e-4)
 
 
-@pytest.mark.parametrize("run", [0, 1])
+def test_low_gain_views(tmp_path):
+    runs(tmp_path)
+    assert views(tmp_path).returncode == 0
+    network = skrf.Network(str(tmp_path / "views" / "pail_tt_low.s2p"))
+    assert network.s[:, 1, 0] == pytest.approx(S21 / 8, rel=1e-9)
+    assert "low-gain mode" in network.comments
+    nf = np.loadtxt(tmp_path / "views" / "pail_tt_low_nf.csv", delimiter=",", skiprows=1)
+    assert nf[:, 1] == pytest.approx(6.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("mode", ["", "_low"])
+def test_model_views(tmp_path, mode):
+    runs(tmp_path)
+    assert views(tmp_path).returncode == 0
+    rows = small_signal(synthetic_params())
+    network = skrf.Network(str(tmp_path / "views" / f"pail_model_tt{mode}.s2p"))
+    assert network.f == pytest.approx([row["frequency"] for row in rows], rel=1e-9)
+    assert network.s[:, 1, 0] == pytest.approx([row["s"][1, 0] for row in rows], rel=1e-6)
+    assert "model prediction" in network.comments
+    nf = np.loadtxt(tmp_path / "views" / f"pail_model_tt{mode}_nf.csv", delimiter=",", skiprows=1)
+    assert nf[:, 1] == pytest.approx([row["nf_db"] for row in rows], abs=1e-4)
+
+
+@pytest.mark.parametrize("run", range(6))
 def test_missing_file_fails(tmp_path, run):
     runs(tmp_path)[run].unlink()
     done = views(tmp_path)
@@ -79,10 +116,10 @@ def test_missing_file_fails(tmp_path, run):
 
 @pytest.mark.parametrize("how", ["text line", "nan", "short row", "no rows", "renamed column"])
 def test_garbled_sparam_fails(tmp_path, how):
-    garble(runs(tmp_path)[0], how)
+    garble(runs(tmp_path)[1], how)
     done = views(tmp_path)
     assert done.returncode != 0
-    assert "sparam.txt" in done.stderr
+    assert "sparam_low.txt" in done.stderr
 
 
 # ==============================================================================
@@ -93,8 +130,9 @@ def signoff_run(folder):
     """One corner of every plotted bench, in the folders of `signoff run`."""
     spec = folder / "build" / "signoff" / "pail" / "spec"
     runs(spec)
-    for bench in ("psrr", "startup", "aggressor"):
+    for bench in ("psrr", "startup", "aggressor", "mode"):
         (spec / bench / "tt").mkdir(parents=True)
+    mode_run(spec / "mode" / "tt")
 
     frequency = np.logspace(7, np.log10(1.2e9), 60)
     write_wrdata(spec / "psrr" / "tt" / "psrr_signal.txt", "frequency", frequency,
@@ -114,9 +152,9 @@ def signoff_run(folder):
                   "v(rfout)": 56e-3 * np.sin(2 * np.pi * 400e6 * time)})
 
     model = spec / "model" / "tt"
-    (model / "model" / "circuit_noise").mkdir(parents=True)
+    (model / "model" / "high" / "circuit_noise").mkdir(parents=True)
     parameter_file.save(synthetic_params(), model / "params.json")
-    write_wrdata(model / "model" / "circuit_noise" / "circuit_noise.txt", "frequency", NOISE_FREQUENCY,
+    write_wrdata(model / "model" / "high" / "circuit_noise" / "circuit_noise.txt", "frequency", NOISE_FREQUENCY,
                  {"inoise_spectrum": np.full(NOISE_FREQUENCY.size, 1e-9)})
     return spec
 
@@ -131,12 +169,13 @@ def test_plots_drawn(tmp_path):
     signoff_run(tmp_path)
     done = plots(tmp_path)
     assert done.returncode == 0, done.stderr
-    for name in ("sparam", "noise", "psrr", "startup", "aggressor", "model"):
+    for name in ("sparam", "noise", "gain_step", "mode", "psrr", "startup", "aggressor", "model"):
         size = (tmp_path / "doc" / "img" / f"{name}.png").stat().st_size
         assert 0 < size < 60_000
 
 
 @pytest.mark.parametrize("name", ["psrr/tt/psrr_supply.txt", "startup/tt/startup_ref.txt",
+                                  "lowgain/tt/sparam_low.txt", "mode/tt/mode.txt",
                                   "aggressor/tt/aggressor_tran.txt", "model/tt/params.json"])
 def test_plots_missing_file_fails(tmp_path, name):
     (signoff_run(tmp_path) / name).unlink()

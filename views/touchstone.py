@@ -1,5 +1,5 @@
 # ==============================================================================
-# touchstone.py: S-parameter and noise figure views per corner
+# touchstone.py: S-parameter and noise figure views per corner and mode
 # ==============================================================================
 
 import argparse
@@ -11,12 +11,26 @@ import skrf
 
 from measure.benches import noise_figure_db
 from measure.files import MeasureError, read_wrdata
+from model import params as parameter_file
+from model.network import ModelError
+from model.predict import model_network
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-SPARAM = Path("build/signoff/pail.sim.sparam/spec/sparam")
-NOISE = Path("build/signoff/pail.sim.noise/spec/noise")
+RUNS = "build/signoff/pail.sim.{bench}/spec/{bench}"
 OUT = Path("build/views")
 Z0 = 50.0
+
+# transistor views: S-parameter run and file, noise run and file
+TRANSISTORS = {
+    "pail_{corner}":     ("sparam", "sparam.txt", "noise", "noise.txt", "high"),
+    "pail_{corner}_low": ("lowgain", "sparam_low.txt", "noise_low", "noise_low.txt", "low"),
+}
+
+# model views: parameter file of the model bench
+MODEL = {
+    "pail_model_{corner}":     ("params.json", "high"),
+    "pail_model_{corner}_low": ("params_low.json", "low"),
+}
 
 
 def two_port(path):
@@ -34,35 +48,49 @@ def noise_figure(path):
     return np.column_stack((table.scale, noise_figure_db(table.real("inoise_spectrum"))))
 
 
-def write_views(corner, network, nf, out):
-    network.comments = (f"PAIL S-parameters from bench/sparam.sp at corner {corner}, "
-                        "drawn core simulated from its extracted layout")
-    network.write_touchstone(out / f"pail_{corner}.s2p", skrf_comment=False)
-    np.savetxt(out / f"pail_{corner}_nf.csv", nf, fmt=("%.6e", "%.4f"), delimiter=",",
+def transistor_view(runs, corner, sparam_bench, sparam_file, noise_bench, noise_file, mode):
+    network = two_port(Path(runs.format(bench=sparam_bench)) / corner / sparam_file)
+    network.comments = (f"PAIL S-parameters from bench/{sparam_bench}.sp at corner {corner}, "
+                        f"{mode}-gain mode, drawn core simulated from its extracted layout")
+    return network, noise_figure(Path(runs.format(bench=noise_bench)) / corner / noise_file)
+
+
+def model_view(runs, corner, params_file, mode):
+    network, nf = model_network(parameter_file.load(Path(runs.format(bench="model")) / corner / params_file))
+    network.comments = (f"PAIL model prediction at corner {corner}, {mode}-gain mode, from the "
+                        "model bench's block runs on the extracted core")
+    return network, np.column_stack((network.f, nf))
+
+
+def write_view(name, network, nf, out):
+    network.write_touchstone(out / f"{name}.s2p", skrf_comment=False)
+    np.savetxt(out / f"{name}_nf.csv", nf, fmt=("%.6e", "%.4f"), delimiter=",",
                header="frequency_hz,nf_290k_db", comments="")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write Touchstone and noise figure views of PAIL.")
     parser.add_argument("corners", nargs="*", default=CORNERS)
-    parser.add_argument("--sparam", type=Path, default=SPARAM, help="sparam runs, one folder per corner")
-    parser.add_argument("--noise", type=Path, default=NOISE, help="noise runs, one folder per corner")
+    parser.add_argument("--runs", default=RUNS, help="run folders, one per bench, with {bench} in the path")
     parser.add_argument("--out", type=Path, default=OUT)
     arguments = parser.parse_args(argv)
 
     # Read every corner before writing any, so a bad run leaves no partial set.
+    views = {}
     try:
-        views = {corner: (two_port(arguments.sparam / corner / "sparam.txt"),
-                          noise_figure(arguments.noise / corner / "noise.txt"))
-                 for corner in arguments.corners}
-    except MeasureError as error:
+        for corner in arguments.corners:
+            for name, source in TRANSISTORS.items():
+                views[name.format(corner=corner)] = transistor_view(arguments.runs, corner, *source)
+            for name, source in MODEL.items():
+                views[name.format(corner=corner)] = model_view(arguments.runs, corner, *source)
+    except (MeasureError, ModelError) as error:
         print(f"views: {error}", file=sys.stderr)
         return 1
 
     arguments.out.mkdir(parents=True, exist_ok=True)
-    for corner, (network, nf) in views.items():
-        write_views(corner, network, nf, arguments.out)
-        print(f"views: {arguments.out}/pail_{corner}.s2p, pail_{corner}_nf.csv")
+    for name, (network, nf) in views.items():
+        write_view(name, network, nf, arguments.out)
+        print(f"views: {arguments.out}/{name}.s2p, {name}_nf.csv")
     return 0
 
 

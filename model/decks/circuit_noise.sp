@@ -5,6 +5,8 @@ PAIL model, whole-circuit noise for the agreement figure
 
 .include header.spice
 .include cells.spice
+.include stdcells.spice
+.include levels.spice
 
 * supply through the bond wire
 Vpin  pin  0    {vdd}
@@ -16,7 +18,11 @@ Vs  src   0     dc 0 ac 1
 Rs  src   rfin  50 noisy=0
 RL  rfout 0     50 noisy=0
 
-Xdut rfin rfout vdd 0 pail
+* gain_low from a logic buffer at the mode's level
+Vmode mode 0     dc {mode_low*vdd}
+Xmode gain_low mode vdd 0 sg13g2_buf_1
+
+Xdut rfin rfout vdd 0 gain_low pail
 
 .control
 set wr_singlescale
