@@ -23,29 +23,34 @@ filters the core's own rail.
 Features, each the worst figure over the four corners and ten mismatch
 samples of the extracted core (section 4):
 
-- S21 of 18.8 dB or more and S11 of -10.5 dB or less from 300 MHz to 1 GHz
-- noise figure of 3.54 dB or less, 2.61 dB at the typical corner (290 K source)
-- supply rejection of 30.8 dB or more from 20 to 200 MHz, with the bond wire
-- 10.95 mW from 1.2 V at the typical corner
-- bias start-up within 18.1 us of the start of a 20 us supply ramp
-- unconditionally stable (mu at least 1.10 from 10 MHz to 10 GHz)
+- S21 of 16.7 dB or more and S11 of -10.5 dB or less from 300 MHz to 1 GHz
+- noise figure of 3.59 dB or less, 2.63 dB at the typical corner (290 K source)
+- supply rejection of 29.6 dB or more from 20 to 200 MHz, with the bond wire
+- 11.27 mW from 1.2 V at the typical corner
+- bias start-up within 17.8 us of the start of a 20 us supply ramp
+- unconditionally stable (mu at least 1.10 from 10 MHz to 10 GHz) in both modes
+- a low-gain mode, 13.9 dB or more below the high-gain mode, with NF of
+  5.21 dB or less and IIP3 of -10.8 dBm or more (model), settled within
+  48 ns of a gain_low edge
 - a Python model of gain, noise and IIP3 whose noise figure agrees with the
-  transistors within 0.04 dB
+  transistors within 0.06 dB in both modes
 
 2. Block diagram and pins
 -------------------------
 
 The drawn core (input stage and combiner) runs from vddi, which the bias
 block feeds from the die's vdd through an 18 ohm rppd and holds with a 1 nF
-MOS capacitor. The follower draws from vdd directly.
+MOS capacitor. The follower draws from vdd directly. The gain step, in the
+driver block, is a switched shunt from z to vzr (section 6).
 
 ::
 
                 +------------- drawn core (vddi) ------------------+
   rfin --Cin--> x --[inverter 1, Rf1]--> y1 --+                     |
                 |                             +--[combiner, Rz]--> z +--[follower]--> out --Cout--+--> rfout
-                x --[inverter 2, Rf2]--> y2 --+                     |                            |
-                +---------------------------------------------------+                       1 kohm to vss
+                x --[inverter 2, Rf2]--> y2 --+                     |    |                       |
+                +---------------------------------------------------+   [gain step to vzr,      1 kohm to vss
+                                                                          gain_low high]
   vdd (die) --[bias: Riso 18 ohm, C_core 1 nF, damped bypass]-- vddi ; bias lines vbp, vbc, vzr, vbg, vbs
 
 The top-level subcircuit pail (netlist/pail.sp) has the pins listed below.
@@ -68,6 +73,11 @@ The top-level subcircuit pail (netlist/pail.sp) has the pins listed below.
    * - vss
      - ground
      - exposed pad
+   * - gain_low
+     - input
+     - 1.2 V CMOS from the SoC's logic, no static current; high selects the
+       low-gain mode, low the high-gain mode that every row of section 4
+       is signed off in
 
 3. Operating conditions
 -----------------------
@@ -125,14 +135,16 @@ drawn cells extracted with resistance as well (signoff/pail_rc.toml). The signof
 because two of the four cells are. "Extracted block" is a drawn block alone,
 from its extraction. The rows of signoff/pail_schematic.toml read device
 names, so they run on the schematics. The model rows come from the model
-bench (section 6), which simulates the same extracted core.
+bench (section 7), which simulates the same extracted core.
 
 .. include:: characteristics.rst
 
-Rows from psrr_inband to mu_margin, input_gain, combiner_gain, headroom,
-combiner_balance and bias_noise are the project's own budgets beside the
-specification's rows. The stretch row iip3 gates nothing and is open in
-signoff/pending (section 8).
+Rows from psrr_inband to mode_change, the rows of signoff/pail_rc.toml,
+input_gain, combiner_gain, headroom, combiner_balance and bias_noise are
+the project's own budgets beside the specification's rows. The rows from
+gain_step to mode_change are taken in the low-gain mode or across its edges.
+The stretch rows iip3 and iip3_low_stretch gate nothing and are open in
+signoff/pending (section 9).
 
 5. Typical curves
 -----------------
@@ -148,6 +160,15 @@ S21 and S11 from 10 MHz to 10 GHz (sparam bench):
 Noise figure against a 290 K source (noise bench):
 
 .. image:: img/noise.png
+
+S21 in both modes and the gain step between them (lowgain bench):
+
+.. image:: img/gain_step.png
+
+Gain of a -40 dBm, 400 MHz tone while gain_low is high from 300 to 650 ns,
+each point a DFT over the 10 ns window that ends there (mode bench):
+
+.. image:: img/mode.png
 
 Supply rejection: the least in-band S21 less the gain from the package pin to
 rfout (psrr bench, with the logic's 100 pF on the rail):
@@ -182,27 +203,27 @@ beside the gain error, from ``signoff run signoff/pail.toml``.
      - 863 to 870 MHz
      - 902 to 928 MHz
    * - tt
-     - 0.108 dB
-     - -135.0 dBm
-     - -96.1 dBm
-     - -100.2 dBm
-   * - ss_cold
-     - 0.171 dB
-     - -131.9 dBm
-     - -96.4 dBm
-     - -99.8 dBm
-   * - ss_hot
-     - 0.112 dB
-     - -136.9 dBm
+     - 0.095 dB
+     - -134.2 dBm
      - -95.0 dBm
-     - -98.4 dBm
-   * - ff_cold
-     - 0.097 dB
+     - -99.1 dBm
+   * - ss_cold
+     - 0.077 dB
+     - -130.5 dBm
+     - -95.2 dBm
+     - -98.6 dBm
+   * - ss_hot
+     - 0.089 dB
      - -134.8 dBm
+     - -93.7 dBm
      - -97.0 dBm
-     - -101.8 dBm
+   * - ff_cold
+     - 0.095 dB
+     - -134.2 dBm
+     - -96.2 dBm
+     - -100.9 dBm
 
-6. Model and its agreement
+7. Model and its agreement
 --------------------------
 
 The model (model/, Python with numpy) runs as the
@@ -309,7 +330,7 @@ The model reads 0.8 dB and 0.4 dB above the transistors. The combiner and
 the follower limit together. The three trades of gain for linearity that
 were tried are in doc/failures.rst (note 8).
 
-The planted fault reference_width (section 8) moves the model as the table
+The planted fault reference_width (section 9) moves the model as the table
 below shows, from the model bench of signoff/pail.toml run with the patch
 applied (``signoff sim``).
 
@@ -345,7 +366,7 @@ applied (``signoff sim``).
 With the fault the model still agrees with the transistors within 0.042 dB.
 The intercept rises because the gain falls by 4 to 6 dB.
 
-7. Layout
+8. Layout
 ---------
 
 The input stage and the combiner are drawn by layout/core.tcl from the PDK's
@@ -372,7 +393,7 @@ capacitance in the capacitance-only extraction.
 
 .. image:: img/pail_combiner.png
 
-8. Verification status
+9. Verification status
 ----------------------
 
 ``make test`` runs the tests of the measurements, the model, the views,
@@ -418,7 +439,7 @@ copy. Each is caught as listed below.
      - startup (ss_cold, zero-current state)
    * - reference_width
      - reference rppd XRS 1 um wide instead of 2 um
-     - nf (4.84 dB at ss_hot); it also moves the model (section 6)
+     - nf (4.84 dB at ss_hot); it also moves the model (section 7)
    * - layout_finger
      - one pmos unit of inverter 2 left out of the layout
      - LVS of pail_input

@@ -192,31 +192,38 @@ vzr's 0.51 V, so its gate drive is only vdd less 0.51 V, with body effect,
 and at ss_cold it conducts little above threshold. The step met its rows,
 but the transistor two-tone in the low-gain mode (895 and 905 MHz, -40 dBm a
 tone) read IIP3 -16.80 dBm at ss_cold against the -12 dBm budget, while the
-model, which took the switch as linear, read -10.87 dBm. Splitting the
-two-tone's IM3 at y1, z and out by stage put nearly all of it at z. Runs at
-ss_cold on copies of the design, each the whole circuit's two-tone in the
-low-gain mode, found the cause. The table below gives them.
+model of the time, which took the switch as linear, read -10.87 dBm.
+Splitting the two-tone's IM3 at y1, z and out by stage put nearly all of it
+at z. Runs at ss_cold on copies of the design, each a whole-circuit two-tone
+in the low-gain mode, found the cause. The table below gives them. The rows
+down to the 20 kohm gate are at -40 dBm a tone and the last two at -30 dBm.
 
-========================================================== ============ ==================
-Change at ss_cold                                          IIP3         Least step
-========================================================== ============ ==================
-First switch, 200 um at L = 0.3 um                         -16.80 dBm   14.9 dB
-Switch replaced by an ideal 25 ohm resistor                -5.55 dBm    not run
-vzr held at 10 MHz by an ideal 1 uF                        -12.06 dBm   not run
-300 um at L = 1 um                                         -14.39 dBm   12.5 dB
-260 um at L = 0.5 um                                       -15.39 dBm   15.0 dB
-Gate through 20 kohm                                       -15.43 dBm   14.9 dB
-13 ohm rppd in series, 600 um switch, gate through 20 kohm -8.25 dBm    15.9 dB
-========================================================== ============ ==================
+================================================================ ============ ==========
+Change at ss_cold                                                IIP3         Least step
+================================================================ ============ ==========
+First switch, 200 um at L = 0.3 um                               -16.80 dBm   14.9 dB
+Switch replaced by an ideal 25 ohm resistor                      -5.55 dBm    not run
+vzr held at 10 MHz by an ideal 1 uF                              -12.06 dBm   not run
+300 um at L = 1 um                                               -14.39 dBm   12.5 dB
+260 um at L = 0.5 um                                             -15.39 dBm   15.0 dB
+Gate through 20 kohm                                             -15.43 dBm   14.9 dB
+13 ohm rppd in series, 600 um switch, gate through 20 kohm       -8.25 dBm    15.9 dB
+13 ohm rppd in series, 600 um switch, gate through 5 kohm        -10.83 dBm   15.7 dB
+20 ohm rppd in series, 900 um switch, gate through 5 kohm        -8.21 dBm    13.9 dB
+================================================================ ============ ==========
 
 The switch's own nonlinearity dominates, and vzr, whose 50 pF is about
 300 ohm at the 10 MHz difference frequency, makes it worse. The rppd in
-series now takes about half of the shunt's voltage, and the wider switch
-keeps the shunt near 25 ohm. The gate resistor lets the gate follow the
-channel's midpoint at RF. It also puts the switch's two overlap capacitances
-in series in the off state, which took back 0.25 dB of high-gain S21. The
-last line was taken into the design. It cost high-gain S21 at ss_hot 0.84 dB
-against the first switch, 17.42 dB against 18.26 dB on the extracted core.
+series takes most of the shunt's voltage, and the wider switch keeps the
+shunt between about 25 and 30 ohm. The gate resistor lets the gate follow
+the channel's midpoint at RF and puts the switch's two overlap capacitances
+in series in the off state. With 20 kohm the gate's 50 ns time constant was
+still settling after 100 ns, and at -30 dBm the tones' gain drifted through
+the two-tone's window until the empty bins reached 5.3e-5 V, within 20 dB
+of the IM3 products, so the two-tone gave no figure. 5 kohm settles in
+12 ns. The last line was taken into the design. It costs high-gain S21 at
+ss_hot 1.5 dB against the first switch, 16.72 dB against 18.26 dB on the
+extracted core.
 
 14. Model IIP3 from DC sweeps, 2 dB optimistic at ss_cold
 ---------------------------------------------------------
@@ -255,6 +262,6 @@ wrong way (-17.89 dBm at ss_cold).
 The model now takes each stage's IM3 from a 900 MHz two-tone of the whole
 amplifier in which only that stage is driven, at its own inputs, by ideal
 tones at the level that the network gives it. The stages' IM3 ratios are
-added with their phases (the datasheet, section 6). With the sink current
+added with their phases (the datasheet, section 7). With the sink current
 of note 15 the model and the transistor two-tone agree within 0.6 dB at
 every corner in the high-gain mode.

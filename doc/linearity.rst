@@ -11,9 +11,13 @@ PAIL linearity
 The input third-order intercept of the whole circuit is found from a
 two-tone transient on the transistors. The testbench (bench/linearity.sp)
 drives PAIL from a 50 ohm source into a 50 ohm load, with the supply through
-the same 1 nH and 0.1 ohm bond wire as every bench. Each tone has -40 dBm of
-available power (6.325 mV peak EMF). The first run places the tones at 895
-and 905 MHz and the second at 395 and 405 MHz, in the same deck.
+the same 1 nH and 0.1 ohm bond wire as every bench, with gain_low held low
+from a logic buffer. Each tone has -40 dBm of available power (6.325 mV peak
+EMF). The first run places the tones at 895 and 905 MHz and the second at
+395 and 405 MHz, in the same deck. bench/linearity_low.sp is the same with
+gain_low held high and each tone at -30 dBm (20 mV peak EMF): at -40 dBm the
+low-gain IM3 products stand too close to the empty bins for a figure, and
+at -30 dBm every stage is still more than 20 dB below its intercept.
 
 Each run lasts 300 ns. The DFT window is the last 200 ns, after 100 ns of
 settling, and holds a whole number of periods of 5 MHz. Every tone, both

@@ -9,7 +9,10 @@ in the other's output (mutual noise canceling, after chapter 2 of
 "Cryogenic Microwave Electronics and Measurement Systems for Quantum Computing
 Applications", National Taiwan University, 2024). A complementary summer adds
 the two outputs, a source follower drives the 50 ohm output, and a
-constant-gm bias block feeds every current and filters the core's rail.
+constant-gm bias block feeds every current and filters the core's rail. A
+pin gain_low switches a shunt onto z, which takes the gain down by 14 dB or
+more after the noise-canceling sum, so the input match and the cancellation
+stay as they are.
 
 ## 1. Block diagram
 
@@ -17,8 +20,9 @@ constant-gm bias block feeds every current and filters the core's rail.
               +------------- drawn core (vddi) ------------------+
 rfin --Cin--> x --[inverter 1, Rf1]--> y1 --+                     |
               |                             +--[combiner, Rz]--> z +--[follower]--> out --Cout--+--> rfout
-              x --[inverter 2, Rf2]--> y2 --+                     |                            |
-              +---------------------------------------------------+                       1 kohm to vss
+              x --[inverter 2, Rf2]--> y2 --+                     |    |                       |
+              +---------------------------------------------------+   [gain step to vzr,      1 kohm to vss
+                                                                        gain_low high]
 vdd (die) --[bias: Riso 18 ohm, C_core 1 nF, damped bypass]-- vddi ; bias lines vbp, vbc, vzr, vbg, vbs
 ```
 
@@ -29,15 +33,18 @@ layout; the driver and the bias block are schematics.
 
 | Block | File | Ports |
 |---|---|---|
-| Top level | pail.sp | rfin rfout vdd vss |
+| Top level | pail.sp | rfin rfout vdd vss gain_low |
 | Input stage | pail_input.sp | x y1 y2 vbp vddi vss |
 | Combining stage | pail_combiner.sp | y1 y2 z vbc vzr vddi vss |
-| Output driver | pail_driver.sp | z out vbg vbs vdd vss |
+| Output driver and gain step | pail_driver.sp | z out vbg vbs vzr gain_low vdd vss |
 | Bias block | pail_bias.sp | vbp vbc vzr vbg vbs vddi vdd vss |
 
 The combiner's pmos bias pin vbc is fed from the bias block's line of the
 same name, a diode of its own that runs the combiner pmos at lower overdrive
 than the inverters' pmos, so that the combiner's two gm agree within 5%.
+The follower's sink takes a threshold-referenced current, a Vgs across an
+rppd, so that it rises where the constant-gm current falls: 3.33 mA at tt and
+3.19 mA at ss_cold (op bench of `signoff run signoff/pail_schematic.toml`).
 
 ## 2. Results
 
