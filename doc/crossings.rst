@@ -75,11 +75,12 @@ supply through the same 1 nH and 0.1 ohm bond wire as every bench.
 Every row is met at every crossing. The table below gives each figure from
 the run of ``make crossings`` (extracted core, except the op bench's
 figures, which come from the schematics). The limits are the specification's,
-with the project's rows for mu (1.02), in-band rejection (30 dB), headroom
-(0.15 V) and combiner balance (0.9 to 1.1). The aggressor and settling benches
-were not run at the crossings, because the aggressor bench takes minutes a
-corner and both are transients of the same circuit whose small-signal figures
-are listed here.
+with the project's rows for mu (1.02), in-band rejection (30 dB), the gain
+step and the low-gain mode, headroom (0.15 V) and combiner balance (0.9 to
+1.1). The aggressor, mode and settling benches were not run at the
+crossings, because the aggressor and mode benches take minutes a corner and
+all three are transients of the same circuit whose small-signal figures are
+listed here.
 
 .. list-table::
    :header-rows: 1
@@ -93,78 +94,106 @@ are listed here.
      - ff_cold_wcs
    * - S21, least (dB)
      - 12
-     - 23.00
-     - 20.58
-     - 20.84
-     - 18.66
-     - 24.86
+     - 21.31
+     - 18.30
+     - 18.06
+     - 16.99
+     - 22.67
    * - S11, greatest (dB)
      - -9
-     - -13.10
-     - -12.89
-     - -10.93
-     - -12.77
-     - -13.13
+     - -12.69
+     - -12.25
+     - -10.68
+     - -12.35
+     - -12.34
    * - NF, greatest (dB)
      - 4.0
-     - 2.24
-     - 3.15
-     - 3.19
-     - 3.49
-     - 2.00
+     - 2.26
+     - 3.18
+     - 3.22
+     - 3.53
+     - 2.01
    * - mu, least
      - 1.02
-     - 1.103
-     - 1.121
      - 1.102
+     - 1.122
+     - 1.104
      - 1.122
      - 1.102
    * - Supply rejection, 20 to 200 MHz (dB)
      - 20
-     - 32.41
-     - 33.76
-     - 32.03
-     - 32.67
-     - 33.61
+     - 31.35
+     - 32.68
+     - 30.36
+     - 32.01
+     - 32.23
    * - Supply rejection, 300 MHz to 1 GHz (dB)
      - 30
-     - 36.27
-     - 35.50
-     - 35.53
-     - 34.73
-     - 37.13
+     - 34.41
+     - 33.88
+     - 33.45
+     - 33.13
+     - 35.28
+   * - Gain step, least (dB)
+     - 12
+     - 15.05
+     - 15.15
+     - 14.68
+     - 13.97
+     - 15.19
+   * - S11, low gain, greatest (dB)
+     - -9
+     - -14.55
+     - -12.91
+     - -12.04
+     - -13.48
+     - -13.40
+   * - NF, low gain, greatest (dB)
+     - 8.0
+     - 3.09
+     - 4.81
+     - 4.78
+     - 5.11
+     - 2.69
+   * - mu, low gain, least
+     - 1.02
+     - 1.103
+     - 1.122
+     - 1.104
+     - 1.122
+     - 1.103
    * - Start-up, 20 us ramp (us)
      - 30
-     - 17.34
-     - 17.91
-     - 17.39
-     - 18.41
-     - 16.75
+     - 16.88
+     - 17.53
+     - 16.96
+     - 18.07
+     - 16.23
    * - Start-up, zero-current state (us)
      - 30
-     - 7.85
-     - 2.68
-     - 5.30
-     - 2.90
-     - 7.30
+     - 7.29
+     - 2.66
+     - 5.26
+     - 2.75
+     - 7.09
    * - Least Vds - Vdsat (V)
      - 0.15
      - 0.379
      - 0.215
-     - 0.204
-     - 0.176
+     - 0.203
+     - 0.171
      - 0.284
    * - Combiner gm ratio
      - 0.9 to 1.1
-     - 1.021
-     - 0.931
+     - 1.022
+     - 0.932
      - 0.928
-     - 0.965
-     - 1.012
+     - 0.966
+     - 1.013
 
-With the 1 us ramp the bias starts in 6.67 us at ss_cold and 2.06 us at
-ff_cold, and from the zero-current state in 8.01 us and 3.64 us, so the
-start-up figure is 8.01 us and 3.64 us. Each case is counted at the last
+With the 1 us ramp the bias starts in 5.96 us at ss_cold and 1.97 us at
+ff_cold, and from the zero-current state in 7.18 us and 3.54 us, so the
+start-up figure is 7.18 us and 3.54 us. Each case is counted at the last
 upward crossing of 90% of its own settled current.
 
 3. Reading
@@ -172,7 +201,7 @@ upward crossing of 90% of its own settled current.
 
 The combiner's gm ratio is lowest hot and fast at low supply (0.93), where
 the pmos sits deepest in weak inversion, and still inside its 10%. The
-headroom is least at ss_hot with bcs passives (0.176 V, the input pmos),
+headroom is least at ss_hot with bcs passives (0.171 V),
 because the lower rppd raises the reference current and the drop across
 Riso. No block stopped working or missed a row, so no crossing needed a
 repair or a row of its own.

@@ -223,11 +223,158 @@ beside the gain error, from ``signoff run signoff/pail.toml``.
      - -96.2 dBm
      - -100.9 dBm
 
+6. Modes
+--------
+
+PAIL has two modes, set by the pin gain_low. The high-gain mode is the
+default and the one in which every row of the specification is signed off.
+The low-gain mode takes the gain down after the noise-canceling sum, so that
+the input match and the cancellation stay as they are. It is meant for a
+strong wanted signal or a nearby transmitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain_low
+     - Mode
+     - Circuit
+   * - low
+     - high gain
+     - switch off; z loaded by Rz alone
+   * - high
+     - low gain
+     - 20 ohm rppd and a 900 um switch in series shunt z to vzr
+
+The switch (pail_driver.sp) sits between z and vzr, whose DC levels are
+equal, so no DC flows and the follower's level does not move. Its gate is
+driven by a two-inverter buffer on the die's vdd through 5 kohm, so that at
+RF it follows the channel. vzr carries eight MIM plates (50 pF), because it
+returns the shunt's current. The follower's sink takes a threshold-referenced
+current, Vgs across an rppd, which holds the output current at ss_cold
+within 5% of tt: 3.33 mA at tt, 3.19 mA at ss_cold, 2.74 mA at ss_hot and
+4.04 mA at ff_cold (op bench of signoff/pail_schematic.toml).
+
+The table below gives both modes at every corner, from ``signoff run
+signoff/pail.toml`` on the extracted core, over 300 MHz to 1 GHz. The step
+is the high-gain S21 less the low-gain S21 at the same frequency, and its
+flatness is the spread of that difference over the band. The mode-change
+time runs from each gain_low edge at the pin until the gain of a -40 dBm,
+400 MHz tone stays within 0.5 dB of the new mode's settled gain, and includes
+the 10 ns DFT window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - S21, high gain, least
+     - 20.19 dB
+     - 18.52 dB
+     - 16.72 dB
+     - 22.89 dB
+   * - S21, low gain, least
+     - 5.00 dB
+     - 4.64 dB
+     - 2.85 dB
+     - 7.08 dB
+   * - Gain step, least
+     - 15.18 dB
+     - 13.87 dB
+     - 13.86 dB
+     - 15.82 dB
+   * - Gain step, flatness
+     - 1.86 dB
+     - 2.54 dB
+     - 2.52 dB
+     - 1.27 dB
+   * - S11, low gain, greatest
+     - -13.98 dB
+     - -13.30 dB
+     - -11.97 dB
+     - -11.42 dB
+   * - NF, high gain, greatest
+     - 2.63 dB
+     - 2.65 dB
+     - 3.59 dB
+     - 1.98 dB
+   * - NF, low gain, greatest
+     - 3.75 dB
+     - 3.70 dB
+     - 5.21 dB
+     - 2.70 dB
+   * - mu, low gain, least
+     - 1.111
+     - 1.103
+     - 1.104
+     - 1.122
+   * - Mode change, gain_low rising
+     - 32.4 ns
+     - 47.4 ns
+     - 42.4 ns
+     - 22.4 ns
+   * - Mode change, gain_low falling
+     - 14.8 ns
+     - 12.2 ns
+     - 14.7 ns
+     - 17.3 ns
+
+With wiring resistance (signoff/pail_rc.toml) the low-gain S11 is at most
+-11.74 dB and the low-gain NF at most 5.38 dB, both at ss_hot or ff_cold.
+The switch's off-state capacitance on z costs the high-gain mode about
+1.5 dB of S21 at ss_hot, and leaves the combiner's own row in
+signoff/pail_combiner.toml at 7.33 dB against its 7.2 dB at ss_hot.
+
+The table below gives IIP3 at 900 MHz in both modes: the model (section 7)
+from ``signoff run signoff/pail.toml`` and the transistor two-tone from
+``make linearity`` (doc/linearity.rst), both on the extracted core. The
+high-gain two-tone is at -40 dBm a tone and the low-gain one at -30 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - High gain, model
+     - High gain, transistors
+     - Low gain, model
+     - Low gain, transistors
+   * - tt
+     - -16.90 dBm
+     - -16.95 dBm
+     - -8.22 dBm
+     - -7.56 dBm
+   * - ss_cold
+     - -14.60 dBm
+     - -15.24 dBm
+     - -10.76 dBm
+     - -8.25 dBm
+   * - ss_hot
+     - -15.71 dBm
+     - -15.86 dBm
+     - -8.18 dBm
+     - -7.46 dBm
+   * - ff_cold
+     - -17.85 dBm
+     - -17.80 dBm
+     - -8.37 dBm
+     - -7.97 dBm
+
+The model reads the low-gain mode 2.5 dB below the transistors at ss_cold,
+beyond the 1 dB it holds at every other corner and mode. Each of its stage
+runs is driven by clean tones, so it leaves out the 10 MHz difference
+product that one stage hands to the next. A split of the transistor
+two-tone at ss_cold by stage (doc/failures.rst, note 14) puts the stage at
+z, which holds the switch, at -8.92 dBm against the model's -10.44 dBm, and
+the follower at -1.54 dBm against +1.07 dBm. The miss is open in
+signoff/pending.
+
 7. Model and its agreement
 --------------------------
 
-The model (model/, Python with numpy) runs as the
-command bench model of signoff/pail.toml at every corner. It simulates each
+The model (model/, Python with numpy, scipy and scikit-rf) runs as the
+command bench model of signoff/pail.toml at every corner, once in each mode. It simulates each
 block of PAIL alone at its ports. The other blocks only set the DC levels,
 through a 1 H choke at each port, while 1 F and a noiseless sense resistor
 short the port for AC into a source of its own. Each block gives its
@@ -248,10 +395,18 @@ to equation 2.17, which cancels the core inverter's transistor noise
 exactly. The feedback resistors' noise 4kT/Rf is split off each inverter's
 short-circuit noise at its output, and the remainder is its transistors'.
 The noise figure is referred to a 290 K source, as the noise bench forms it.
+The two-port admittance at rfin and rfout, less the source and load
+resistors, is turned into S-parameters by scikit-rf (skrf.network.y2s), and
+the prediction is a scikit-rf network, which ``make views`` writes as
+Touchstone beside the transistors' files. The nodal matrix is inverted by
+scipy.linalg, and Boltzmann's constant and 0 C come from scipy.constants.
+gain_low is held at its mode's level, as a supply is.
 
 The same bench runs the whole circuit's .noise and prints nf_error_db, the
-larger magnitude of the model's error at 400 and 900 MHz. The table below
-gives both figures at each corner, from ``signoff run signoff/pail.toml``.
+larger magnitude of the model's error at 400 and 900 MHz, and
+nf_error_low_db in the low-gain mode (at most 0.053 dB). The table below
+gives the high-gain figures at each corner, from ``signoff run
+signoff/pail.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -263,28 +418,28 @@ gives both figures at each corner, from ``signoff run signoff/pail.toml``.
      - Transistors, 900 MHz
      - nf_error_db
    * - tt
-     - 2.429 dB
-     - 2.418 dB
-     - 2.592 dB
-     - 2.562 dB
+     - 2.439 dB
+     - 2.428 dB
+     - 2.610 dB
+     - 2.580 dB
      - 0.030 dB
    * - ss_cold
-     - 2.396 dB
-     - 2.385 dB
-     - 2.599 dB
-     - 2.568 dB
+     - 2.403 dB
+     - 2.392 dB
+     - 2.615 dB
+     - 2.583 dB
      - 0.032 dB
    * - ss_hot
-     - 3.247 dB
-     - 3.235 dB
-     - 3.506 dB
-     - 3.469 dB
+     - 3.261 dB
+     - 3.249 dB
+     - 3.539 dB
+     - 3.502 dB
      - 0.037 dB
    * - ff_cold
-     - 1.855 dB
-     - 1.846 dB
-     - 1.955 dB
-     - 1.931 dB
+     - 1.863 dB
+     - 1.854 dB
+     - 1.967 dB
+     - 1.942 dB
      - 0.025 dB
 
 The model's noise figure over the band, against the transistors' (model
@@ -292,47 +447,69 @@ bench):
 
 .. image:: img/model.png
 
-IIP3 comes from each stage's Taylor coefficients a1 and a3. A DC sweep of
-each stage holds its bias and supply pins at their levels (their bypass
-holds them at RF) and moves each AC-coupled gate with its driving node. The
-stage is loaded by the conductance that the rest of PAIL presents at its
-output at 900 MHz. A polynomial fit gives the coefficients, each stage's
-intercept is sqrt(4/3 |a1/a3|), and the cascade formula refers them to the
-source through the network's gains at 900 MHz. The cascade adds the stages'
-third-order products in phase and leaves out second-order products mixed
-again by a later stage. The table below sets the model's IIP3 beside the
-transistor two-tone (895 and 905 MHz at -40 dBm a tone, ``make linearity``,
-doc/linearity.rst), both on the extracted core.
+IIP3 comes from a 900 MHz two-tone (895 and 905 MHz) of each stage in the
+whole amplifier, with only that stage driven. The input stage is driven by
+the source. The combiner's y1 and y2 pins and the follower's z pin hang on
+their nets by 1 H, which keeps their DC levels, and take ideal tones through
+1 F, at the amplitude and phase that the model's network gives them for the
+source level of the transistors' two-tone (-40 dBm a tone in the high-gain
+mode, -30 dBm in the low-gain mode). Each run gives the stage's IM3 ratio,
+its IM3 over its fundamental per volt squared of drive, on both sides
+(3 a3 / 4 a1 for a memoryless cubic). The ratios are referred to the source
+by the square of each stage's input gain and added with their phases, and
+the intercept is where their sum is one. An IM3 product within 20 dB of the
+empty bins counts as a bound at that level, added in phase with the rest.
+The table below gives each stage's share alone, referred to the source, in
+both modes, from ``signoff run signoff/pail.toml``. Section 6 sets the
+whole against the transistor two-tone.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model
-     - Transistors
-     - Input stage alone
-     - Combiner alone
-     - Follower alone
+     - Input stage
+     - Combiner
+     - Follower
+     - Input stage, low gain
+     - Combiner, low gain
+     - Follower, low gain
    * - tt
-     - -18.02 dBm
-     - -18.79 dBm
-     - -5.77 dBm
-     - -14.72 dBm
-     - -14.77 dBm
+     - -3.07 dBm
+     - -12.31 dBm
+     - -14.89 dBm
+     - -4.64 dBm
+     - -4.77 dBm
+     - 0.83 dBm
+   * - ss_cold
+     - -3.59 dBm
+     - -8.75 dBm
+     - -13.32 dBm
+     - -5.16 dBm
+     - -10.44 dBm
+     - 1.07 dBm
    * - ss_hot
-     - -17.86 dBm
-     - -18.28 dBm
-     - -8.61 dBm
-     - -14.63 dBm
-     - -13.93 dBm
+     - -3.90 dBm
+     - -11.38 dBm
+     - -13.41 dBm
+     - -6.01 dBm
+     - -4.65 dBm
+     - 0.94 dBm
+   * - ff_cold
+     - -4.15 dBm
+     - -13.61 dBm
+     - -15.62 dBm
+     - -4.21 dBm
+     - -5.40 dBm
+     - 0.77 dBm
 
-The model reads 0.8 dB and 0.4 dB above the transistors. The combiner and
-the follower limit together. The three trades of gain for linearity that
-were tried are in doc/failures.rst (note 8).
+In the high-gain mode the follower and the combiner limit together. The
+model took its intercepts from DC sweeps before, which read 2 dB above the
+transistors at ss_cold (doc/failures.rst, note 14). The four recorded
+trades of gain, current and linearity are in notes 8 and 15.
 
 The planted fault reference_width (section 9) moves the model as the table
 below shows, from the model bench of signoff/pail.toml run with the patch
-applied (``signoff sim``).
+applied to a copy (``signoff sim``), in the high-gain mode.
 
 .. list-table::
    :header-rows: 1
@@ -343,28 +520,28 @@ applied (``signoff sim``).
      - Model IIP3, design
      - Model IIP3, fault
    * - tt
-     - 2.592 dB
-     - 3.530 dB
-     - -18.02 dBm
-     - -14.75 dBm
+     - 2.610 dB
+     - 3.545 dB
+     - -16.90 dBm
+     - -11.94 dBm
    * - ss_cold
-     - 2.599 dB
-     - 3.745 dB
-     - -18.36 dBm
-     - -15.84 dBm
+     - 2.615 dB
+     - 3.744 dB
+     - -14.60 dBm
+     - -8.43 dBm
    * - ss_hot
-     - 3.506 dB
-     - 4.757 dB
-     - -17.86 dBm
-     - -12.94 dBm
+     - 3.539 dB
+     - 4.784 dB
+     - -15.71 dBm
+     - -8.80 dBm
    * - ff_cold
-     - 1.955 dB
-     - 2.638 dB
-     - -18.15 dBm
-     - -15.83 dBm
+     - 1.967 dB
+     - 2.648 dB
+     - -17.85 dBm
+     - -13.46 dBm
 
 With the fault the model still agrees with the transistors within 0.042 dB.
-The intercept rises because the gain falls by 4 to 6 dB.
+The intercept rises because the gain falls by 5 to 6 dB.
 
 8. Layout
 ---------
@@ -408,10 +585,10 @@ density`` and ``signoff run`` on every configuration in signoff/. The last such 
      - What it judges
    * - signoff/pail.toml
      - SIGNOFF PASS
-     - the specification's rows, project rows and three planted faults, on the extracted core
+     - the specification's rows, project rows in both modes and four planted faults, on the extracted core
    * - signoff/pail_rc.toml
      - SIGNOFF PASS
-     - S21, S11, NF and supply rejection with the margins, on the core extracted with resistance
+     - S21, S11, NF and supply rejection with the margins, and the low-gain S11 and NF, on the core extracted with resistance
    * - signoff/pail_input.toml
      - SIGNOFF PASS
      - DRC, LVS, LEF, the input stage's gain with wiring resistance and a layout fault
@@ -439,21 +616,27 @@ copy. Each is caught as listed below.
      - startup (ss_cold, zero-current state)
    * - reference_width
      - reference rppd XRS 1 um wide instead of 2 um
-     - nf (4.84 dB at ss_hot); it also moves the model (section 7)
+     - nf (4.88 dB at ss_hot); it also moves the model (section 7)
+   * - gain_polarity
+     - gain-step switch's gate resistor fed from the buffer's first inverter
+     - s21 (the default mode becomes the low-gain one)
    * - layout_finger
      - one pmos unit of inverter 2 left out of the layout
      - LVS of pail_input
 
-The reference_width fault leaves S21 at 12.32 dB at ss_hot, above the 12 dB
-row, so it is aimed at the noise figure, which it fails at ss_hot. It also
-fails S11 at ss_hot and ss_cold (-8.11 and -8.44 dB). These figures come from
-``signoff sim`` of the sparam and noise benches on a copy with the patch applied.
+The reference_width fault also leaves S21 at 11.68 dB at ss_hot, below the
+12 dB row, and S11 at -8.38 dB at ss_hot and -8.75 dB at ss_cold. These
+figures come from ``signoff sim`` of the sparam and noise benches on a copy
+with the patch applied.
 
-signoff/pending holds three open items. The stretch row iip3 is unmet: the
-model's IIP3 at 900 MHz is at worst -18.36 dBm (ss_cold) against -10 dBm,
-after three recorded attempts. The gain-step mode, which the specification
-defers, is not built yet, and the model uses numpy only, not yet scipy and
-scikit-rf (design review R21). The transistor two-tone of ``make linearity``, the
-crossings of ``make crossings`` and the Touchstone files of ``make views``
-(build/views/, S-parameters at each corner and the 50 ohm noise figure, no
-noise parameters) run outside CI.
+signoff/pending holds four open items. The stretch row iip3 is unmet: the
+model's IIP3 at 900 MHz is at worst -17.85 dBm (ff_cold) against -10 dBm,
+after four recorded attempts. The stretch row iip3_low_stretch is unmet at
+ss_cold alone (-10.76 dBm against -10 dBm). At that corner the model's
+low-gain IIP3 reads 2.5 dB below the transistor two-tone (section 6). The
+gain step and the sink reference have not had the design review that the
+specification asks for architecture changes. The transistor two-tone of
+``make linearity``, the crossings of ``make crossings`` and the Touchstone
+files of ``make views`` (build/views/, S-parameters and the 50 ohm noise
+figure of each corner and mode, transistors and model, no noise parameters)
+run outside CI.

@@ -263,5 +263,52 @@ The model now takes each stage's IM3 from a 900 MHz two-tone of the whole
 amplifier in which only that stage is driven, at its own inputs, by ideal
 tones at the level that the network gives it. The stages' IM3 ratios are
 added with their phases (the datasheet, section 7). With the sink current
-of note 15 the model and the transistor two-tone agree within 0.6 dB at
-every corner in the high-gain mode.
+of note 15 the model and the transistor two-tone agree within 0.64 dB at
+every corner in the high-gain mode, and within 0.72 dB in the low-gain mode
+at tt, ss_hot and ff_cold. At ss_cold in the low-gain mode the model reads
+-10.76 dBm against -8.25 dBm. The same split of the transistor two-tone
+there (-30 dBm a tone) gives the input stage -5.16 dBm, the stage at z,
+which holds the switch, -8.92 dBm and the follower -1.54 dBm, against the
+model's -5.16, -10.44 and +1.07 dBm. Each stage run is driven by clean
+tones and leaves out the 10 MHz product that the stage before hands on,
+which z carries in strength in the low-gain mode because vzr is soft there.
+A model that carries each stage's second-order products into the next
+stage's drive was not built. The miss stays open in signoff/pending.
+
+15. Output current that follows the constant-gm bias
+----------------------------------------------------
+
+The follower's sink mirrored the constant-gm reference, so its current fell
+to 58% of tt at ss_cold (3.35 mA at tt, 1.94 mA at ss_cold). That capped the
+output swing there and made the follower the part that limits IIP3 at the
+cold corner. The sink unit now takes a threshold-referenced current: a wide
+nmos diode and an rppd share three reference units, a copy of the diode's
+part is pulled away from three more units at vbs, and the sink unit gets
+exactly the resistor's current, Vgs/R, which rises where the constant-gm
+current falls. The table below gives the sink current at each corner
+(op bench of ``signoff run signoff/pail_schematic.toml``), before and after.
+
+============= ============= ============= ============= =============
+Sink current  tt            ss_cold       ss_hot        ff_cold
+============= ============= ============= ============= =============
+Before        3.36 mA       1.94 mA       2.55 mA       4.45 mA
+After         3.33 mA       3.19 mA       2.74 mA       4.04 mA
+============= ============= ============= ============= =============
+
+ss_cold holds 95.8% of tt. Power at tt is 11.27 mW against 12 mW, and the
+least headroom is 0.208 V at ss_hot. As a fourth attempt at the stretch
+row iip3 it raises the intercept at ss_cold most. The table below gives
+IIP3 at 900 MHz in the high-gain mode with the gain step in place, from the
+model bench of ``signoff run signoff/pail.toml`` and the transistor
+two-tone of ``make linearity``, both on the extracted core.
+
+============= ============= ============= ============= =============
+IIP3          tt            ss_cold       ss_hot        ff_cold
+============= ============= ============= ============= =============
+Model         -16.90 dBm    -14.60 dBm    -15.71 dBm    -17.85 dBm
+Transistors   -16.95 dBm    -15.24 dBm    -15.86 dBm    -17.80 dBm
+============= ============= ============= ============= =============
+
+The row is still missed by 7.8 dB at ff_cold, where the combiner and the
+follower limit together, for the reasons of note 8. It stays open in
+signoff/pending with its figure.

@@ -45,55 +45,94 @@ one thread.
 2. Results
 ----------
 
-The figures are from ``make linearity``, which runs the linearity bench of
-sweeps/linearity.toml with ``signoff sim`` at tt and ss_hot, two of the
-locked corners. In that configuration the drawn blocks (pail_input and
-pail_combiner) are simulated from their extracted layout, capacitance only,
-and pail_driver and pail_bias from their schematics. The table below gives
-the IIP3 per tone of the extracted core.
+The figures are from ``make linearity``, which runs the linearity and
+linearity_low benches of sweeps/linearity.toml with ``signoff sim`` at the
+four corners of the locked limits file. In that configuration the drawn
+blocks (pail_input and pail_combiner) are simulated from their extracted
+layout, capacitance only, and pail_driver and pail_bias from their
+schematics. The table below gives the IIP3 per tone of the extracted core.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_cold
      - ss_hot
-   * - IIP3, 895 and 905 MHz (dBm)
-     - -18.79
-     - -18.28
-   * - IIP3, 395 and 405 MHz (dBm)
-     - -21.54
-     - -21.55
+     - ff_cold
+   * - High gain, 895 and 905 MHz (dBm)
+     - -16.95
+     - -15.24
+     - -15.86
+     - -17.80
+   * - High gain, 395 and 405 MHz (dBm)
+     - -20.90
+     - -19.91
+     - -20.50
+     - -21.12
+   * - Low gain, 895 and 905 MHz (dBm)
+     - -7.56
+     - -8.25
+     - -7.46
+     - -7.97
+   * - Low gain, 395 and 405 MHz (dBm)
+     - -9.01
+     - -9.68
+     - -9.75
+     - -9.17
 
-The stretch row iip3_transistors (at least -10 dBm at 900 MHz) is missed
-by about 9 dB at both corners. It gates nothing.
+The stretch row iip3_transistors (at least -10 dBm at 900 MHz) is missed by
+5.2 to 7.8 dB. The low-gain row iip3_low_transistors (at least -12 dBm) is
+met at every corner. Both are stretch rows there and gate nothing.
 
 3. Model
 --------
 
-The model bench of signoff/pail.toml computes IIP3 at 900 MHz from each
-stage's Taylor coefficients and the cascade formula (datasheet, section 6).
-The table below sets its figures beside the two-tone, both from the extracted
-core.
+The model bench of signoff/pail.toml computes IIP3 at 900 MHz from a
+two-tone of each stage alone and adds the stages with their phases
+(datasheet, section 7). The table below sets its figures beside the
+two-tone, both from the extracted core.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model (signoff run)
-     - Two-tone, 895 and 905 MHz
-     - Model less two-tone
+     - High gain, model
+     - High gain, two-tone
+     - Difference
+     - Low gain, model
+     - Low gain, two-tone
+     - Difference
    * - tt
-     - -18.02 dBm
-     - -18.79 dBm
-     - 0.77 dB
+     - -16.90 dBm
+     - -16.95 dBm
+     - 0.05 dB
+     - -8.22 dBm
+     - -7.56 dBm
+     - -0.66 dB
+   * - ss_cold
+     - -14.60 dBm
+     - -15.24 dBm
+     - 0.64 dB
+     - -10.76 dBm
+     - -8.25 dBm
+     - -2.51 dB
    * - ss_hot
-     - -17.86 dBm
-     - -18.28 dBm
-     - 0.42 dB
+     - -15.71 dBm
+     - -15.86 dBm
+     - 0.15 dB
+     - -8.18 dBm
+     - -7.46 dBm
+     - -0.72 dB
+   * - ff_cold
+     - -17.85 dBm
+     - -17.80 dBm
+     - -0.05 dB
+     - -8.37 dBm
+     - -7.97 dBm
+     - -0.40 dB
 
-The two agree within 1 dB at these two corners. The design review found the
-model 2 dB above a two-tone at ss_cold (finding R19), which stays open. The model's cascade leaves out the second-order
-products that a later stage mixes again, and its DC sweeps hold neither the
-coupling capacitors' loss nor the stages' roll-off at 900 MHz. How much of
-the difference each accounts for was not measured.
+The two agree within 1 dB at every corner and mode but one: the low-gain
+mode at ss_cold, where the model is 2.5 dB pessimistic. Its cause, the 10 MHz
+product that each stage hands to the next and that the stage runs leave
+out, is in doc/failures.rst (note 14). The miss is open in signoff/pending.

@@ -53,49 +53,56 @@ and greatest figure, the typical curves, the model and its agreement, the
 layout and the verification status.
 
 The table below gives the worst figure over the corners tt, ss_cold, ss_hot
-and ff_cold and ten fixed-seed mismatch samples at tt. The extracted figures
-come from `signoff run signoff/pail.toml`, which simulates the input stage
-and the combiner from their extracted layout (capacitance only) and the
-driver and bias block from their schematics. The column "With wiring
-resistance" comes from `signoff run signoff/pail_rc.toml`, the same with
-the drawn cells extracted with resistance as well, which holds the AC rows
-to the same limits and margins. The schematic figures come from
-a run of the same configuration with its two [[cell]] layout entries taken
-out, so that every block is a schematic and the drawn blocks carry no wire
-load. The last three rows come from
-`signoff run signoff/pail_schematic.toml` on the schematics, because they
-read device names. The two model rows come from the model bench of
-`signoff run signoff/pail.toml`, which simulates the extracted core.
+and ff_cold and ten fixed-seed mismatch samples at tt, in the high-gain
+mode unless the row says otherwise. The extracted figures come from
+`signoff run signoff/pail.toml`, which simulates the input stage and the
+combiner from their extracted layout (capacitance only) and the driver and
+bias block from their schematics. The column "With wiring resistance" comes
+from `signoff run signoff/pail_rc.toml`, the same with the drawn cells
+extracted with resistance as well, which holds the AC rows to the same
+limits and margins. The model rows come from the model bench of
+`signoff run signoff/pail.toml`, which simulates the extracted core. The
+last three rows come from `signoff run signoff/pail_schematic.toml` on the
+schematics, because they read device names.
 
-| Row | Limit | Extracted core | With wiring resistance | Corner | Schematic |
-|---|---|---|---|---|---|
-| S21, 300 MHz to 1 GHz | at least 12 dB | 18.81 dB | 18.68 dB | ss_hot | 19.52 dB |
-| S11, 300 MHz to 1 GHz | at most -9 dB (project row -10 dB) | -10.52 dB | -10.23 dB | ss_hot | -11.34 dB |
-| NF, 300 MHz to 1 GHz, 290 K source | at most 4.0 dB (project row 3.8 dB) | 3.54 dB | 3.66 dB | ss_hot | 3.46 dB |
-| NF at tt | at most 3.5 dB | 2.61 dB | 2.72 dB | tt | 2.56 dB |
-| Supply rejection, 20 to 200 MHz | at least 20 dB | 30.83 dB | 30.65 dB | ss_hot | 31.65 dB |
-| Supply rejection, 300 MHz to 1 GHz (project row) | at least 30 dB | 34.75 dB | | ss_hot | 35.53 dB |
-| Stability factor mu, 10 MHz to 10 GHz | above 1 (project row 1.02) | 1.104 | | ss_hot | 1.104 |
-| Ringing 20 to 40 ns after a 1 ns pulse | at most -20 dB | -51.6 dB | | ss_hot | -51.8 dB |
-| Start-up, 20 us ramp and zero-current state | at most 30 us | 18.1 us | | ss_cold | 18.1 us |
-| Power at 1.2 V | at most 12 mW | 10.95 mW | | tt | 10.95 mW |
-| Gain error, logic toggling | at most 1 dB | 0.17 dB | | ss_cold | 0.18 dB |
-| Transient gain, logic toggling | at least 12 dB | 22.2 dB | | ss_hot | 22.4 dB |
-| S21, mismatch samples | at least 12 dB | 21.76 dB | | tt sample 10 | 22.35 dB |
-| NF, mismatch samples | at most 4.0 dB | 2.67 dB | | tt sample 10 | 2.62 dB |
-| Model NF against the transistors, 400 and 900 MHz | at most 0.5 dB | 0.037 dB | | ss_hot | |
-| IIP3 at 900 MHz, model (stretch, open) | at least -10 dBm | -18.36 dBm | | ss_cold | |
-| Least Vds - Vdsat of a signal device (project row) | at least 0.15 V | | | ss_hot | 0.22 V |
-| Combiner nmos gm over pmos gm (project row) | 0.9 to 1.1 | | | ss_hot | 0.957 |
-| Gate bias resistors' share of output noise (project row) | at most 2% | | | ff_cold | 0.33% |
+| Row | Limit | Extracted core | With wiring resistance | Corner |
+|---|---|---|---|---|
+| S21, 300 MHz to 1 GHz | at least 12 dB | 16.72 dB | 16.50 dB | ss_hot |
+| S11, 300 MHz to 1 GHz | at most -9 dB (project row -10 dB) | -10.50 dB | -10.28 dB | ss_hot |
+| NF, 300 MHz to 1 GHz, 290 K source | at most 4.0 dB (project row 3.8 dB) | 3.59 dB | 3.70 dB | ss_hot |
+| NF at tt | at most 3.5 dB | 2.63 dB | 2.74 dB | tt |
+| Supply rejection, 20 to 200 MHz | at least 20 dB | 29.59 dB | 29.30 dB | ss_hot |
+| Supply rejection, 300 MHz to 1 GHz (project row) | at least 30 dB | 32.67 dB | | ss_hot |
+| Stability factor mu, 10 MHz to 10 GHz | above 1 (project row 1.02) | 1.103 | | ss_cold |
+| Ringing 20 to 40 ns after a 1 ns pulse | at most -20 dB | -55.4 dB | | ss_hot |
+| Start-up, 20 us ramp and zero-current state | at most 30 us | 17.8 us | | ss_cold |
+| Power at 1.2 V | at most 12 mW | 11.27 mW | | tt |
+| Gain error, logic toggling | at most 1 dB | 0.10 dB | | ff_cold |
+| Transient gain, logic toggling | at least 12 dB | 21.75 dB | | ss_hot |
+| S21, mismatch samples | at least 12 dB | 19.91 dB | | tt sample 6 |
+| NF, mismatch samples | at most 4.0 dB | 2.70 dB | | tt sample 7 |
+| Model NF against the transistors, 400 and 900 MHz | at most 0.5 dB | 0.037 dB | | ss_hot |
+| IIP3 at 900 MHz, model (stretch, open) | at least -10 dBm | -17.85 dBm | | ff_cold |
+| Gain step, high-gain S21 less low-gain S21 (project row) | at least 12 dB | 13.86 dB | | ss_hot |
+| S11, low gain (project rows) | at most -9 dB and -10 dB | -11.42 dB | -11.74 dB | ff_cold, ss_hot |
+| NF, low gain (project row) | at most 8 dB | 5.21 dB | 5.38 dB | ss_hot |
+| mu, low gain (project row) | at least 1.02 | 1.103 | | ss_cold |
+| IIP3 at 900 MHz, low gain, model (project row; -10 dBm stretch, open) | at least -12 dBm | -10.76 dBm | | ss_cold |
+| Model NF against the transistors, low gain (project row) | at most 0.5 dB | 0.053 dB | | tt |
+| Gain settled within 0.5 dB after a gain_low edge (project row) | at most 1 us | 47.4 ns | | ss_cold |
+| Least Vds - Vdsat of a signal device (project row) | at least 0.15 V | 0.208 V (schematic) | | ss_hot |
+| Combiner nmos gm over pmos gm (project row) | 0.9 to 1.1 | 0.957 (schematic) | | ss_hot |
+| Gate bias resistors' share of output noise (project row) | at most 2% | 0.33% (schematic) | | ff_cold |
 
 S11 and NF are the rows nearest their limits at ss_hot. The project rows
 s11_margin (at most -10 dB) and nf_margin (at most 3.8 dB) hold 1 dB and
 0.2 dB of margin on them at every corner, both on the extracted core and
-with wiring resistance. The wiring resistance costs at most 0.11 dB of NF
-and 0.35 dB of S11 at any corner. The start-up figure is counted against
-each run's own settled current. The schematic's start-up figure comes from
-`signoff sim signoff/pail.toml startup --schematic`, after that change.
+with wiring resistance. The gain step's switch costs the high-gain mode
+about 1.5 dB of S21 at ss_hot through its off-state capacitance on z. The
+transistor two-tone of `make linearity` reads IIP3 at 900 MHz of -15.24 to
+-17.80 dBm in the high-gain mode and -7.46 to -8.25 dBm in the low-gain mode
+(doc/linearity.rst). The datasheet's section 6 gives both modes at every
+corner.
 
 Each drawn block is also signed off alone, with zero DRC errors, an LVS
 match, its LEF abstract and one row of its own, simulated with its wiring
@@ -109,14 +116,18 @@ the capacitance-only extraction simulated by `signoff run signoff/pail.toml`.
 
 | Cell | Area | Wiring capacitance | Row | Worst |
 |---|---|---|---|---|
-| pail_input | 11838 um2 | 289.0 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 16.93 dB, ss_hot |
-| pail_combiner | 5029 um2 | 117.3 fF | gain y1 to z at 900 MHz, at least 7.2 dB | 9.31 dB, ss_hot |
+| pail_input | 11838 um2 | 289.0 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 16.91 dB, ss_hot |
+| pail_combiner | 5029 um2 | 117.3 fF | gain y1 to z at 900 MHz, at least 7.2 dB | 7.33 dB, ss_hot |
 
-Four planted faults are caught by `signoff run`: C_core on vdd instead of
+The combiner's row is taken with the driver as its load, so the gain step's
+off-state capacitance on z leaves it 0.13 dB above its limit at ss_hot.
+
+Five planted faults are caught by `signoff run`: C_core on vdd instead of
 vddi fails the supply rejection row, the start-up pull-up's gate on the
 wrong node fails the start-up row (at ss_cold, from the zero-current state),
 the reference resistor drawn 1 um wide instead of 2 um fails the noise
-figure row at ss_hot and moves the model, and one pmos unit of inverter 2
+figure row at ss_hot and moves the model, the gain-step switch driven from
+the wrong polarity of gain_low fails S21, and one pmos unit of inverter 2
 left out of the layout fails LVS of pail_input. The crossings of the operating range are in doc/crossings.rst.
 
 The operating points behind the headroom row are in doc/operating_point.rst,
@@ -133,11 +144,11 @@ SG13G2 PDK under $PDK_ROOT, GNU make and Python 3 with its venv module. The
 Python packages in requirements.txt are installed into build/venv by
 `make venv`, which every target below calls. Only a run that ends with
 SIGNOFF PASS is signed off. Every configuration ends with SIGNOFF PASS. The
-stretch row iip3 is unmet and gates nothing, so it stands open under a key
-of the project's own in signoff/pending, which CI prints. The same list holds
-the two parts of the specification not built yet: the gain-step mode, which
-the specification defers, and the model's use of scipy and scikit-rf (it
-uses numpy only).
+stretch rows iip3 and iip3_low_stretch are unmet and gate nothing, so they
+stand open under keys of the project's own in signoff/pending, which CI
+prints. The same list holds the model's low-gain IIP3 at ss_cold, 2.5 dB
+below the transistor two-tone, and the design review that the gain step and
+the new sink reference have not had yet.
 
 Main job, every bench of the whole circuit at the typical corner with a
 results table:
@@ -153,6 +164,7 @@ checks the DC current density of its paths at every corner (`make density`, whic
 doc/current_density.rst) and runs `signoff run` on every configuration in signoff/. `bash .ci/run`
 installs what is missing first and prints the pending list and each
 configuration's run time. Outside CI, `make crossings` runs the crossings
-of the operating range, `make linearity` the transistor two-tone at tt and
-ss_hot, `make views` writes Touchstone files of each corner into build/views/,
+of the operating range, `make linearity` the transistor two-tone in both
+modes at the four corners, `make views` writes Touchstone files and noise
+figures of each corner and mode, transistors and model, into build/views/,
 and `make layout-plot` draws the layout pictures.
