@@ -318,24 +318,26 @@ each configuration at each corner).
      - S11, c / rc (dB)
      - S21, c / rc (dB)
    * - tt
-     - 2.61 / 2.72
-     - -13.38 / -13.03
-     - 22.11 / 21.95
+     - 2.63 / 2.74
+     - -12.76 / -12.55
+     - 20.19 / 19.94
    * - ss_cold
-     - 2.63 / 2.72
-     - -11.48 / -11.14
-     - 19.66 / 19.53
+     - 2.65 / 2.74
+     - -11.47 / -11.22
+     - 18.52 / 18.30
    * - ss_hot
-     - 3.54 / 3.66
-     - -10.52 / -10.23
-     - 18.81 / 18.68
+     - 3.59 / 3.70
+     - -10.50 / -10.28
+     - 16.72 / 16.50
    * - ff_cold
-     - 1.96 / 2.07
-     - -12.46 / -12.95
-     - 24.65 / 24.46
+     - 1.98 / 2.08
+     - -12.48 / -12.96
+     - 22.89 / 22.62
 
-The wiring resistance costs at most 0.11 dB of NF and 0.35 dB of S11, and
-S11 is nearest the project's -10 dB margin at ss_hot.
+The wiring resistance costs at most 0.11 dB of NF and 0.25 dB of S11, and
+S11 is nearest the project's -10 dB margin at ss_hot. These figures come
+from ``signoff run`` of signoff/pail.toml and signoff/pail_rc.toml with the
+gain step in place, in the high-gain mode.
 
 7. Sign-off
 -----------
@@ -371,14 +373,18 @@ both with the verdict SIGNOFF PASS.
      - gain at least 15.5
      - gain at least 7.2
    * - tt (dB)
-     - 18.35
-     - 10.74
+     - 18.33
+     - 9.12
    * - ss_hot (dB)
-     - 16.93
-     - 9.31
+     - 16.91
+     - 7.33
    * - ff_cold (dB)
-     - 19.47
-     - 12.00
+     - 19.46
+     - 10.69
+
+The driver as the combiner's load carries the gain step's switch, whose
+off-state capacitance on z leaves the combiner's row 0.13 dB above its limit
+at ss_hot.
 
 The planted fault ``layout_finger`` leaves one two-finger unit of XMP2 out of
 the pmos row. ``signoff run signoff/pail_input.toml`` builds it with ``make
