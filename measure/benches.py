@@ -301,7 +301,7 @@ def windowed_gain(time, source, output, frequency, length, what):
     per_window = int(round(length / period))
     if per_window < 1 or abs(per_window * period - length) > REL_TOL * length:
         raise MeasureError(f"{what}: a {length:.6g} s window is no whole number of periods")
-    start, stop = covered(time, time[0], time[-1], what)
+    start, stop = time[0], time[-1]
     grid, source = resample(time, source, start, stop, endpoint=False)
     _, output = resample(time, output, start, stop, endpoint=False)
     points = int(round(period / STEP))

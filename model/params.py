@@ -91,7 +91,7 @@ def load(path):
 
 
 def check(raw, where="parameters", stages=True):
-    params = {"corner": str(_require(raw, "corner", where)), "mode": str(raw.get("mode", "high"))}
+    params = {"corner": str(_require(raw, "corner", where))}
     params["temperature_k"] = _number(_require(raw, "temperature_k", where), f"{where}: temperature_k")
     if params["temperature_k"] <= 0:
         raise ModelError(f"{where}: temperature_k must be above 0 K")

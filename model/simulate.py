@@ -263,6 +263,11 @@ def tone_emf(mode):
     return 2 * np.sqrt(2 * R_SOURCE * 10 ** (TONE_DBM[mode] / 10) * 1e-3)
 
 
+def stage_probe(stage):
+    """The vector that a stage's two-tone run reads as its drive."""
+    return f"v(p_{STAGE_INPUTS[stage][0]})" if STAGE_INPUTS[stage] else "v(src)"
+
+
 def two_tone_deck(stage, blocks, mode, drives):
     """The whole amplifier with one stage driven by two tones at its own inputs.
     Each driven input hangs on its net by a 1 H choke, which keeps its DC level,
@@ -284,7 +289,7 @@ def two_tone_deck(stage, blocks, mode, drives):
         lines += ["", f"* tones at {net}", f"Lp_{net} {net} p_{net} 1", f"Cp_{net} p_{net} t_{net} 1",
                   f"Vt1_{net} t_{net} tm_{net} dc 0 sin(0 {abs(phasor):.9g} {TONES[0]:.9g} {delay:.6g})",
                   f"Vt2_{net} tm_{net} 0 dc 0 sin(0 {abs(phasor):.9g} {TONES[1]:.9g} {delay:.6g})"]
-    probe = f"v(p_{STAGE_INPUTS[stage][0]})" if drives else "v(src)"
+    probe = stage_probe(stage)
     output = f"v({STAGE_OUTPUTS[stage]})"
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probe} {output}",
               f"tran 1p {SETTLE + 2e-7:.9g} 0 8p", f"wrdata two_tone.txt {probe} {output}", ".endc", "", ".end", ""]
@@ -343,8 +348,7 @@ def block_parameters(work, header, netlist, corner, temperature_k, mode="high"):
     def stage_run(stage):
         deck = two_tone_deck(stage, nets, mode, drives[stage])
         folder = run_deck(work, f"two_tone_{stage}", deck)
-        probe = f"v(p_{STAGE_INPUTS[stage][0]})" if drives[stage] else "v(src)"
-        return read_two_tone(folder, probe, f"v({STAGE_OUTPUTS[stage]})")
+        return read_two_tone(folder, stage_probe(stage), f"v({STAGE_OUTPUTS[stage]})")
 
     with ThreadPoolExecutor(max_workers=len(STAGE_CELLS)) as pool:
         raw["stages"] = dict(zip(STAGE_CELLS, pool.map(stage_run, STAGE_CELLS)))
