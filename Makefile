@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CONFIG  := signoff/pail.toml
-BENCHES := sparam lowgain noise noise_low psrr aggressor mode settling startup power
+BENCHES := sparam lowgain noise noise_low psrr aggressor mode standby powerdown settling startup power
 CORNER  := tt
 VENV    := build/venv
 

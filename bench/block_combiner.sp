@@ -33,10 +33,14 @@ RL     rfout 0   50
 Vmode mode 0 dc 0
 Xmode gain_low mode vdd 0 sg13g2_buf_1
 
+* power_down from a logic buffer, held low
+Vpdc pdctl 0      dc 0
+Xpdc power_down pdctl vdd 0 sg13g2_buf_1
+
 Xin   x  y1 y2 vbp vddi 0             pail_input
 Xdut  y1 y2 z  vbc vzr  vddi 0        pail_combiner
-Xdrv  z  out vbg vbs vzr gain_low vdd 0 pail_driver
-Xbias vbp vbc vzr vbg vbs vddi vdd 0  pail_bias
+Xdrv  z  out vbg vbs vzr gain_low power_down vddf vdd 0 pail_driver
+Xbias vbp vbc vzr vbg vbs vddi vddf power_down vdd 0  pail_bias
 
 .control
 ac lin 1 900meg 900meg

@@ -6,6 +6,7 @@ PAIL input stage gain, combiner as load
 .include ../netlist/pail_input.sp
 .include ../netlist/pail_combiner.sp
 .include ../netlist/pail_bias.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply through the bond wire
 Vpin  pin  0    {vdd}
@@ -20,9 +21,13 @@ XCIN2 x rfin cap_cmim w=71u l=71u
 XCIN3 x rfin cap_cmim w=71u l=71u
 XCIN4 x rfin cap_cmim w=71u l=71u
 
+* power_down from a logic buffer, held low
+Vpdc pdctl 0      dc 0
+Xpdc power_down pdctl vdd 0 sg13g2_buf_1
+
 Xdut  x  y1 y2 vbp vddi 0             pail_input
 Xcomb y1 y2 z  vbc vzr  vddi 0        pail_combiner
-Xbias vbp vbc vzr vbg vbs vddi vdd 0  pail_bias
+Xbias vbp vbc vzr vbg vbs vddi vddf power_down vdd 0  pail_bias
 
 .control
 ac lin 1 900meg 900meg

@@ -22,7 +22,11 @@ RL  rfout 0     50
 Vmode mode 0     dc {vdd}
 Xmode gain_low mode vdd 0 sg13g2_buf_1
 
-Xdut rfin rfout vdd 0 gain_low pail
+* power_down from a logic buffer, held low
+Vpdc pdctl 0      dc 0
+Xpdc power_down pdctl vdd 0 sg13g2_buf_1
+
+Xdut rfin rfout vdd 0 gain_low power_down pail
 
 * The 200 ns window after 100 ns of settling holds whole periods of 5 MHz, so
 * every tone and IM3 product falls on a bin. The 8 ps step is kept because 4 ps

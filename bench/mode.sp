@@ -22,7 +22,11 @@ Vmode mode_src 0 pulse(0 {vdd} 300n 100p 100p 350n 2u)
 Rmode mode_src mode 50
 Xmode gain_low mode vdd 0 sg13g2_buf_1
 
-Xdut rfin rfout vdd 0 gain_low pail
+* power_down from a logic buffer, held low
+Vpdc pdctl 0      dc 0
+Xpdc power_down pdctl vdd 0 sg13g2_buf_1
+
+Xdut rfin rfout vdd 0 gain_low power_down pail
 
 .control
 set wr_singlescale

@@ -19,13 +19,17 @@ RL  rfout 0 50
 Vmode mode 0     dc 0
 Xmode gain_low mode vdd 0 sg13g2_buf_1
 
-Xdut rfin rfout vdd 0 gain_low pail
+* power_down from a logic buffer, held low
+Vpdc pdctl 0      dc 0
+Xpdc power_down pdctl vdd 0 sg13g2_buf_1
+
+Xdut rfin rfout vdd 0 gain_low power_down pail
 
 .control
 * Device data are read at the end of a 1 us transient rather than from .op,
 * which can fall back to a transient op silently and leave the reference in
 * any state.
-save v(xdut.z) v(xdut.vddi) v(xdut.y1) v(xdut.out)
+save v(xdut.z) v(xdut.vddi) v(xdut.xbias.vddh) v(xdut.vddf) v(xdut.y1) v(xdut.out) v(vdd)
 tran 1n 1u
 print @n.xdut.xin.xmn1.nsg13_lv_nmos[vds] @n.xdut.xin.xmn1.nsg13_lv_nmos[vdss] @n.xdut.xin.xmn1.nsg13_lv_nmos[ids] > op.txt
 print @n.xdut.xin.xmp1.nsg13_lv_pmos[vds] @n.xdut.xin.xmp1.nsg13_lv_pmos[vdss] @n.xdut.xin.xmp1.nsg13_lv_pmos[ids] >> op.txt
@@ -38,10 +42,16 @@ print @n.xdut.xdrv.xmsink.nsg13_lv_nmos[vds] @n.xdut.xdrv.xmsink.nsg13_lv_nmos[v
 print @n.xdut.xcomb.xmn.nsg13_lv_nmos[gm] @n.xdut.xcomb.xmp.nsg13_lv_pmos[gm] >> op.txt
 meas tran z_dc    find v(xdut.z)    at=1u
 meas tran vddi_dc find v(xdut.vddi) at=1u
+meas tran vddh_dc find v(xdut.xbias.vddh) at=1u
+meas tran vddf_dc find v(xdut.vddf) at=1u
+meas tran vdd_dc  find v(vdd) at=1u
 meas tran y_dc    find v(xdut.y1)   at=1u
 meas tran out_dc  find v(xdut.out)  at=1u
 echo "v(xdut.z) = $&z_dc" >> op.txt
 echo "v(xdut.vddi) = $&vddi_dc" >> op.txt
+echo "v(xdut.xbias.vddh) = $&vddh_dc" >> op.txt
+echo "v(xdut.vddf) = $&vddf_dc" >> op.txt
+echo "v(vdd) = $&vdd_dc" >> op.txt
 echo "v(xdut.y1) = $&y_dc" >> op.txt
 echo "v(xdut.out) = $&out_dc" >> op.txt
 .endc

@@ -19,7 +19,11 @@ RL  rfout 0 50
 Vmode mode 0     dc 0
 Xmode gain_low mode vdd 0 sg13g2_buf_1
 
-Xdut rfin rfout vdd 0 gain_low pail
+* power_down from a logic buffer, held low
+Vpdc pdctl 0      dc 0
+Xpdc power_down pdctl vdd 0 sg13g2_buf_1
+
+Xdut rfin rfout vdd 0 gain_low power_down pail
 
 .control
 save v(pin) i(vpin)

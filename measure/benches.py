@@ -22,6 +22,7 @@ MHZ = 1e6
 NS = 1e-9
 US = 1e-6
 MILLIWATT = 1e-3
+MILLIVOLT = 1e-3
 
 START_FRACTION = 0.9
 
@@ -434,6 +435,137 @@ def power(folder):
 
 
 # ==============================================================================
+# Power-down
+# ==============================================================================
+
+WAKE_TONE = 400 * MHZ
+WAKE_WINDOW = 10 * NS
+WAKE_SETTLED = 300 * NS
+WAKE_FLAT_DB = 0.2
+WAKE_TOLERANCE_DB = 1.0
+WAKE_BURST = 6 * US
+WAKE_REFERENCE = 18.5 * US
+WAKE_REFERENCE_LENGTH = 0.5 * US
+WAKE_CURRENT_AFTER = 20 * US
+STANDBY_WINDOW = 2 * US
+CURRENT_WINDOW = 1 * US
+MICROAMP = 1e-6
+MILLIAMP = 1e-3
+
+
+def standby(folder):
+    """Current into PAIL's vdd through a supply ramp with power_down high: the
+    mean over the run's last 2 us, and the largest 1 us mean from its start."""
+    table = read_wrdata(folder / "standby.txt", "time")
+    time, current = table.scale, table.real("i_pail")
+    level = table.real("v(power_down)")
+    end = time[-1]
+    if end < STANDBY_WINDOW + CURRENT_WINDOW:
+        raise MeasureError(f"{table.path}: the run is {end / US:.3g} us, too short for its windows")
+    # power_down must be high at the end, at the rail's level
+    if level[-1] < 0.9 * level.max() or level.max() < 0.5:
+        raise MeasureError(f"{table.path}: v(power_down) ends at {level[-1]:.3g} V, it is not held high")
+
+    result = Result()
+    result.add("standby_ua", average(time, current, end - STANDBY_WINDOW, end,
+                                     f"{table.path} standby window") / MICROAMP)
+    result.add("standby_peak_ua", largest_mean(time, current, 0, end, f"{table.path}") / MICROAMP)
+    return result
+
+
+def largest_mean(time, values, start, stop, what):
+    """Largest mean over 1 us windows, half a window apart, inside [start, stop]."""
+    starts = np.arange(start, stop - CURRENT_WINDOW * (1 - REL_TOL), CURRENT_WINDOW / 2)
+    if starts.size == 0:
+        raise MeasureError(f"{what}: shorter than one {CURRENT_WINDOW / US:g} us window")
+    return max(average(time, values, first, first + CURRENT_WINDOW, f"{what} window")
+               for first in starts)
+
+
+def powerdown(folder):
+    """Wake-up time, droop and supply current after wake-up.
+
+    powerdown_wake.txt holds a supply ramp with power_down high, then its fall
+    with a 400 MHz tone from that edge; powerdown_cold.txt the same ramp with
+    power_down low. Currents are into PAIL's own vdd pin.
+    """
+    wake = read_wrdata(folder / "powerdown_wake.txt", "time")
+    cold = read_wrdata(folder / "powerdown_cold.txt", "time")
+    time = wake.scale
+    edges = level_edges(time, wake.real("v(power_down)"), f"{wake.path} v(power_down)")
+    falls = [edge for direction, edge in edges if direction == "fall"]
+    if len(falls) != 1 or edges[-1][0] != "fall":
+        raise MeasureError(f"{wake.path}: v(power_down) must fall once, after its rise, "
+                           f"found {[direction for direction, _ in edges]}")
+    edge = falls[0]
+    covered(time, edge - US, edge + WAKE_CURRENT_AFTER + CURRENT_WINDOW / 2, f"{wake.path} run")
+
+    result = Result()
+    result.add("wake_us", wake_time(wake, edge, result) / US)
+
+    # the reference's start-up leg: its peak after the edge, and its mean over
+    # the run's last microsecond, when it must be off again
+    leg = np.abs(wake.real("i_leg"))
+    _, fired = band(time, leg, edge, edge + WAKE_BURST, f"{wake.path} start-up leg")
+    result.add("leg_peak_ua", fired.max() / MICROAMP)
+    result.add("leg_end_ua", average(time, leg, time[-1] - CURRENT_WINDOW, time[-1],
+                                     f"{wake.path} start-up leg at the end") / MICROAMP)
+
+    # droop of the die's vdd against its level just before the edge
+    vdd = wake.real("v(vdd)")
+    before = average(time, vdd, edge - US, edge, f"{wake.path} vdd before the edge")
+    _, after = band(time, vdd, edge, time[-1], f"{wake.path} vdd after the edge")
+    result.add("droop_mv", (before - after.min()) / MILLIVOLT)
+
+    # supply current 20 us after the edge against the cold start at the same time
+    start = edge + WAKE_CURRENT_AFTER - CURRENT_WINDOW / 2
+    stop = start + CURRENT_WINDOW
+    woken = average(time, wake.real("i_pail"), start, stop, f"{wake.path} current after wake-up")
+    started = average(cold.scale, cold.real("i_pail"), start, stop, f"{cold.path} current")
+    if started <= 0:
+        raise MeasureError(f"{cold.path}: the cold start draws {started:.4g} A, no current to compare")
+    result.add("wake_current_ma", woken / MILLIAMP)
+    result.add("cold_current_ma", started / MILLIAMP)
+    result.add("wake_current_error_pct", 100 * abs(woken - started) / started)
+    return result
+
+
+def wake_time(table, edge, result):
+    """Time from the edge to the end of the first 10 ns window after which the
+    tone's gain stays within 1 dB of its settled value.
+
+    The tone runs for 6 us from the edge, and again from 18.5 to 19 us after
+    it; the settled value is the mean gain over that late burst's last 300 ns.
+    A wake-up not within 1 dB by the end of the first burst gives the burst's
+    length, a lower bound, with the reason.
+    """
+    time = table.scale
+    source, output = table.real("v(src)"), table.real("v(rfout)")
+
+    def burst_gain(start, stop, what):
+        covered(time, start, stop, f"{table.path} {what}")
+        inside = (time >= start) & (time <= stop)
+        return windowed_gain(time[inside], source[inside], output[inside], WAKE_TONE, WAKE_WINDOW,
+                             f"{table.path} {what}")
+
+    ends, gain = burst_gain(edge + WAKE_REFERENCE, edge + WAKE_REFERENCE + WAKE_REFERENCE_LENGTH,
+                            "reference burst")
+    tail = ends > ends[-1] - WAKE_SETTLED
+    if np.ptp(gain[tail]) > WAKE_FLAT_DB:
+        raise MeasureError(f"{table.path}: the gain moves {np.ptp(gain[tail]):.3g} dB over the reference "
+                           f"burst's last {WAKE_SETTLED / NS:g} ns, it has not settled")
+    settled = gain[tail].mean()
+
+    ends, gain = burst_gain(edge, edge + WAKE_BURST, "wake-up burst")
+    outside = np.flatnonzero(np.abs(gain - settled) > WAKE_TOLERANCE_DB)
+    if outside.size and outside[-1] == len(gain) - 1:
+        result.comments.append(f"{table.path}: the gain is {gain[-1] - settled:+.3g} dB from its settled "
+                               f"{settled:.4g} dB at the end of the wake-up burst; the burst's length is given")
+        return WAKE_BURST
+    settle = ends[outside[-1] + 1] if outside.size else ends[0]
+    return settle - edge
+
+# ==============================================================================
 # Two-tone intermodulation
 # ==============================================================================
 
@@ -562,4 +694,6 @@ BENCHES = {
     "power":     power,
     "linearity": linearity,
     "op":        op,
+    "standby":   standby,
+    "powerdown": powerdown,
 }

@@ -27,9 +27,10 @@ SENSE_OHMS = 1e-3
 GROUND = "vss"
 
 # Logic inputs are held at a rail by a buffer, as a supply is, so they are no
-# signal ports of a block. The value is the level in the low-gain mode.
-CONTROLS = ("gain_low",)
-MODES = {"high": 0, "low": 1}
+# signal ports of a block. MODES gives each input's level, in units of vdd, in
+# each gain mode; power_down stays low, since the model is of the working block.
+CONTROLS = ("gain_low", "power_down")
+MODES = {"high": {"gain_low": 0, "power_down": 0}, "low": {"gain_low": 1, "power_down": 0}}
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FREQUENCIES = "lin 15 300meg 1g"
 BLOCK_NAMES = {"pail_input": "input", "pail_combiner": "combiner", "pail_driver": "driver",
@@ -115,7 +116,7 @@ def control_sources(mode):
     """DC sources that hold each logic input at its level in this mode."""
     if mode not in MODES:
         raise ModelError(f"no mode '{mode}', known: {', '.join(MODES)}")
-    return [f"V{net} {net} 0 dc {{{MODES[mode]}*vdd}}" for net in CONTROLS]
+    return [f"V{net} {net} 0 dc {{{MODES[mode][net]}*vdd}}" for net in CONTROLS]
 
 
 def block_deck(cell, blocks, mode="high"):
@@ -358,7 +359,7 @@ def block_parameters(work, header, netlist, corner, temperature_k, mode="high"):
 def circuit_noise(work, mode="high"):
     """Transistor noise figure of the whole circuit, as the noise bench forms it."""
     control_sources(mode)
-    folder = run_static(work, "circuit_noise", {"mode_low": MODES[mode]})
+    folder = run_static(work, "circuit_noise", {"mode_low": MODES[mode]["gain_low"]})
     try:
         table = read_wrdata(folder / "circuit_noise.txt", "frequency")
         nf = noise_figure_db(table.real("inoise_spectrum"))

@@ -7,7 +7,7 @@
 .include pail_driver.sp
 .include pail_bias.sp
 
-.subckt pail rfin rfout vdd vss gain_low
+.subckt pail rfin rfout vdd vss gain_low power_down
 
 * ------------------------------------------------------------------------------
 * Input DC block, 30 pF
@@ -23,8 +23,8 @@ XCIN4 x rfin cap_cmim w=71u l=71u
 * ------------------------------------------------------------------------------
 Xin   x  y1 y2 vbp vddi vss         pail_input
 Xcomb y1 y2 z  vbc vzr vddi vss     pail_combiner
-Xdrv  z  out vbg vbs vzr gain_low vdd vss  pail_driver
-Xbias vbp vbc vzr vbg vbs vddi vdd vss  pail_bias
+Xdrv  z  out vbg vbs vzr gain_low power_down vddf vdd vss  pail_driver
+Xbias vbp vbc vzr vbg vbs vddi vddf power_down vdd vss  pail_bias
 
 * ------------------------------------------------------------------------------
 * Output DC block, 20 pF

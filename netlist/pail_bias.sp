@@ -2,21 +2,41 @@
 * pail_bias.sp: PAIL bias reference, replicas and rail filter
 * ==============================================================================
 
-.subckt pail_bias vbp vbc vzr vbg vbs vddi vdd vss
+.subckt pail_bias vbp vbc vzr vbg vbs vddi vddf power_down vdd vss
 
 * ==============================================================================
-* Rail filter and bypass
+* Power-down header
 * ==============================================================================
 
-* Riso is 18 ohm rather than 25 so that the input pmos keeps its headroom at
-* ss_hot. The supply rejection has margin to spare at 20 MHz.
-XRISO   vdd   vddi  vss   rppd         w=30u     l=1.8u   b=0        $ 18 ohm, 0.2 mA/um at 6 mA, wide for accuracy
+* power_down high turns XMHDR off and cuts every rail and bypass behind it:
+* the MOS capacitors leak through their gates, 35 uA a nF at tt. XRramp and
+* the header's own gate capacitance ramp its gate down over about 1 us, so
+* the 1.9 nF behind it charge from the shared rail at a few mA above the
+* operating current, not tens.
+XMpd1p  pd_n  power_down  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+XMpd1n  pd_n  power_down  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMpd2p  pd    pd_n        vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+XMpd2n  pd    pd_n        vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRramp  pd    hg    vss   rhigh        w=0.5u    l=120u    b=0       $ 400 kohm
+XMHDR   vddh  hg    vdd   vdd   sg13_lv_pmos w=1000u l=0.13u ng=100  $ 2.1 ohm at tt, 2.9 ohm at ss_hot
+
+* ==============================================================================
+* Rail filters and bypass
+* ==============================================================================
+
+* Two sections from the pin to the core: the header's channel into XCVDD, then
+* XRISO into XCCORE. The header takes over part of the former 18 ohm Riso, so
+* vddi sits where it did at ss_hot. XCVDD behind the header also damps the
+* bond wire against the logic's decoupling, and moves that resonance below
+* the band.
+XCVDD   vss   vddh  vss   vss   sg13_lv_nmos w=20000u l=3u  ng=2000 $ 780 pF
+XRISO   vddh  vddi  vss   rppd         w=30u     l=1.2u   b=0       $ 12.7 ohm, 0.27 mA/um at 8 mA (ff_cold)
 XCCORE  vss   vddi  vss   vss   sg13_lv_nmos w=27000u l=3u  ng=2700 $ 1.0 nF, short L keeps channel ESR below 0.05 ohm
 
-* The logic's own decoupling shares vdd, so the bypass is damped by XRVDD
-* near sqrt(L/C) of the whole rail (1 nH against about 300 pF).
-XCVDD   vss   vdd_damp vss vss  sg13_lv_nmos w=5000u  l=3u  ng=500  $ 195 pF
-XRVDD   vdd   vdd_damp vss      rppd         w=60u    l=0.5u   b=0  $ about 3 ohm with both heads
+* The follower's drain has headroom to spare, so its rail takes a larger
+* resistor and a smaller capacitor.
+XRFOL   vddh  vddf  vss   rppd         w=6u      l=0.65u  b=0       $ 40 ohm with its heads, 0.7 mA/um at 4 mA
+XCFOL   vss   vddf  vss   vss   sg13_lv_nmos w=2600u  l=3u  ng=260  $ 100 pF, corner near 40 MHz
 
 * ==============================================================================
 * Constant-gm reference
@@ -43,8 +63,8 @@ XMSU    ref_gate_p    startup_gate  vss   vss   sg13_lv_nmos w=1u   l=1u   ng=1 
 * ==============================================================================
 
 XRF     ref_gate_p  vbp   vss   rhigh        w=1u   l=13u   b=0  $ 20 kohm, pole near 0.8 MHz with XCBP
-XCBP1   vbp         vddi  cap_cmim           w=57u  l=57u        $ two 4.9 pF plates to vddi so vbp tracks the rail
-XCBP2   vbp         vddi  cap_cmim           w=57u  l=57u
+XCBP1   vbp         vss   cap_cmim           w=57u  l=57u        $ two 4.9 pF plates to vss: tied to vddi, vbp followed its rise at a wake-up and took 4 us to come back
+XCBP2   vbp         vss   cap_cmim           w=57u  l=57u
 
 * ==============================================================================
 * vzr, replica of one input inverter at 1:10
@@ -73,7 +93,7 @@ XCZ8    vzr   vss   cap_cmim                 w=65u  l=65u
 XMNC    vbc_diode  ref_gate_n  vss        vss   sg13_lv_nmos w=48u  l=1u   ng=12 $ three reference units, 180 uA at tt
 XMCD    vbc_diode  vbc_diode   vddi       vddi  sg13_lv_pmos w=18.75u l=0.15u ng=5 $ five combiner pmos units; short L keeps the gate load on y2 small
 XRC     vbc_diode  vbc         vss        rhigh        w=1u   l=13u   b=0         $ 20 kohm
-XCBC    vbc        vddi        cap_cmim                w=60u  l=60u               $ 5.4 pF to vddi
+XCBC    vbc        vss         cap_cmim                w=60u  l=60u               $ 5.4 pF to vss, as vbp
 
 * ==============================================================================
 * vbs, driver sink unit
@@ -99,7 +119,10 @@ XCBS2   vbs   vss   cap_cmim                 w=57u  l=57u
 * The follower's output sits one Vgs below vbg. A replica follower fed from
 * vddi cannot reach the gate voltage that leaves the sink its headroom at
 * ss_hot, so the gate is biased from vdd itself, low-pass filtered.
-XRG     vdd   vbg   vss   rppd         w=1u      l=76u    b=0        $ 20 kohm
+* XMSG cuts the filter from vdd in power-down, where XMoff in the driver holds the
+* follower's gate at vss through XRbias.
+XMSG    vbg_s pd    vdd   vdd   sg13_lv_pmos w=1u   l=0.13u ng=1       $ carries only gate leakage
+XRG     vbg_s vbg   vss   rppd         w=1u      l=76u    b=0        $ 20 kohm
 XCBG1   vbg   vss   cap_cmim                 w=58u  l=58u        $ two 5.0 pF MIM plates, no gate leakage across XRG
 XCBG2   vbg   vss   cap_cmim                 w=58u  l=58u
 

@@ -2,17 +2,20 @@
 * pail_driver.sp: gain step and nmos source-follower output driver
 * ==============================================================================
 
-.subckt pail_driver z out vbg vbs vzr gain_low vdd vss
+.subckt pail_driver z out vbg vbs vzr gain_low power_down vddf vdd vss
 
 * ------------------------------------------------------------------------------
 * Follower
 * ------------------------------------------------------------------------------
 * The gate rests at vbg, the filtered vdd, so out sits one Vgs below the rail.
 * Fingers are 10u wide because narrower ones raise the threshold in this kit and
-* cost the sink its headroom at ss_hot.
-XMfol    vdd   gate  out  vss  sg13_lv_nmos w=90u  l=0.2u ng=9   $ out 0.43 V at ss_hot, gm + gmb 24 mS at tt
+* cost the sink its headroom at ss_hot. The drain is on vddf, a filtered rail of
+* its own behind the power-down header: on the raw vdd, its drain was the main
+* path of the supply's 864 and 912 MHz ripple to the output.
+XMfol    vddf  gate  out  vss  sg13_lv_nmos w=90u  l=0.2u ng=9   $ out 0.44 V at ss_hot, gm + gmb 24 mS at tt
 XCcpl    z     gate             cap_cmim     w=60u  l=60u        $ 5.4 pF, divider loss under 0.3 dB at bcs
-XRbias   vbg   gate  vss        rhigh        w=0.5u l=73u  b=0   $ 240 kohm, noise and loading negligible
+XRbias   vbg   gate  vss        rhigh        w=0.5u l=18u  b=0   $ 60 kohm, 0.34 us with XCcpl for the wake-up; noise share under 0.3%
+XMoff    gate  power_down vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds the follower off in power-down
 
 * ------------------------------------------------------------------------------
 * Sink

@@ -1007,6 +1007,180 @@ def test_op_failures(tmp_path, text, reason):
 
 
 # ==============================================================================
+# standby and powerdown
+# ==============================================================================
+
+STANDBY_STOP = 30 * US
+
+
+def standby_run(folder, pieces, level=1.2, stop=STANDBY_STOP):
+    """Piecewise-linear current into vdd, power_down held at level."""
+    time = np.unique(np.concatenate((np.linspace(0, stop, 3001), [at for at, _ in pieces])))
+    current = np.interp(time, *zip(*pieces))
+    write_wrdata(folder / "standby.txt", "time", time,
+                 {"i_pail": current, "v(power_down)": np.full(time.size, level)})
+
+
+def test_standby_mean_and_peak(tmp_path):
+    # 0.5 uA from 28 to 30 us; a 3 us pulse of 4 uA earlier
+    standby_run(tmp_path, [(0, 0), (5 * US, 0), (5 * US, 4e-6), (8 * US, 4e-6), (8 * US, 0.5e-6),
+                           (30 * US, 0.5e-6)])
+    result = figures("standby", tmp_path)
+    assert result["standby_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert result["standby_peak_ua"] == pytest.approx(4.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("early, late", [(4e-6, 2e-6), (2e-6, 4e-6)])
+def test_standby_peak_is_the_larger_pulse(tmp_path, early, late):
+    standby_run(tmp_path, [(0, 0), (3 * US, 0), (3 * US, early), (5 * US, early), (5 * US, 0),
+                           (20 * US, 0), (20 * US, late), (22 * US, late), (22 * US, 0), (30 * US, 0)])
+    assert figures("standby", tmp_path)["standby_peak_ua"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_standby_power_down_low(tmp_path):
+    standby_run(tmp_path, [(0, 0), (30 * US, 1e-6)], level=0.0)
+    assert_fails("standby", tmp_path, "not held high")
+
+
+def test_standby_short_run(tmp_path):
+    standby_run(tmp_path, [(0, 0), (2 * US, 1e-6)], stop=2 * US)
+    assert_fails("standby", tmp_path, "too short")
+
+
+@pytest.mark.parametrize("how", ["text line", "nan", "short row", "no rows"])
+def test_standby_garbled(tmp_path, how):
+    standby_run(tmp_path, [(0, 0), (30 * US, 1e-6)])
+    garble(tmp_path / "standby.txt", how)
+    assert_fails("standby", tmp_path)
+
+
+WAKE_EDGE = 30 * US
+WAKE_STOP = 51 * US
+WAKE_EMF = 6.325e-3
+
+
+def wake_gain(time, woken=2 * US, dips=(), settled_db=20.0):
+    """Gain in dB: 20 dB below settled before the edge + woken, settled after,
+    and 3 dB below it inside each dip (start, stop)."""
+    gain = np.where(time < WAKE_EDGE + woken, settled_db - 20.0, settled_db)
+    for start, stop in dips:
+        gain[(time >= WAKE_EDGE + start) & (time < WAKE_EDGE + stop)] = settled_db - 3.0
+    return gain
+
+
+def powerdown_run(folder, woken=2 * US, dips=(), droops=(), late_db=20.0, wake_ma=9.9, cold_ma=10.0,
+                  falls=(WAKE_EDGE,), stop=WAKE_STOP):
+    """Wake-up table with tone bursts from the edge for 6 us and from 18.5 to
+    19 us after it, and a cold-start table. droops are (time after the edge,
+    depth in V) of 100 ns triangles on the die's 1.2 V vdd."""
+    bursts = [(WAKE_EDGE, WAKE_EDGE + 6 * US), (WAKE_EDGE + 18.5 * US, WAKE_EDGE + 19 * US)]
+    pieces = [np.linspace(0, stop, 5001)] + [np.arange(start, min(end, stop) + 1e-15, 100e-12)
+                                            for start, end in bursts]
+    time = np.unique(np.concatenate(pieces + [np.array(falls)]))
+    on = np.zeros(time.size, bool)
+    for start, end in bursts:
+        on |= (time >= start) & (time <= end)
+    source = np.where(on, WAKE_EMF * np.sin(2 * np.pi * 400 * MHZ * time), 0.0)
+    gain = wake_gain(time, woken, dips)
+    gain[time >= WAKE_EDGE + 18 * US] = late_db
+    output = 0.5 + 10 ** (gain / 20) * np.where(on, WAKE_EMF / 2 * np.sin(2 * np.pi * 400 * MHZ * time - 0.7), 0.0)
+    level = np.interp(time, [0, 20 * US, 50 * US], [0, 1.2, 1.2])
+    for edge in falls:
+        level[time >= edge] = 0.0 if level[time >= edge].max() > 0.6 else 1.2
+    vdd = np.full(time.size, 1.2)
+    for at, depth in droops:
+        vdd -= depth * np.clip(1 - np.abs(time - WAKE_EDGE - at) / (50 * NS), 0, None)
+    current = np.where(time < WAKE_EDGE + 1 * US, 1e-7, wake_ma * 1e-3)
+    # the leg draws 5 uA (as a negative ids) from 0.2 to 0.4 us after the edge, 1 nA after
+    leg = np.where((time > WAKE_EDGE + 0.2 * US) & (time < WAKE_EDGE + 0.4 * US), -5e-6, -1e-9)
+    write_wrdata(folder / "powerdown_wake.txt", "time", time,
+                 {"i_pail": current, "i_leg": leg, "v(vdd)": vdd, "v(power_down)": level,
+                  "v(src)": source, "v(rfout)": output})
+    cold_time = np.linspace(0, stop, 2001)
+    write_wrdata(folder / "powerdown_cold.txt", "time", cold_time,
+                 {"i_pail": np.where(cold_time < 22 * US, 0.0, cold_ma * 1e-3),
+                  "v(vdd)": np.full(cold_time.size, 1.2), "v(power_down)": np.zeros(cold_time.size)})
+
+
+def test_powerdown_known_answers(tmp_path):
+    # the first window that holds 88% of the settled tone ends 8.8 ns after
+    # the gain's step, on a 2.5 ns grid
+    powerdown_run(tmp_path, droops=[(0.5 * US, 0.012)])
+    result = figures("powerdown", tmp_path)
+    assert result["wake_us"] == pytest.approx(2.0 + 10e-3, abs=2.6e-3)
+    assert result["droop_mv"] == pytest.approx(12.0, abs=0.01)
+    assert result["wake_current_ma"] == pytest.approx(9.9, rel=1e-6)
+    assert result["cold_current_ma"] == pytest.approx(10.0, rel=1e-6)
+    assert result["wake_current_error_pct"] == pytest.approx(1.0, rel=1e-4)
+    assert result["leg_peak_ua"] == pytest.approx(5.0, rel=1e-6)
+    assert result["leg_end_ua"] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_powerdown_later_dip_sets_the_wake_up(tmp_path):
+    powerdown_run(tmp_path, woken=1 * US, dips=[(3 * US, 3.1 * US)])
+    assert figures("powerdown", tmp_path)["wake_us"] == pytest.approx(3.1 + 10e-3, abs=2.6e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.005, 0.02), (0.02, 0.005)])
+def test_powerdown_deepest_droop(tmp_path, first, second):
+    powerdown_run(tmp_path, droops=[(0.3 * US, first), (4 * US, second)])
+    assert figures("powerdown", tmp_path)["droop_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_powerdown_droop_before_the_edge_ignored(tmp_path):
+    powerdown_run(tmp_path, droops=[(-0.5 * US, 0.03), (1 * US, 0.004)])
+    # the level before the edge is a 1 us mean, which the earlier dip lowers by 1.5 mV
+    assert figures("powerdown", tmp_path)["droop_mv"] == pytest.approx(4.0 - 1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("wake_ma, cold_ma", [(10.3, 10.0), (9.7, 10.0)])
+def test_powerdown_current_error_either_sign(tmp_path, wake_ma, cold_ma):
+    powerdown_run(tmp_path, wake_ma=wake_ma, cold_ma=cold_ma)
+    assert figures("powerdown", tmp_path)["wake_current_error_pct"] == pytest.approx(3.0, rel=1e-4)
+
+
+def test_powerdown_not_woken_gives_the_burst(tmp_path):
+    powerdown_run(tmp_path, woken=7 * US)
+    result, comments = printed("powerdown", tmp_path)
+    assert float(result["wake_us"]) == pytest.approx(6.0)
+    assert any("end of the wake-up burst" in line for line in comments)
+
+
+def test_powerdown_settled_from_the_late_burst(tmp_path):
+    # the wake-up burst ends 2 dB from the late burst's gain, so it never settles
+    powerdown_run(tmp_path, late_db=22.0)
+    assert figures("powerdown", tmp_path)["wake_us"] == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("options, reason", [
+    (dict(falls=()), "must fall once"),
+    (dict(falls=(WAKE_EDGE, 40 * US, 45 * US)), "must fall once"),
+    (dict(stop=45 * US), "needed"),
+], ids=["no fall", "two falls", "short run"])
+def test_powerdown_failures(tmp_path, options, reason):
+    powerdown_run(tmp_path, **options)
+    assert_fails("powerdown", tmp_path, reason)
+
+
+def test_powerdown_cold_start_missing(tmp_path):
+    powerdown_run(tmp_path)
+    (tmp_path / "powerdown_cold.txt").unlink()
+    assert_fails("powerdown", tmp_path, "file missing")
+
+
+def test_powerdown_cold_start_dead(tmp_path):
+    powerdown_run(tmp_path, cold_ma=0.0)
+    assert_fails("powerdown", tmp_path, "no current to compare")
+
+
+@pytest.mark.parametrize("how", ["text line", "nan", "short row", "no rows"])
+def test_powerdown_garbled(tmp_path, how):
+    powerdown_run(tmp_path)
+    garble(tmp_path / "powerdown_wake.txt", how)
+    assert_fails("powerdown", tmp_path)
+
+
+# ==============================================================================
 # Run folder from the environment
 # ==============================================================================
 

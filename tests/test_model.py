@@ -436,8 +436,10 @@ def test_mode_names():
 
 
 def test_control_levels():
-    assert control_sources("high") == ["Vgain_low gain_low 0 dc {0*vdd}"]
-    assert control_sources("low") == ["Vgain_low gain_low 0 dc {1*vdd}"]
+    assert control_sources("high") == ["Vgain_low gain_low 0 dc {0*vdd}",
+                                       "Vpower_down power_down 0 dc {0*vdd}"]
+    assert control_sources("low") == ["Vgain_low gain_low 0 dc {1*vdd}",
+                                      "Vpower_down power_down 0 dc {0*vdd}"]
     with pytest.raises(ModelError):
         control_sources("medium")
 
@@ -447,10 +449,11 @@ def test_block_deck_holds_gain_low_at_a_rail(mode, level):
     _, _, blocks = top_level(ROOT / "netlist" / "pail.sp")
     deck = block_deck("pail_driver", blocks, mode)
     dut = next(line for line in deck.splitlines() if line.startswith("Xdut"))
-    assert dut.split()[1:] == ["p_z", "p_out", "p_vbg", "p_vbs", "p_vzr", "gain_low", "p_vdd", "0",
-                               "pail_driver"]
+    assert dut.split()[1:] == ["p_z", "p_out", "p_vbg", "p_vbs", "p_vzr", "gain_low", "power_down", "p_vddf",
+                               "p_vdd", "0", "pail_driver"]
     assert f"Vgain_low gain_low 0 dc {level}" in deck
-    assert "Lp_gain_low" not in deck and "Lp_vzr" in deck
+    assert "Vpower_down power_down 0 dc {0*vdd}" in deck
+    assert "Lp_gain_low" not in deck and "Lp_power_down" not in deck and "Lp_vzr" in deck
 
 
 # ==============================================================================

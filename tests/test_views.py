@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from measure.benches import BOLTZMANN  # noqa: E402
 from model import params as parameter_file  # noqa: E402
 from model.predict import small_signal  # noqa: E402
-from test_measure import garble, mode_run, write_wrdata  # noqa: E402
+from test_measure import garble, mode_run, powerdown_run, write_wrdata  # noqa: E402
 from test_model import synthetic_params  # noqa: E402
 
 FREQUENCY = np.logspace(7, 10, 41)
@@ -130,9 +130,10 @@ def signoff_run(folder):
     """One corner of every plotted bench, in the folders of `signoff run`."""
     spec = folder / "build" / "signoff" / "pail" / "spec"
     runs(spec)
-    for bench in ("psrr", "startup", "aggressor", "mode"):
+    for bench in ("psrr", "startup", "aggressor", "mode", "powerdown"):
         (spec / bench / "tt").mkdir(parents=True)
     mode_run(spec / "mode" / "tt")
+    powerdown_run(spec / "powerdown" / "tt")
 
     frequency = np.logspace(7, np.log10(1.2e9), 60)
     write_wrdata(spec / "psrr" / "tt" / "psrr_signal.txt", "frequency", frequency,
@@ -169,13 +170,14 @@ def test_plots_drawn(tmp_path):
     signoff_run(tmp_path)
     done = plots(tmp_path)
     assert done.returncode == 0, done.stderr
-    for name in ("sparam", "noise", "gain_step", "mode", "psrr", "startup", "aggressor", "model"):
+    for name in ("sparam", "noise", "gain_step", "mode", "psrr", "startup", "wake", "aggressor", "model"):
         size = (tmp_path / "doc" / "img" / f"{name}.png").stat().st_size
         assert 0 < size < 60_000
 
 
 @pytest.mark.parametrize("name", ["psrr/tt/psrr_supply.txt", "startup/tt/startup_ref.txt",
                                   "lowgain/tt/sparam_low.txt", "mode/tt/mode.txt",
+                                  "powerdown/tt/powerdown_wake.txt",
                                   "aggressor/tt/aggressor_tran.txt", "model/tt/params.json"])
 def test_plots_missing_file_fails(tmp_path, name):
     (signoff_run(tmp_path) / name).unlink()

@@ -22,7 +22,11 @@ RL  rfout 0     50 noisy=0
 Vmode mode 0     dc {mode_low*vdd}
 Xmode gain_low mode vdd 0 sg13g2_buf_1
 
-Xdut rfin rfout vdd 0 gain_low pail
+* power_down from a logic buffer, held low
+Vpdc pdctl 0      dc 0
+Xpdc power_down pdctl vdd 0 sg13g2_buf_1
+
+Xdut rfin rfout vdd 0 gain_low power_down pail
 
 .control
 set wr_singlescale
