@@ -75,12 +75,12 @@ supply through the same 1 nH and 0.1 ohm bond wire as every bench.
 Every row is met at every crossing. The table below gives each figure from
 the run of ``make crossings`` (extracted core, except the op bench's
 figures, which come from the schematics). The limits are the specification's,
-with the project's rows for mu (1.02), in-band rejection (30 dB), the gain
-step and the low-gain mode, headroom (0.15 V) and combiner balance (0.9 to
-1.1). The aggressor, mode and settling benches were not run at the
-crossings, because the aggressor and mode benches take minutes a corner and
-all three are transients of the same circuit whose small-signal figures are
-listed here.
+with the project's rows for mu (1.02), in-band rejection (40 dB), the gain
+step and the low-gain mode, standby (10 uA), headroom (0.15 V) and combiner
+balance (0.9 to 1.1). The aggressor, mode, powerdown and settling benches were not run at the
+crossings, because the aggressor, mode and powerdown benches take minutes a
+corner and all four are transients of the same circuit whose small-signal,
+standby and start-up figures are listed here.
 
 .. list-table::
    :header-rows: 1
@@ -94,106 +94,113 @@ listed here.
      - ff_cold_wcs
    * - S21, least (dB)
      - 12
-     - 21.31
-     - 18.30
-     - 18.06
-     - 16.99
-     - 22.67
+     - 21.37
+     - 18.33
+     - 18.14
+     - 16.92
+     - 22.77
    * - S11, greatest (dB)
      - -9
-     - -12.69
-     - -12.25
-     - -10.68
-     - -12.35
-     - -12.34
+     - -12.74
+     - -12.30
+     - -10.75
+     - -12.36
+     - -12.36
    * - NF, greatest (dB)
      - 4.0
-     - 2.26
-     - 3.18
-     - 3.22
+     - 2.24
+     - 3.16
+     - 3.20
      - 3.53
-     - 2.01
+     - 1.99
    * - mu, least
      - 1.02
-     - 1.102
-     - 1.122
-     - 1.104
-     - 1.122
-     - 1.102
+     - 1.097
+     - 1.119
+     - 1.101
+     - 1.119
+     - 1.098
    * - Supply rejection, 20 to 200 MHz (dB)
      - 20
-     - 31.35
-     - 32.68
-     - 30.36
-     - 32.01
-     - 32.23
+     - 30.84
+     - 32.77
+     - 29.73
+     - 33.49
+     - 30.89
    * - Supply rejection, 300 MHz to 1 GHz (dB)
-     - 30
-     - 34.41
-     - 33.88
-     - 33.45
-     - 33.13
-     - 35.28
+     - 40
+     - 46.23
+     - 46.94
+     - 46.52
+     - 47.62
+     - 46.62
    * - Gain step, least (dB)
      - 12
-     - 15.05
-     - 15.15
-     - 14.68
-     - 13.97
-     - 15.19
+     - 15.04
+     - 15.13
+     - 14.67
+     - 13.96
+     - 15.18
    * - S11, low gain, greatest (dB)
      - -9
-     - -14.55
-     - -12.91
-     - -12.04
+     - -14.56
+     - -12.87
+     - -12.11
      - -13.48
-     - -13.40
+     - -13.37
    * - NF, low gain, greatest (dB)
      - 8.0
-     - 3.09
-     - 4.81
-     - 4.78
-     - 5.11
-     - 2.69
+     - 3.06
+     - 4.76
+     - 4.72
+     - 5.10
+     - 2.65
    * - mu, low gain, least
      - 1.02
+     - 1.100
+     - 1.121
      - 1.103
-     - 1.122
-     - 1.104
-     - 1.122
-     - 1.103
+     - 1.120
+     - 1.100
+   * - Standby, power_down high (uA)
+     - 10
+     - 0.000508
+     - 2.56
+     - 2.59
+     - 0.0502
+     - 0.0411
    * - Start-up, 20 us ramp (us)
      - 30
-     - 16.88
-     - 17.53
-     - 16.96
-     - 18.07
-     - 16.23
+     - 15.97
+     - 17.17
+     - 16.28
+     - 17.84
+     - 15.13
    * - Start-up, zero-current state (us)
      - 30
-     - 7.29
-     - 2.66
-     - 5.26
-     - 2.75
-     - 7.09
+     - 7.60
+     - 2.79
+     - 5.48
+     - 2.89
+     - 7.35
    * - Least Vds - Vdsat (V)
      - 0.15
-     - 0.379
-     - 0.215
-     - 0.203
-     - 0.171
-     - 0.284
+     - 0.328
+     - 0.179
+     - 0.179
+     - 0.164
+     - 0.241
    * - Combiner gm ratio
      - 0.9 to 1.1
-     - 1.022
-     - 0.932
-     - 0.928
+     - 1.021
+     - 0.930
+     - 0.927
      - 0.966
-     - 1.013
+     - 1.011
 
-With the 1 us ramp the bias starts in 5.96 us at ss_cold and 1.97 us at
-ff_cold, and from the zero-current state in 7.18 us and 3.54 us, so the
-start-up figure is 7.18 us and 3.54 us. Each case is counted at the last
+With the 1 us ramp the bias starts in 1.27 us at ss_cold and 0.82 us at
+ff_cold, and from the zero-current state in 7.51 us and 3.69 us, so the
+start-up figure is 7.51 us and 3.69 us. Each case is counted at the last
 upward crossing of 90% of its own settled current.
 
 3. Reading
@@ -201,7 +208,8 @@ upward crossing of 90% of its own settled current.
 
 The combiner's gm ratio is lowest hot and fast at low supply (0.93), where
 the pmos sits deepest in weak inversion, and still inside its 10%. The
-headroom is least at ss_hot with bcs passives (0.171 V),
+headroom is least at ss_hot with bcs passives (0.164 V),
 because the lower rppd raises the reference current and the drop across
-Riso. No block stopped working or missed a row, so no crossing needed a
+the header and XRISO. Standby is highest at ff, 85 C and 1.08 V
+(2.59 uA), where the header's leakage is largest. No block stopped working or missed a row, so no crossing needed a
 repair or a row of its own.

@@ -24,13 +24,20 @@ Features, each the worst figure over the four corners and ten mismatch
 samples of the extracted core (section 4):
 
 - S21 of 16.7 dB or more and S11 of -10.5 dB or less from 300 MHz to 1 GHz
-- noise figure of 3.59 dB or less, 2.63 dB at the typical corner (290 K source)
-- supply rejection of 29.6 dB or more from 20 to 200 MHz, with the bond wire
-- 11.27 mW from 1.2 V at the typical corner
-- bias start-up within 17.8 us of the start of a 20 us supply ramp
-- unconditionally stable (mu at least 1.10 from 10 MHz to 10 GHz) in both modes
-- a low-gain mode, 13.9 dB or more below the high-gain mode, with NF of
-  5.21 dB or less and IIP3 of -10.8 dBm or more (model), settled within
+- noise figure of 3.57 dB or less, 2.62 dB at the typical corner (290 K source)
+- supply rejection of 30.1 dB or more from 20 to 200 MHz and 46.6 dB or
+  more from 300 MHz to 1 GHz, with the bond wire, also with wiring
+  resistance
+- clock products of the logic on the shared rail at -119.6 dBm or less
+  referred to the input, in 863 to 870 and 902 to 928 MHz
+- 11.39 mW from 1.2 V at the typical corner
+- a power-down that leaves 0.035 uA on the supply at tt and 0.05 uA or less
+  at every corner, and wakes within 1.8 us with 1.8 mV or less of droop
+  on the shared rail
+- bias start-up within 17.2 us of the start of a 20 us supply ramp
+- unconditionally stable (mu at least 1.09 from 10 MHz to 10 GHz) in both modes
+- a low-gain mode, 13.8 dB or more below the high-gain mode, with NF of
+  5.18 dB or less and IIP3 of -10.6 dBm or more (model), settled within
   48 ns of a gain_low edge
 - a Python model of gain, noise and IIP3 whose noise figure agrees with the
   transistors within 0.06 dB in both modes
@@ -38,10 +45,12 @@ samples of the extracted core (section 4):
 2. Block diagram and pins
 -------------------------
 
-The drawn core (input stage and combiner) runs from vddi, which the bias
-block feeds from the die's vdd through an 18 ohm rppd and holds with a 1 nF
-MOS capacitor. The follower draws from vdd directly. The gain step, in the
-driver block, is a switched shunt from z to vzr (section 6).
+Every rail of PAIL sits behind a power-down header in the bias block, a
+1000 um pmos of 2.1 ohm at tt, whose gate ramps over about 1 us. Behind it,
+vddh holds 780 pF; the drawn core (input stage and combiner) runs from vddi,
+12.7 ohm and 1 nF further on, and the follower's drain from vddf, 40 ohm and
+100 pF further on. The gain step, in the driver block, is a switched shunt
+from z to vzr (section 6).
 
 ::
 
@@ -51,7 +60,9 @@ driver block, is a switched shunt from z to vzr (section 6).
                 x --[inverter 2, Rf2]--> y2 --+                     |    |                       |
                 +---------------------------------------------------+   [gain step to vzr,      1 kohm to vss
                                                                           gain_low high]
-  vdd (die) --[bias: Riso 18 ohm, C_core 1 nF, damped bypass]-- vddi ; bias lines vbp, vbc, vzr, vbg, vbs
+  vdd (die) --[header, power_down]-- vddh (780 pF) --+-- 12.7 ohm -- vddi (1 nF): core and bias
+                                                     +-- 40 ohm ---- vddf (100 pF): follower's drain
+  bias lines vbp, vbc, vzr, vbg, vbs
 
 The top-level subcircuit pail (netlist/pail.sp) has the pins listed below.
 
@@ -69,7 +80,8 @@ The top-level subcircuit pail (netlist/pail.sp) has the pins listed below.
      - RF output, 50 ohm, DC-blocked by 20 pF and shunted by 1 kohm on chip
    * - vdd
      - supply
-     - 1.2 V, shared with logic; bypassed on die by 195 pF behind about 3 ohm
+     - 1.2 V, shared with logic; 780 pF on die behind the header's 2.1 ohm
+       (tt) while PAIL is on
    * - vss
      - ground
      - exposed pad
@@ -78,6 +90,11 @@ The top-level subcircuit pail (netlist/pail.sp) has the pins listed below.
      - 1.2 V CMOS from the SoC's logic, no static current; high selects the
        low-gain mode, low the high-gain mode that every row of section 4
        is signed off in
+   * - power_down
+     - input
+     - 1.2 V CMOS from the SoC's logic, no static current; high turns PAIL
+       off (section 6), low is the operation that every other row is
+       signed off in
 
 3. Operating conditions
 -----------------------
@@ -86,7 +103,7 @@ Every figure in this datasheet is taken with the supply fed from an ideal
 source at the package pin through 1.0 nH and 0.1 ohm of bond wire, with
 50 ohm ports and ideal ground. The corners below are those of the
 specification, and each row holds at every one of them. The mismatch samples
-are ten fixed seeds at tt.
+are ten fixed seeds at tt, and with wiring resistance at tt and ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -139,12 +156,14 @@ bench (section 7), which simulates the same extracted core.
 
 .. include:: characteristics.rst
 
-Rows from psrr_inband to mode_change, the rows of signoff/pail_rc.toml,
+Rows from psrr_inband to spur_915_stretch, the rows of signoff/pail_rc.toml,
 input_gain, combiner_gain, headroom, combiner_balance and bias_noise are
 the project's own budgets beside the specification's rows. The rows from
-gain_step to mode_change are taken in the low-gain mode or across its edges.
-The stretch rows iip3 and iip3_low_stretch gate nothing and are open in
-signoff/pending (section 9).
+gain_step to mode_change are taken in the low-gain mode or across its edges,
+and the rows from standby_typical to wake_current with power_down high or
+across its fall (section 6). The stretch rows iip3 and iip3_low_stretch
+gate nothing and are open in signoff/pending (section 9); the stretch rows
+spur_868_stretch and spur_915_stretch are met.
 
 5. Typical curves
 -----------------
@@ -171,9 +190,16 @@ each point a DFT over the 10 ns window that ends there (mode bench):
 .. image:: img/mode.png
 
 Supply rejection: the least in-band S21 less the gain from the package pin to
-rfout (psrr bench, with the logic's 100 pF on the rail):
+rfout (psrr bench, with the logic's 100 pF on the rail). The limits are the
+specification's 20 dB from 20 to 200 MHz and the project's 40 dB in band:
 
 .. image:: img/psrr.png
+
+Wake-up: the current into PAIL's vdd and the gain of a -40 dBm, 400 MHz
+tone after power_down falls, each gain point a DFT over the 10 ns window
+that ends there (powerdown bench):
+
+.. image:: img/wake.png
 
 PAIL's supply current during the 20 us supply ramp (startup bench). The
 start-up figure is the last upward crossing of 90% of each run's own settled
@@ -189,10 +215,14 @@ rail toggles at 48 MHz (aggressor bench):
 The same run gives the largest clock product at rfout in three radio bands,
 referred to the input through the bench's own AC S21 at that frequency. It
 is a DFT over 100 to 350 ns, whose 4 MHz bins hold whole periods of the tone
-and of the clock. Harmonics of 48 MHz fall at 864 and 912 MHz. No product of
-the tone and the clock falls in 402 to 405 MHz, whose only bin (404 MHz)
-reads the floor. These figures have no row. The table below gives them
-beside the gain error, from ``signoff run signoff/pail.toml``.
+and of the clock. Harmonics of 48 MHz fall at 864 and 912 MHz, and the rows
+spur_868 and spur_915 hold them to -105 dBm (-110 dBm as stretch rows). No
+product of the tone and the clock falls in 402 to 405 MHz, whose only bin
+(404 MHz) reads the floor. The table below gives them beside the gain
+error, from ``signoff run signoff/pail.toml``, and the same products of the
+design before its supply was rebuilt (commit 3dda9ac: the follower's drain on
+the raw vdd, one 18 ohm, 1 nF section to vddi, no header), from the same
+command's run of that design.
 
 .. list-table::
    :header-rows: 1
@@ -202,32 +232,82 @@ beside the gain error, from ``signoff run signoff/pail.toml``.
      - 402 to 405 MHz
      - 863 to 870 MHz
      - 902 to 928 MHz
+     - 863 to 870 MHz, before
+     - 902 to 928 MHz, before
    * - tt
-     - 0.095 dB
-     - -134.2 dBm
+     - 0.098 dB
+     - -136.6 dBm
+     - -120.4 dBm
+     - -125.3 dBm
      - -95.0 dBm
      - -99.1 dBm
    * - ss_cold
      - 0.077 dB
-     - -130.5 dBm
+     - -131.8 dBm
+     - -121.8 dBm
+     - -126.1 dBm
      - -95.2 dBm
      - -98.6 dBm
    * - ss_hot
-     - 0.089 dB
-     - -134.8 dBm
+     - 0.090 dB
+     - -136.7 dBm
+     - -121.5 dBm
+     - -125.9 dBm
      - -93.7 dBm
      - -97.0 dBm
    * - ff_cold
-     - 0.095 dB
-     - -134.2 dBm
+     - 0.103 dB
+     - -137.1 dBm
+     - -119.6 dBm
+     - -125.0 dBm
      - -96.2 dBm
      - -100.9 dBm
+
+The follower's drain moved from the raw vdd to a filtered rail of its own,
+and the core's rail gained a second filter section behind the power-down
+header (failure note 16). The table below gives the least supply rejection
+in band, 300 MHz to 1 GHz, before (commit 3dda9ac) and after, on the
+extracted core (``signoff run signoff/pail.toml``) and with wiring
+resistance (``signoff run signoff/pail_rc.toml``, run on a copy of the
+earlier design for its figures). Its worst frequency is 300 MHz at every
+corner in both designs, the edge of the band nearest the bond wire's
+resonance with the die's decoupling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted core, before
+     - Extracted core
+     - With wiring resistance, before
+     - With wiring resistance
+   * - tt
+     - 34.3 dB
+     - 46.9 dB
+     - 34.0 dB
+     - 46.6 dB
+   * - ss_cold
+     - 33.5 dB
+     - 47.1 dB
+     - 33.3 dB
+     - 46.8 dB
+   * - ss_hot
+     - 32.7 dB
+     - 47.0 dB
+     - 32.4 dB
+     - 46.8 dB
+   * - ff_cold
+     - 35.7 dB
+     - 47.1 dB
+     - 35.4 dB
+     - 46.8 dB
 
 6. Modes
 --------
 
-PAIL has two modes, set by the pin gain_low. The high-gain mode is the
-default and the one in which every row of the specification is signed off.
+PAIL has two gain modes, set by the pin gain_low, and a power-down, set by
+the pin power_down. The high-gain mode with power_down low is the default
+and the one in which every row of the specification is signed off.
 The low-gain mode takes the gain down after the noise-canceling sum, so that
 the input match and the cancellation stay as they are. It is meant for a
 strong wanted signal or a nearby transmitter.
@@ -251,8 +331,8 @@ driven by a two-inverter buffer on the die's vdd through 5 kohm, so that at
 RF it follows the channel. vzr carries eight MIM plates (50 pF), because it
 returns the shunt's current. The follower's sink takes a threshold-referenced
 current, Vgs across an rppd, which holds the output current at ss_cold
-within 5% of tt: 3.33 mA at tt, 3.19 mA at ss_cold, 2.74 mA at ss_hot and
-4.04 mA at ff_cold (op bench of signoff/pail_schematic.toml).
+within 5% of tt: 3.33 mA at tt, 3.18 mA at ss_cold, 2.73 mA at ss_hot and
+4.05 mA at ff_cold (op bench of signoff/pail_schematic.toml).
 
 The table below gives both modes at every corner, from ``signoff run
 signoff/pail.toml`` on the extracted core, over 300 MHz to 1 GHz. The step
@@ -271,49 +351,49 @@ the 10 ns DFT window.
      - ss_hot
      - ff_cold
    * - S21, high gain, least
-     - 20.19 dB
-     - 18.52 dB
+     - 20.23 dB
+     - 18.50 dB
      - 16.72 dB
-     - 22.89 dB
+     - 22.94 dB
    * - S21, low gain, least
-     - 5.00 dB
+     - 5.06 dB
      - 4.64 dB
-     - 2.85 dB
-     - 7.08 dB
+     - 2.88 dB
+     - 7.14 dB
    * - Gain step, least
-     - 15.18 dB
-     - 13.87 dB
+     - 15.17 dB
      - 13.86 dB
-     - 15.82 dB
+     - 13.85 dB
+     - 15.80 dB
    * - Gain step, flatness
-     - 1.86 dB
-     - 2.54 dB
-     - 2.52 dB
-     - 1.27 dB
+     - 1.82 dB
+     - 2.49 dB
+     - 2.48 dB
+     - 1.24 dB
    * - S11, low gain, greatest
-     - -13.98 dB
-     - -13.30 dB
-     - -11.97 dB
-     - -11.42 dB
+     - -13.91 dB
+     - -13.32 dB
+     - -12.01 dB
+     - -11.33 dB
    * - NF, high gain, greatest
-     - 2.63 dB
-     - 2.65 dB
-     - 3.59 dB
-     - 1.98 dB
+     - 2.62 dB
+     - 2.64 dB
+     - 3.57 dB
+     - 1.96 dB
    * - NF, low gain, greatest
-     - 3.75 dB
-     - 3.70 dB
-     - 5.21 dB
-     - 2.70 dB
+     - 3.71 dB
+     - 3.69 dB
+     - 5.18 dB
+     - 2.67 dB
    * - mu, low gain, least
-     - 1.111
-     - 1.103
-     - 1.104
-     - 1.122
+     - 1.109
+     - 1.101
+     - 1.102
+     - 1.120
    * - Mode change, gain_low rising
      - 32.4 ns
-     - 47.4 ns
-     - 42.4 ns
+     - 47.3 ns
+     - 42.3 ns
      - 22.4 ns
    * - Mode change, gain_low falling
      - 14.8 ns
@@ -322,10 +402,10 @@ the 10 ns DFT window.
      - 17.3 ns
 
 With wiring resistance (signoff/pail_rc.toml) the low-gain S11 is at most
--11.74 dB and the low-gain NF at most 5.38 dB, both at ss_hot or ff_cold.
+-11.70 dB (ff_cold) and the low-gain NF at most 5.34 dB (ss_hot).
 The switch's off-state capacitance on z costs the high-gain mode about
 1.5 dB of S21 at ss_hot, and leaves the combiner's own row in
-signoff/pail_combiner.toml at 7.33 dB against its 7.2 dB at ss_hot.
+signoff/pail_combiner.toml at 7.35 dB against its 7.2 dB at ss_hot.
 
 The table below gives IIP3 at 900 MHz in both modes: the model (section 7)
 from ``signoff run signoff/pail.toml`` and the transistor two-tone from
@@ -341,34 +421,140 @@ high-gain two-tone is at -40 dBm a tone and the low-gain one at -30 dBm.
      - Low gain, model
      - Low gain, transistors
    * - tt
-     - -16.90 dBm
-     - -16.95 dBm
-     - -8.22 dBm
-     - -7.56 dBm
+     - -17.11 dBm
+     - -17.13 dBm
+     - -7.28 dBm
+     - -7.42 dBm
    * - ss_cold
-     - -14.60 dBm
-     - -15.24 dBm
-     - -10.76 dBm
-     - -8.25 dBm
+     - -14.66 dBm
+     - -15.26 dBm
+     - -10.63 dBm
+     - -8.28 dBm
    * - ss_hot
-     - -15.71 dBm
-     - -15.86 dBm
-     - -8.18 dBm
-     - -7.46 dBm
+     - -15.81 dBm
+     - -15.95 dBm
+     - -7.96 dBm
+     - -7.39 dBm
    * - ff_cold
-     - -17.85 dBm
-     - -17.80 dBm
-     - -8.37 dBm
-     - -7.97 dBm
+     - -18.27 dBm
+     - -18.17 dBm
+     - -7.96 dBm
+     - -7.82 dBm
 
-The model reads the low-gain mode 2.5 dB below the transistors at ss_cold,
+The model reads the low-gain mode 2.4 dB below the transistors at ss_cold,
 beyond the 1 dB it holds at every other corner and mode. Each of its stage
 runs is driven by clean tones, so it leaves out the 10 MHz difference
 product that one stage hands to the next. A split of the transistor
-two-tone at ss_cold by stage (doc/failures.rst, note 14) puts the stage at
+two-tone at ss_cold by stage (doc/failures.rst, note 14, on the design
+before the power-down, commit 3dda9ac) puts the stage at
 z, which holds the switch, at -8.92 dBm against the model's -10.44 dBm, and
 the follower at -1.54 dBm against +1.07 dBm. The miss is open in
 signoff/pending.
+
+Power-down
+~~~~~~~~~~
+
+power_down high turns XMHDR, the header between the die's vdd and vddh, off
+(pail_bias.sp). Behind it sit every MOS bypass capacitor (780 pF on vddh,
+the 1 nF core bypass on vddi and 100 pF on vddf), whose gates leak 35 uA a
+nF at tt, the reference and every bias line. A pmos switch opens the
+follower's gate filter from vdd, and an nmos holds the follower's gate at
+vss. Only the logic buffers of power_down and gain_low stay on vdd, at their
+leakage. When power_down falls, the header's gate falls through 400 kohm
+over about 1 us, so that the 1.9 nF behind it charge at a few mA above the
+operating current, and the reference starts again as vddi rises, its
+start-up leg armed (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - power_down
+     - State
+     - Circuit
+   * - low
+     - on
+     - header on, 2.1 ohm at tt and 2.9 ohm at ss_hot
+   * - high
+     - off
+     - header off; follower's gate at vss; vbg's filter open from vdd
+
+The table below gives the power-down figures at every corner. Standby is
+the current into PAIL's vdd pin, without the bench's logic buffers, as the
+mean over the last 2 us of a 20 us supply ramp from 0 V and a 10 us hold
+with power_down high; its peak is the largest 1 us mean from the start of
+the ramp, which shows that PAIL stays off through it (standby bench). The
+wake-up time runs from the fall of power_down at the pin until the gain of
+a -40 dBm, 400 MHz tone stays within 1 dB of its settled value, taken from
+a second burst of the tone 18.5 us after the edge, and includes the 10 ns
+DFT window. The droop is the die's vdd after the edge against its mean over
+the microsecond before, with the logic idle, through the bench's 1 nH and
+0.1 ohm bond wire. The current 20 us after the edge is set against a cold
+start from the same supply ramp with power_down low (powerdown bench).
+Standby comes from ``signoff run signoff/pail.toml``; the wake-up figures
+from ``signoff sim signoff/pail.toml powerdown`` of the same design, whose
+deck also reads the start-up leg's current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Standby current
+     - 0.0353 uA
+     - 0.23 nA
+     - 0.0502 uA
+     - 0.0406 uA
+   * - Standby, largest 1 us mean through the ramp
+     - 0.284 uA
+     - 0.0666 uA
+     - 0.352 uA
+     - 0.277 uA
+   * - Wake-up to within 1 dB
+     - 0.54 us
+     - 1.32 us
+     - 0.91 us
+     - 1.77 us
+   * - Droop of the die vdd
+     - 1.15 mV
+     - 0.74 mV
+     - 0.80 mV
+     - 1.77 mV
+   * - Current 20 us after the edge
+     - 9.492 mA
+     - 6.842 mA
+     - 7.576 mA
+     - 12.091 mA
+   * - Cold start at the same time
+     - 9.492 mA
+     - 6.842 mA
+     - 7.576 mA
+     - 12.091 mA
+   * - Difference
+     - 0.0033%
+     - 0.0069%
+     - 0.0022%
+     - 0.0029%
+   * - Start-up leg's current, largest after the edge
+     - 0.26 nA
+     - 0.0027 nA
+     - 0.6 nA
+     - 0.14 nA
+
+The start-up leg stays below 3 nA through every wake-up: the reference
+starts from vddi's rise under the header before the leg's gate rises.
+The leg is armed at every wake-up all the same. In power-down vddi,
+ref_gate_n and startup_gate fall to within 10 mV of vss, the state that the
+startup bench starts from on its supply ramp, and its zero-current case, at
+full supply, is started by the leg alone (the planted fault startup_gate,
+which disables the leg, fails there at ss_cold).
+
+At ff, 85 C and 1.32 V, outside the locked corners, standby is 3.12 uA
+(``signoff sim sweeps/crossings.toml standby --corner ff_hot_low_bcs --at
+vdd=1.32``), against 331 uA that the 1 nF core bypass alone would leak
+there. The crossings' standby row is in doc/crossings.rst.
 
 7. Model and its agreement
 --------------------------
@@ -418,29 +604,29 @@ signoff/pail.toml``.
      - Transistors, 900 MHz
      - nf_error_db
    * - tt
-     - 2.439 dB
-     - 2.428 dB
-     - 2.610 dB
-     - 2.580 dB
+     - 2.425 dB
+     - 2.414 dB
+     - 2.594 dB
+     - 2.564 dB
      - 0.030 dB
    * - ss_cold
-     - 2.403 dB
-     - 2.392 dB
-     - 2.615 dB
-     - 2.583 dB
+     - 2.398 dB
+     - 2.388 dB
+     - 2.609 dB
+     - 2.577 dB
      - 0.032 dB
    * - ss_hot
-     - 3.261 dB
-     - 3.249 dB
-     - 3.539 dB
-     - 3.502 dB
+     - 3.251 dB
+     - 3.238 dB
+     - 3.527 dB
+     - 3.490 dB
      - 0.037 dB
    * - ff_cold
-     - 1.863 dB
-     - 1.854 dB
-     - 1.967 dB
-     - 1.942 dB
-     - 0.025 dB
+     - 1.849 dB
+     - 1.841 dB
+     - 1.951 dB
+     - 1.926 dB
+     - 0.024 dB
 
 The model's noise figure over the band, against the transistors' (model
 bench):
@@ -474,33 +660,33 @@ whole against the transistor two-tone.
      - Combiner, low gain
      - Follower, low gain
    * - tt
-     - -3.07 dBm
+     - -3.09 dBm
      - -12.31 dBm
-     - -14.89 dBm
-     - -4.64 dBm
-     - -4.77 dBm
-     - 0.83 dBm
+     - -15.21 dBm
+     - -4.40 dBm
+     - -4.31 dBm
+     - 0.51 dBm
    * - ss_cold
-     - -3.59 dBm
-     - -8.75 dBm
-     - -13.32 dBm
-     - -5.16 dBm
-     - -10.44 dBm
-     - 1.07 dBm
+     - -3.32 dBm
+     - -8.59 dBm
+     - -13.44 dBm
+     - -4.85 dBm
+     - -10.34 dBm
+     - 0.95 dBm
    * - ss_hot
-     - -3.90 dBm
-     - -11.38 dBm
-     - -13.41 dBm
-     - -6.01 dBm
-     - -4.65 dBm
-     - 0.94 dBm
+     - -3.83 dBm
+     - -11.36 dBm
+     - -13.60 dBm
+     - -5.84 dBm
+     - -4.45 dBm
+     - 0.75 dBm
    * - ff_cold
-     - -4.15 dBm
-     - -13.61 dBm
-     - -15.62 dBm
-     - -4.21 dBm
-     - -5.40 dBm
-     - 0.77 dBm
+     - -4.33 dBm
+     - -13.66 dBm
+     - -16.23 dBm
+     - -3.96 dBm
+     - -4.55 dBm
+     - 0.17 dBm
 
 In the high-gain mode the follower and the combiner limit together. The
 model took its intercepts from DC sweeps before, which read 2 dB above the
@@ -509,7 +695,9 @@ trades of gain, current and linearity are in notes 8 and 15.
 
 The planted fault reference_width (section 9) moves the model as the table
 below shows, from the model bench of signoff/pail.toml run with the patch
-applied to a copy (``signoff sim``), in the high-gain mode.
+applied to a copy (``signoff sim``) of the design before the power-down
+(commit 3dda9ac), in the high-gain mode. That run was not repeated on this
+design.
 
 .. list-table::
    :header-rows: 1
@@ -585,10 +773,10 @@ density`` and ``signoff run`` on every configuration in signoff/. The last such 
      - What it judges
    * - signoff/pail.toml
      - SIGNOFF PASS
-     - the specification's rows, project rows in both modes and four planted faults, on the extracted core
+     - the specification's rows, project rows in both modes, in power-down and on the clock products, and five planted faults, on the extracted core
    * - signoff/pail_rc.toml
      - SIGNOFF PASS
-     - S21, S11, NF and supply rejection with the margins, and the low-gain S11 and NF, on the core extracted with resistance
+     - S21, S11, NF and supply rejection with the margins, S11 and NF over ten mismatch samples at tt and ss_hot, and the low-gain S11 and NF, on the core extracted with resistance
    * - signoff/pail_input.toml
      - SIGNOFF PASS
      - DRC, LVS, LEF, the input stage's gain with wiring resistance and a layout fault
@@ -620,6 +808,9 @@ copy. Each is caught as listed below.
    * - gain_polarity
      - gain-step switch's gate resistor fed from the buffer's first inverter
      - s21 (the default mode becomes the low-gain one)
+   * - vbg_switch
+     - the follower's gate filter fed from vdd without its power-down switch
+     - standby_typical (15.2 uA at tt, through the filter and the gate's pull-down)
    * - layout_finger
      - one pmos unit of inverter 2 left out of the layout
      - LVS of pail_input
@@ -629,13 +820,16 @@ The reference_width fault also leaves S21 at 11.68 dB at ss_hot, below the
 figures come from ``signoff sim`` of the sparam and noise benches on a copy
 with the patch applied.
 
-signoff/pending holds four open items. The stretch row iip3 is unmet: the
-model's IIP3 at 900 MHz is at worst -17.85 dBm (ff_cold) against -10 dBm,
+signoff/pending holds six open items. The stretch row iip3 is unmet: the
+model's IIP3 at 900 MHz is at worst -18.27 dBm (ff_cold) against -10 dBm,
 after four recorded attempts. The stretch row iip3_low_stretch is unmet at
-ss_cold alone (-10.76 dBm against -10 dBm). At that corner the model's
-low-gain IIP3 reads 2.5 dB below the transistor two-tone (section 6). The
-gain step and the sink reference have not had the design review that the
-specification asks for architecture changes. The transistor two-tone of
+ss_cold alone (-10.63 dBm against -10 dBm). At that corner the model's
+low-gain IIP3 reads 2.4 dB below the transistor two-tone (section 6). The
+gain step, the sink reference and the power-down header have not had the
+design review that the specification asks for architecture changes. The
+drawn core's layout repairs R24 to R27 of the review table wait for the
+drawing of the driver and the bias block, which are still schematics, and
+the bypass capacitors are not yet a cell of their own. The transistor two-tone of
 ``make linearity``, the crossings of ``make crossings`` and the Touchstone
 files of ``make views`` (build/views/, S-parameters and the 50 ohm noise
 figure of each corner and mode, transistors and model, no noise parameters)

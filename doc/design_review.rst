@@ -293,3 +293,75 @@ the model.
      - low
      - The port is named vbc in the netlist and in the layout.
      - lvs of pail_combiner.
+
+4. Review of the supply and the drawn core's abstracts
+------------------------------------------------------
+
+A later review, on copies of the design with the gain step, ran the clock
+aggressor with wiring resistance, the kit's full KLayout decks on the drawn
+core and a reading of its LEF abstracts. It gives the findings R24 to R29.
+R28 and R29 are closed with the power-down mode, which rebuilt the core's
+supply. R24 to R27 are repairs of the drawn core and its abstracts, left to
+the drawing of the driver and the bias block, and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - In pail_input's LEF abstract the supply pins are 4 x 2 um labels
+       under the Metal5 and TopMetal1 obstructions, so a router cannot reach
+       them, and the whole cell's 5.0 mA at ff_cold enters one 2 um pin
+       edge, 1.25 times the Metal5 limit.
+     - serious
+     - Open: each supply pin the whole strap it sits on, obstructions cut
+       back from every pin and the layer above it, and a project test of
+       every LEF abstract, with the pin entry in the current-density table.
+     - Not yet built.
+   * - R25
+     - Every matched row of the input stage ends on inverter 1, behind one
+       dummy finger.
+     - moderate
+     - Open: two dummies at each row end, or an order that gives each
+       inverter one end, stated in the layout document.
+     - Not yet built.
+   * - R26
+     - The Metal3 drain tracks beside the risers carry 0.88 of their
+       current limit at ff_cold.
+     - low
+     - Open: wider tracks or split risers, so that no DC path exceeds 0.75
+       of its limit at ff_cold. With the rebuilt rails vddi sits 17 mV
+       higher at ff_cold, and the ratio is 0.895.
+     - Not yet built.
+   * - R27
+     - The MIM bottom plates on g1, g2 and gp face the substrate without a
+       shield, and Rz is 0.75 square of rppd, set by its contact heads.
+     - low
+     - Open: a Metal1 or Metal2 shield on vddi under those plates, counted
+       in the load budgets, and Rz drawn as two squares or more with
+       dummies.
+     - Not yet built.
+   * - R28
+     - The 48 MHz clock's harmonics reach the input at -95 to -100 dBm in
+       863 to 870 and 902 to 928 MHz, about 20 dB above a 200 kHz
+       channel's noise floor; the follower's drain on the raw vdd is the
+       main path.
+     - serious
+     - The follower's drain moves to vddf, a rail of its own (40 ohm and
+       100 pF) behind the power-down header, and vddi gains a second
+       section: the header into 780 pF, then 12.7 ohm into 1 nF. The clock
+       products fall to -120 dBm or below (failure note 16).
+     - spur_868, spur_915 and their stretch rows in pail at every corner;
+       psrr_inband_rc (at least 40 dB) in pail_rc.
+   * - R29
+     - With wiring resistance, S11 at ss_hot holds 0.1 dB of margin in the
+       worst of ten mismatch samples.
+     - moderate
+     - pail_rc holds the S11 and NF margin rows over ten mismatch samples
+       at tt and ss_hot, and the supply changes were judged there first.
+     - s11_margin_mismatch_rc and nf_margin_mismatch_rc in pail_rc.

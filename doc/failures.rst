@@ -312,3 +312,71 @@ Transistors   -16.95 dBm    -15.24 dBm    -15.86 dBm    -17.80 dBm
 The row is still missed by 7.8 dB at ff_cold, where the combiner and the
 follower limit together, for the reasons of note 8. It stays open in
 signoff/pending with its figure.
+
+16. Clock harmonics through the follower's drain and the rail resonance
+-----------------------------------------------------------------------
+
+With the logic's 48 MHz clock on the shared rail, the harmonics at 864 and
+912 MHz reached the input at -93.7 to -100.9 dBm over the corners (aggressor
+bench of ``signoff run signoff/pail.toml``), and the least in-band supply
+rejection with wiring resistance was 32.4 dB at ss_hot, at 300 MHz. Runs of
+the psrr bench at ss_hot with wiring resistance, each with one path fed from
+an ideal clean source, split the supply gain from the pin to rfout:
+
+======================================== ========= ========= =========
+Supply gain at ss_hot, with resistance    300 MHz   400 MHz   912 MHz
+======================================== ========= ========= =========
+As built                                   -15.9 dB  -18.4 dB  -35.1 dB
+Follower's drain clean                     -18.0 dB  -21.9 dB  -45.7 dB
+vddi clean                                 -25.8 dB  -25.4 dB  -37.4 dB
+======================================== ========= ========= =========
+
+Two causes: the follower's drain on the raw vdd, which passes the ripple
+through the follower's output conductance, and the bond wire's resonance
+with the die's decoupling near 290 MHz, which the single 18 ohm, 1 nF section
+of vddi passed. The fix has two parts. The follower's drain moved to vddf,
+a rail of its own behind 40 ohm and 100 pF. The power-down header took over
+part of Riso and feeds 780 pF (the damped bypass, now behind the header,
+which damps it), then 12.7 ohm into the 1 nF core bypass. A header of
+2000 um with 390 pF left the in-band rejection at 36.5 dB at ss_hot; halving
+the header's width and doubling the capacitor gave 46.8 dB, with vddi at
+ss_hot within 5 mV of where it was. The table below gives the figures
+before (the committed design) and after, from ``signoff run
+signoff/pail_rc.toml`` and the aggressor bench.
+
+================================ ============= ============= ============= =============
+Figure                           tt            ss_cold       ss_hot        ff_cold
+================================ ============= ============= ============= =============
+863 to 870 MHz, before           -95.0 dBm     -95.2 dBm     -93.7 dBm     -96.2 dBm
+863 to 870 MHz, after            -120.4 dBm    -121.8 dBm    -121.5 dBm    -119.6 dBm
+902 to 928 MHz, before           -99.1 dBm     -98.6 dBm     -97.0 dBm     -100.9 dBm
+902 to 928 MHz, after            -125.3 dBm    -126.1 dBm    -125.9 dBm    -125.0 dBm
+In-band rejection, rc, before    34.0 dB       33.3 dB       32.4 dB       35.4 dB
+In-band rejection, rc, after     46.6 dB       46.8 dB       46.8 dB       46.8 dB
+================================ ============= ============= ============= =============
+
+The clock products are referred to the input, from the aggressor bench on
+the extracted core (capacitance only). With wiring resistance, S11 at
+ss_hot reads -10.33 dB (-10.28 dB before) and -10.18 dB in the worst of ten
+mismatch samples (-10.20 dB before); NF reads 3.69 dB (3.70 dB) and
+3.72 dB in the worst sample (3.77 dB). The follower's drain now sits 132 mV
+below the die's vdd at tt, which costs 0.4 dB of the model's IIP3 at
+ff_cold (-18.27 against -17.85 dBm) and no row.
+
+17. Wake-up slowed by vbp tied to vddi
+--------------------------------------
+
+In the first power-down circuit, the tone's gain at ss_cold was still
+rising 0.5 dB a microsecond 6 us after power_down fell (powerdown bench).
+The bench's first form took the settled gain from the last 300 ns of the
+wake-up burst itself and read 4.4 us, because that tail was not settled; it
+now takes the settled gain from a second burst 18.5 us after the edge. vbp and
+vbc were held by MIM plates to vddi, so that they followed the rail. At a
+wake-up vddi rises by a volt in a few hundred nanoseconds, and vbp followed
+it to 0.79 V against its 0.36 V, before the reference had started. The
+input pmos gates g1 and g2 follow vbp through 100 kohm against 4 pF, which
+the inverter's gain multiplies, so they took several microseconds to come
+back. The plates now go to vss: the supply rejection moved by less than
+0.05 dB in band, because at RF the gates follow x through their coupling
+capacitors, not vbp. With the header's ramp resistor doubled to 400 kohm,
+vddi rises over about 1 us, and the wake-up at ss_cold fell to 1.32 us.

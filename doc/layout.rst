@@ -179,7 +179,7 @@ devices whose current it carries and its share of that current.
 ``make density`` runs the operating-point bench at the four corners, reads
 each window's metal width or cut count from the GDS, and fails if any path
 exceeds its limit at any corner. The currents are the schematic's drain
-currents, and the highest ratio is 0.88 at ff_cold, on the Metal3 drain
+currents, and the highest ratio is 0.895 at ff_cold, on the Metal3 drain
 tracks beside the y2 riser.
 
 .. include:: current_density.rst
@@ -318,26 +318,26 @@ each configuration at each corner).
      - S11, c / rc (dB)
      - S21, c / rc (dB)
    * - tt
-     - 2.63 / 2.74
-     - -12.76 / -12.55
-     - 20.19 / 19.94
+     - 2.62 / 2.73
+     - -12.80 / -12.60
+     - 20.23 / 19.98
    * - ss_cold
-     - 2.65 / 2.74
-     - -11.47 / -11.22
-     - 18.52 / 18.30
+     - 2.64 / 2.73
+     - -11.50 / -11.25
+     - 18.50 / 18.29
    * - ss_hot
-     - 3.59 / 3.70
-     - -10.50 / -10.28
-     - 16.72 / 16.50
+     - 3.57 / 3.69
+     - -10.54 / -10.33
+     - 16.72 / 16.51
    * - ff_cold
-     - 1.98 / 2.08
-     - -12.48 / -12.96
-     - 22.89 / 22.62
+     - 1.96 / 2.06
+     - -12.36 / -12.83
+     - 22.94 / 22.66
 
 The wiring resistance costs at most 0.11 dB of NF and 0.25 dB of S11, and
 S11 is nearest the project's -10 dB margin at ss_hot. These figures come
 from ``signoff run`` of signoff/pail.toml and signoff/pail_rc.toml with the
-gain step in place, in the high-gain mode.
+power-down header and the rebuilt rails in place, in the high-gain mode.
 
 7. Sign-off
 -----------
@@ -373,17 +373,17 @@ both with the verdict SIGNOFF PASS.
      - gain at least 15.5
      - gain at least 7.2
    * - tt (dB)
-     - 18.33
-     - 9.12
+     - 18.41
+     - 9.17
    * - ss_hot (dB)
-     - 16.91
-     - 7.33
+     - 16.98
+     - 7.35
    * - ff_cold (dB)
-     - 19.46
-     - 10.69
+     - 19.54
+     - 10.76
 
 The driver as the combiner's load carries the gain step's switch, whose
-off-state capacitance on z leaves the combiner's row 0.13 dB above its limit
+off-state capacitance on z leaves the combiner's row 0.15 dB above its limit
 at ss_hot.
 
 The planted fault ``layout_finger`` leaves one two-finger unit of XMP2 out of

@@ -61,28 +61,28 @@ schematics. The table below gives the IIP3 per tone of the extracted core.
      - ss_hot
      - ff_cold
    * - High gain, 895 and 905 MHz (dBm)
-     - -16.95
-     - -15.24
-     - -15.86
-     - -17.80
+     - -17.13
+     - -15.26
+     - -15.95
+     - -18.17
    * - High gain, 395 and 405 MHz (dBm)
-     - -20.90
-     - -19.91
-     - -20.50
-     - -21.12
+     - -21.05
+     - -19.92
+     - -20.55
+     - -21.46
    * - Low gain, 895 and 905 MHz (dBm)
-     - -7.56
-     - -8.25
-     - -7.46
-     - -7.97
+     - -7.42
+     - -8.28
+     - -7.39
+     - -7.82
    * - Low gain, 395 and 405 MHz (dBm)
-     - -9.01
-     - -9.68
+     - -8.98
      - -9.75
-     - -9.17
+     - -9.73
+     - -9.14
 
 The stretch row iip3_transistors (at least -10 dBm at 900 MHz) is missed by
-5.2 to 7.8 dB. The low-gain row iip3_low_transistors (at least -12 dBm) is
+5.3 to 8.2 dB. The low-gain row iip3_low_transistors (at least -12 dBm) is
 met at every corner. Both are stretch rows there and gate nothing.
 
 3. Model
@@ -104,35 +104,35 @@ two-tone, both from the extracted core.
      - Low gain, two-tone
      - Difference
    * - tt
-     - -16.90 dBm
-     - -16.95 dBm
-     - 0.05 dB
-     - -8.22 dBm
-     - -7.56 dBm
-     - -0.66 dB
+     - -17.11 dBm
+     - -17.13 dBm
+     - 0.02 dB
+     - -7.28 dBm
+     - -7.42 dBm
+     - 0.14 dB
    * - ss_cold
-     - -14.60 dBm
-     - -15.24 dBm
-     - 0.64 dB
-     - -10.76 dBm
-     - -8.25 dBm
-     - -2.51 dB
+     - -14.66 dBm
+     - -15.26 dBm
+     - 0.60 dB
+     - -10.63 dBm
+     - -8.28 dBm
+     - -2.35 dB
    * - ss_hot
-     - -15.71 dBm
-     - -15.86 dBm
-     - 0.15 dB
-     - -8.18 dBm
-     - -7.46 dBm
-     - -0.72 dB
+     - -15.81 dBm
+     - -15.95 dBm
+     - 0.14 dB
+     - -7.96 dBm
+     - -7.39 dBm
+     - -0.57 dB
    * - ff_cold
-     - -17.85 dBm
-     - -17.80 dBm
-     - -0.05 dB
-     - -8.37 dBm
-     - -7.97 dBm
-     - -0.40 dB
+     - -18.27 dBm
+     - -18.17 dBm
+     - -0.09 dB
+     - -7.96 dBm
+     - -7.82 dBm
+     - -0.13 dB
 
 The two agree within 1 dB at every corner and mode but one: the low-gain
-mode at ss_cold, where the model is 2.5 dB pessimistic. Its cause, the 10 MHz
+mode at ss_cold, where the model is 2.4 dB pessimistic. Its cause, the 10 MHz
 product that each stage hands to the next and that the stage runs leave
 out, is in doc/failures.rst (note 14). The miss is open in signoff/pending.

@@ -31,38 +31,40 @@ run.
      - 0.298
      - 0.293
    * - xin.xmp1, xin.xmp2
-     - 0.347
-     - 0.301
-     - 0.224
-     - 0.463
-   * - xcomb.xmn
-     - 0.316
-     - 0.364
+     - 0.355
      - 0.302
-     - 0.322
+     - 0.228
+     - 0.477
+   * - xcomb.xmn
+     - 0.317
+     - 0.364
+     - 0.303
+     - 0.324
    * - xcomb.xmp
-     - 0.366
-     - 0.331
-     - 0.256
-     - 0.469
+     - 0.374
+     - 0.333
+     - 0.259
+     - 0.482
    * - xdrv.xmfol
-     - 0.408
-     - 0.475
-     - 0.402
-     - 0.404
+     - 0.258
+     - 0.322
+     - 0.266
+     - 0.238
    * - xdrv.xmsink
-     - 0.351
-     - 0.212
-     - 0.208
-     - 0.492
+     - 0.344
+     - 0.206
+     - 0.201
+     - 0.483
 
-At the crossings (``make crossings``) the least margin is 0.171 V, at ss_hot
+At the crossings (``make crossings``) the least margin is 0.164 V, at ss_hot
 with bcs passives.
 
 2. DC levels and currents
 -------------------------
 
-The levels below come from the same run, in the high-gain mode. z sits at
+The levels below come from the same run, in the high-gain mode. vddh is the
+rail behind the power-down header, vddf the follower's own rail behind
+40 ohm and vddi the core's behind 12.7 ohm. z sits at
 the replica inverter's level, and the output one follower Vgs below the
 filtered supply. The driver current is the sink's threshold-referenced
 current, which holds at ss_cold within 5% of tt. The
@@ -77,36 +79,46 @@ by the row combiner_balance.
      - ss_cold
      - ss_hot
      - ff_cold
+   * - vddh, behind the header (V)
+     - 1.179
+     - 1.061
+     - 1.057
+     - 1.301
+   * - vddf, the follower's drain (V)
+     - 1.047
+     - 0.925
+     - 0.941
+     - 1.150
    * - vddi (V)
-     - 1.091
-     - 1.008
-     - 0.985
-     - 1.191
+     - 1.101
+     - 1.011
+     - 0.990
+     - 1.208
    * - z (V)
-     - 0.513
-     - 0.514
-     - 0.511
-     - 0.513
+     - 0.515
+     - 0.515
+     - 0.512
+     - 0.516
    * - out (V)
-     - 0.567
-     - 0.404
-     - 0.447
-     - 0.692
+     - 0.560
+     - 0.398
+     - 0.440
+     - 0.684
    * - input inverter current (mA)
-     - 1.95
-     - 1.18
-     - 1.56
-     - 2.49
+     - 1.98
+     - 1.19
+     - 1.57
+     - 2.54
    * - combiner current (mA)
-     - 1.18
+     - 1.20
      - 0.71
      - 0.94
-     - 1.51
+     - 1.54
    * - driver current (mA)
      - 3.33
-     - 3.19
-     - 2.74
-     - 4.04
+     - 3.18
+     - 2.73
+     - 4.05
    * - combiner gm ratio
      - 1.00
      - 1.04

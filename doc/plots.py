@@ -17,8 +17,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 from PIL import Image
 
-from measure.benches import (BAND_HIGH, BAND_LOW, MHZ, MODE_TONE, MODE_WINDOW, NS, US, noise_figure_db,
-                             start_time, windowed_gain)
+from measure.benches import (BAND_HIGH, BAND_LOW, MHZ, MODE_TONE, MODE_WINDOW, NS, US, WAKE_BURST,
+                             WAKE_TONE, WAKE_WINDOW, level_edges, noise_figure_db, start_time, windowed_gain)
 from measure.files import MeasureError, read_assignments, read_wrdata
 from measure.signals import band, covered, db20, resample
 from model import params as parameter_file
@@ -154,9 +154,9 @@ def psrr_plot(layout):
 
     # limits, 20 to 200 MHz and in band
     axis.hlines(20, 20, 200, color="k", linewidth=1.2, label="limits")
-    axis.hlines(30, 300, 1000, color="k", linewidth=1.2)
+    axis.hlines(40, 300, 1000, color="k", linewidth=1.2)
     axis.axvspan(300, 1000, color="0.9")
-    axis.set(xlim=(10, 1200), ylim=(0, 70), xlabel="frequency (MHz)",
+    axis.set(xlim=(10, 1200), ylim=(0, 90), xlabel="frequency (MHz)",
              ylabel="in-band S21 less supply gain (dB)",
              title="Supply rejection, extracted core, signoff run")
     axis.grid(True, which="both", linewidth=0.3)
@@ -190,6 +190,35 @@ def startup_plot(layout):
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8, loc="upper left")
     save(figure, "startup.png")
+
+
+def wake_plot(layout):
+    figure, (current_axis, gain_axis) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    for corner, folder in runs(layout, "powerdown").items():
+        table = read_wrdata(folder / "powerdown_wake.txt", "time")
+        time = table.scale
+        falls = [edge for direction, edge in level_edges(time, table.real("v(power_down)"),
+                                                          f"{table.path} v(power_down)")
+                 if direction == "fall"]
+        if len(falls) != 1:
+            raise MeasureError(f"{table.path}: v(power_down) falls {len(falls)} times, once is expected")
+        edge = falls[0]
+        start, stop = covered(time, edge - 0.5 * US, edge + WAKE_BURST, f"{table.path} wake-up")
+        shown = (time >= start) & (time <= stop)
+        lines = current_axis.plot((time[shown] - edge) / US, table.real("i_pail")[shown] * 1e3, label=corner)
+        burst = (time >= edge) & (time <= stop)
+        ends, gain = windowed_gain(time[burst], table.real("v(src)")[burst], table.real("v(rfout)")[burst],
+                                   WAKE_TONE, WAKE_WINDOW, f"{table.path} wake-up burst")
+        gain_axis.plot((ends - edge) / US, gain, color=lines[0].get_color(), label=corner)
+    current_axis.set(ylabel="current into vdd (mA)",
+                     title="Wake-up after power_down falls at 0, extracted core, signoff run")
+    gain_axis.axvline(5, color="k", linewidth=1.2, label="limit")
+    gain_axis.set(xlim=(-0.5, WAKE_BURST / US), ylim=(0, 30), xlabel="time from the fall of power_down (us)",
+                  ylabel="gain of a 400 MHz tone (dB)")
+    for axis in (current_axis, gain_axis):
+        axis.grid(True, linewidth=0.3)
+    gain_axis.legend(fontsize=8, loc="lower right")
+    save(figure, "wake.png")
 
 
 def aggressor_plot(layout):
@@ -248,8 +277,8 @@ def model_plot(layout):
     save(figure, "model.png")
 
 
-PLOTS = [sparam_plot, noise_plot, gain_step_plot, mode_plot, psrr_plot, startup_plot, aggressor_plot,
-         model_plot]
+PLOTS = [sparam_plot, noise_plot, gain_step_plot, mode_plot, psrr_plot, startup_plot, wake_plot,
+         aggressor_plot, model_plot]
 
 
 if __name__ == "__main__":

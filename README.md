@@ -12,7 +12,11 @@ the two outputs, a source follower drives the 50 ohm output, and a
 constant-gm bias block feeds every current and filters the core's rail. A
 pin gain_low switches a shunt onto z, which takes the gain down by 14 dB or
 more after the noise-canceling sum, so the input match and the cancellation
-stay as they are.
+stay as they are. A pin power_down cuts every rail behind a header, which
+leaves at most 0.05 uA on the supply at tt, and wakes PAIL within 2 us; the
+core and the follower sit behind two filter sections each, which keep the
+logic's clock products in 863 to 928 MHz below -119.6 dBm referred to the
+input, under the -118 dBm noise floor of a 200 kHz channel.
 
 ## 1. Block diagram
 
@@ -23,7 +27,9 @@ rfin --Cin--> x --[inverter 1, Rf1]--> y1 --+                     |
               x --[inverter 2, Rf2]--> y2 --+                     |    |                       |
               +---------------------------------------------------+   [gain step to vzr,      1 kohm to vss
                                                                         gain_low high]
-vdd (die) --[bias: Riso 18 ohm, C_core 1 nF, damped bypass]-- vddi ; bias lines vbp, vbc, vzr, vbg, vbs
+vdd (die) --[header, power_down]-- vddh (780 pF) --+-- 12.7 ohm -- vddi (1 nF): core and bias
+                                                   +-- 40 ohm ---- vddf (100 pF): follower's drain
+bias lines vbp, vbc, vzr, vbg, vbs
 ```
 
 The blocks are hand-written SPICE subcircuits in netlist/, one a file, with
@@ -33,18 +39,22 @@ layout; the driver and the bias block are schematics.
 
 | Block | File | Ports |
 |---|---|---|
-| Top level | pail.sp | rfin rfout vdd vss gain_low |
+| Top level | pail.sp | rfin rfout vdd vss gain_low power_down |
 | Input stage | pail_input.sp | x y1 y2 vbp vddi vss |
 | Combining stage | pail_combiner.sp | y1 y2 z vbc vzr vddi vss |
-| Output driver and gain step | pail_driver.sp | z out vbg vbs vzr gain_low vdd vss |
-| Bias block | pail_bias.sp | vbp vbc vzr vbg vbs vddi vdd vss |
+| Output driver and gain step | pail_driver.sp | z out vbg vbs vzr gain_low power_down vddf vdd vss |
+| Bias block, rails and power-down header | pail_bias.sp | vbp vbc vzr vbg vbs vddi vddf power_down vdd vss |
 
 The combiner's pmos bias pin vbc is fed from the bias block's line of the
 same name, a diode of its own that runs the combiner pmos at lower overdrive
 than the inverters' pmos, so that the combiner's two gm agree within 5%.
 The follower's sink takes a threshold-referenced current, a Vgs across an
 rppd, so that it rises where the constant-gm current falls: 3.33 mA at tt and
-3.19 mA at ss_cold (op bench of `signoff run signoff/pail_schematic.toml`).
+3.18 mA at ss_cold (op bench of `signoff run signoff/pail_schematic.toml`).
+The bias block also holds the power-down header, which feeds every rail, and
+the rails' filters: the core's rail has two sections (the header's channel
+into 780 pF, then 12.7 ohm into 1 nF), and the follower's drain a rail of
+its own behind 40 ohm and 100 pF.
 
 ## 2. Results
 
@@ -67,48 +77,61 @@ schematics, because they read device names.
 
 | Row | Limit | Extracted core | With wiring resistance | Corner |
 |---|---|---|---|---|
-| S21, 300 MHz to 1 GHz | at least 12 dB | 16.72 dB | 16.50 dB | ss_hot |
-| S11, 300 MHz to 1 GHz | at most -9 dB (project row -10 dB) | -10.50 dB | -10.28 dB | ss_hot |
-| NF, 300 MHz to 1 GHz, 290 K source | at most 4.0 dB (project row 3.8 dB) | 3.59 dB | 3.70 dB | ss_hot |
-| NF at tt | at most 3.5 dB | 2.63 dB | 2.74 dB | tt |
-| Supply rejection, 20 to 200 MHz | at least 20 dB | 29.59 dB | 29.30 dB | ss_hot |
-| Supply rejection, 300 MHz to 1 GHz (project row) | at least 30 dB | 32.67 dB | | ss_hot |
-| Stability factor mu, 10 MHz to 10 GHz | above 1 (project row 1.02) | 1.103 | | ss_cold |
-| Ringing 20 to 40 ns after a 1 ns pulse | at most -20 dB | -55.4 dB | | ss_hot |
-| Start-up, 20 us ramp and zero-current state | at most 30 us | 17.8 us | | ss_cold |
-| Power at 1.2 V | at most 12 mW | 11.27 mW | | tt |
+| S21, 300 MHz to 1 GHz | at least 12 dB | 16.72 dB | 16.51 dB | ss_hot |
+| S11, 300 MHz to 1 GHz | at most -9 dB (project row -10 dB) | -10.55 dB | -10.33 dB | ss_hot |
+| NF, 300 MHz to 1 GHz, 290 K source | at most 4.0 dB (project row 3.8 dB) | 3.57 dB | 3.69 dB | ss_hot |
+| NF at tt | at most 3.5 dB | 2.62 dB | 2.73 dB | tt |
+| Supply rejection, 20 to 200 MHz | at least 20 dB | 30.10 dB | 29.80 dB | ss_hot |
+| Supply rejection, 300 MHz to 1 GHz (project rows) | at least 40 dB | 46.88 dB | 46.61 dB | tt |
+| Clock products, 863 to 870 MHz, referred to the input (project row; -110 dBm stretch) | at most -105 dBm | -119.6 dBm | | ff_cold |
+| Clock products, 902 to 928 MHz, referred to the input (project row; -110 dBm stretch) | at most -105 dBm | -125.0 dBm | | ff_cold |
+| Stability factor mu, 10 MHz to 10 GHz | above 1 (project row 1.02) | 1.099 | | ss_cold |
+| Ringing 20 to 40 ns after a 1 ns pulse | at most -20 dB | -54.6 dB | | ss_hot |
+| Start-up, 20 us ramp and zero-current state | at most 30 us | 17.2 us | | ss_cold |
+| Power at 1.2 V | at most 12 mW | 11.39 mW | | tt |
 | Gain error, logic toggling | at most 1 dB | 0.10 dB | | ff_cold |
 | Transient gain, logic toggling | at least 12 dB | 21.75 dB | | ss_hot |
-| S21, mismatch samples | at least 12 dB | 19.91 dB | | tt sample 6 |
-| NF, mismatch samples | at most 4.0 dB | 2.70 dB | | tt sample 7 |
+| S21, mismatch samples | at least 12 dB | 19.85 dB | | tt sample 10 |
+| NF, mismatch samples | at most 4.0 dB | 2.65 dB | | tt sample 9 |
+| S11, mismatch samples with wiring resistance (project row) | at most -10 dB | | -10.18 dB | ss_hot sample 9 |
+| NF, mismatch samples with wiring resistance (project row) | at most 3.8 dB | | 3.72 dB | ss_hot sample 1 |
 | Model NF against the transistors, 400 and 900 MHz | at most 0.5 dB | 0.037 dB | | ss_hot |
-| IIP3 at 900 MHz, model (stretch, open) | at least -10 dBm | -17.85 dBm | | ff_cold |
-| Gain step, high-gain S21 less low-gain S21 (project row) | at least 12 dB | 13.86 dB | | ss_hot |
-| S11, low gain (project rows) | at most -9 dB and -10 dB | -11.42 dB | -11.74 dB | ff_cold, ss_hot |
-| NF, low gain (project row) | at most 8 dB | 5.21 dB | 5.38 dB | ss_hot |
-| mu, low gain (project row) | at least 1.02 | 1.103 | | ss_cold |
-| IIP3 at 900 MHz, low gain, model (project row; -10 dBm stretch, open) | at least -12 dBm | -10.76 dBm | | ss_cold |
-| Model NF against the transistors, low gain (project row) | at most 0.5 dB | 0.053 dB | | tt |
-| Gain settled within 0.5 dB after a gain_low edge (project row) | at most 1 us | 47.4 ns | | ss_cold |
-| Least Vds - Vdsat of a signal device (project row) | at least 0.15 V | 0.208 V (schematic) | | ss_hot |
+| IIP3 at 900 MHz, model (stretch, open) | at least -10 dBm | -18.27 dBm | | ff_cold |
+| Gain step, high-gain S21 less low-gain S21 (project row) | at least 12 dB | 13.85 dB | | ss_hot |
+| S11, low gain (project rows) | at most -9 dB and -10 dB | -11.33 dB | -11.70 dB | ff_cold |
+| NF, low gain (project row) | at most 8 dB | 5.18 dB | 5.34 dB | ss_hot |
+| mu, low gain (project row) | at least 1.02 | 1.101 | | ss_cold |
+| IIP3 at 900 MHz, low gain, model (project row; -10 dBm stretch, open) | at least -12 dBm | -10.63 dBm | | ss_cold |
+| Model NF against the transistors, low gain (project row) | at most 0.5 dB | 0.051 dB | | tt |
+| Gain settled within 0.5 dB after a gain_low edge (project row) | at most 1 us | 47.3 ns | | ss_cold |
+| Standby current, power_down high (project rows) | at most 1 uA at tt, 10 uA at every corner | 0.035 uA at tt, 0.050 uA | | tt, ss_hot |
+| Standby through a supply ramp from 0 V, largest 1 us mean (project row) | at most 10 uA | 0.35 uA | | ss_hot |
+| Wake-up: 400 MHz tone within 1 dB after power_down falls (project row) | at most 5 us | 1.77 us | | ff_cold |
+| Droop of the die vdd at wake-up, logic idle (project row) | at most 25 mV | 1.77 mV | | ff_cold |
+| Supply current 20 us after wake-up against a cold start (project row) | within 2% | 0.007% | | ss_cold |
+| Least Vds - Vdsat of a signal device (project row) | at least 0.15 V | 0.201 V (schematic) | | ss_hot |
 | Combiner nmos gm over pmos gm (project row) | 0.9 to 1.1 | 0.957 (schematic) | | ss_hot |
-| Gate bias resistors' share of output noise (project row) | at most 2% | 0.33% (schematic) | | ff_cold |
+| Gate bias resistors' share of output noise (project row) | at most 2% | 0.34% (schematic) | | ff_cold |
 
 S11 and NF are the rows nearest their limits at ss_hot. The project rows
 s11_margin (at most -10 dB) and nf_margin (at most 3.8 dB) hold 1 dB and
 0.2 dB of margin on them at every corner, both on the extracted core and
-with wiring resistance. The gain step's switch costs the high-gain mode
+with wiring resistance, where they also hold over ten mismatch samples at
+tt and ss_hot. Before the supply was rebuilt (commit 3dda9ac) the clock
+products read -93.7 dBm (863 to 870 MHz) and -97.0 dBm (902 to 928 MHz) at
+ss_hot, and the in-band supply rejection 32.7 dB, 32.4 dB with wiring
+resistance; the datasheet's section 5 gives every corner before and after. The gain step's switch costs the high-gain mode
 about 1.5 dB of S21 at ss_hot through its off-state capacitance on z. The
-transistor two-tone of `make linearity` reads IIP3 at 900 MHz of -15.24 to
--17.80 dBm in the high-gain mode and -7.46 to -8.25 dBm in the low-gain mode
-(doc/linearity.rst). The datasheet's section 6 gives both modes at every
-corner.
+transistor two-tone of `make linearity` reads IIP3 at 900 MHz of -15.26 to
+-18.17 dBm in the high-gain mode and -7.39 to -8.28 dBm in the low-gain mode
+(doc/linearity.rst). The datasheet's section 6 gives both modes and the
+power-down at every corner.
 
 Each drawn block is also signed off alone, with zero DRC errors, an LVS
 match, its LEF abstract and one row of its own, simulated with its wiring
 resistance (doc/layout.rst). Every path of the drawn core that carries DC
 current lies within the kit's current density limits at every corner, at
-worst 0.88 of the limit (`make density`, doc/current_density.rst). The
+worst 0.895 of the limit (ff_cold) (`make density`, doc/current_density.rst). The
 table below gives each block's figures, from
 `signoff run signoff/pail_input.toml` and
 `signoff run signoff/pail_combiner.toml`. The wiring capacitance is that of
@@ -116,19 +139,20 @@ the capacitance-only extraction simulated by `signoff run signoff/pail.toml`.
 
 | Cell | Area | Wiring capacitance | Row | Worst |
 |---|---|---|---|---|
-| pail_input | 11838 um2 | 289.0 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 16.91 dB, ss_hot |
-| pail_combiner | 5029 um2 | 117.3 fF | gain y1 to z at 900 MHz, at least 7.2 dB | 7.33 dB, ss_hot |
+| pail_input | 11838 um2 | 289.0 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 16.98 dB, ss_hot |
+| pail_combiner | 5029 um2 | 117.3 fF | gain y1 to z at 900 MHz, at least 7.2 dB | 7.35 dB, ss_hot |
 
 The combiner's row is taken with the driver as its load, so the gain step's
-off-state capacitance on z leaves it 0.13 dB above its limit at ss_hot.
+off-state capacitance on z leaves it 0.15 dB above its limit at ss_hot.
 
-Five planted faults are caught by `signoff run`: C_core on vdd instead of
+Six planted faults are caught by `signoff run`: C_core on vdd instead of
 vddi fails the supply rejection row, the start-up pull-up's gate on the
 wrong node fails the start-up row (at ss_cold, from the zero-current state),
 the reference resistor drawn 1 um wide instead of 2 um fails the noise
 figure row at ss_hot and moves the model, the gain-step switch driven from
-the wrong polarity of gain_low fails S21, and one pmos unit of inverter 2
-left out of the layout fails LVS of pail_input. The crossings of the operating range are in doc/crossings.rst.
+the wrong polarity of gain_low fails S21, the follower's gate filter fed
+from vdd without its power-down switch fails the standby row at tt, and one
+pmos unit of inverter 2 left out of the layout fails LVS of pail_input. The crossings of the operating range are in doc/crossings.rst.
 
 The operating points behind the headroom row are in doc/operating_point.rst,
 the layout in doc/layout.rst, the reviews in doc/design_review.rst and the
@@ -146,9 +170,11 @@ Python packages in requirements.txt are installed into build/venv by
 SIGNOFF PASS is signed off. Every configuration ends with SIGNOFF PASS. The
 stretch rows iip3 and iip3_low_stretch are unmet and gate nothing, so they
 stand open under keys of the project's own in signoff/pending, which CI
-prints. The same list holds the model's low-gain IIP3 at ss_cold, 2.5 dB
-below the transistor two-tone, and the design review that the gain step and
-the new sink reference have not had yet.
+prints. The same list holds the model's low-gain IIP3 at ss_cold, 2.4 dB
+below the transistor two-tone, the design review that the gain step, the
+new sink reference and the power-down header have not had yet, the layout
+repairs R24 to R27 of the review table, and the driver, the bias block and
+the bypass cell that are not drawn yet.
 
 Main job, every bench of the whole circuit at the typical corner with a
 results table:
