@@ -18,7 +18,8 @@ import numpy as np
 from PIL import Image
 
 from measure.benches import (BAND_HIGH, BAND_LOW, MHZ, MODE_TONE, MODE_WINDOW, NS, US, WAKE_BURST,
-                             WAKE_TONE, WAKE_WINDOW, level_edges, noise_figure_db, start_time, windowed_gain)
+                             WAKE_TONE, WAKE_WINDOW, noise_figure_db, power_down_fall, start_time,
+                             windowed_gain)
 from measure.files import MeasureError, read_assignments, read_wrdata
 from measure.signals import band, covered, db20, resample
 from model import params as parameter_file
@@ -197,12 +198,7 @@ def wake_plot(layout):
     for corner, folder in runs(layout, "powerdown").items():
         table = read_wrdata(folder / "powerdown_wake.txt", "time")
         time = table.scale
-        falls = [edge for direction, edge in level_edges(time, table.real("v(power_down)"),
-                                                          f"{table.path} v(power_down)")
-                 if direction == "fall"]
-        if len(falls) != 1:
-            raise MeasureError(f"{table.path}: v(power_down) falls {len(falls)} times, once is expected")
-        edge = falls[0]
+        edge = power_down_fall(table)
         start, stop = covered(time, edge - 0.5 * US, edge + WAKE_BURST, f"{table.path} wake-up")
         shown = (time >= start) & (time <= stop)
         lines = current_axis.plot((time[shown] - edge) / US, table.real("i_pail")[shown] * 1e3, label=corner)

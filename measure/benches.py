@@ -492,12 +492,7 @@ def powerdown(folder):
     wake = read_wrdata(folder / "powerdown_wake.txt", "time")
     cold = read_wrdata(folder / "powerdown_cold.txt", "time")
     time = wake.scale
-    edges = level_edges(time, wake.real("v(power_down)"), f"{wake.path} v(power_down)")
-    falls = [edge for direction, edge in edges if direction == "fall"]
-    if len(falls) != 1 or edges[-1][0] != "fall":
-        raise MeasureError(f"{wake.path}: v(power_down) must fall once, after its rise, "
-                           f"found {[direction for direction, _ in edges]}")
-    edge = falls[0]
+    edge = power_down_fall(wake)
     covered(time, edge - US, edge + WAKE_CURRENT_AFTER + CURRENT_WINDOW / 2, f"{wake.path} run")
 
     result = Result()
@@ -528,6 +523,16 @@ def powerdown(folder):
     result.add("cold_current_ma", started / MILLIAMP)
     result.add("wake_current_error_pct", 100 * abs(woken - started) / started)
     return result
+
+
+def power_down_fall(table):
+    """Time of the one fall of v(power_down), which must be its last edge."""
+    edges = level_edges(table.scale, table.real("v(power_down)"), f"{table.path} v(power_down)")
+    falls = [edge for direction, edge in edges if direction == "fall"]
+    if len(falls) != 1 or edges[-1][0] != "fall":
+        raise MeasureError(f"{table.path}: v(power_down) must fall once, after its rise, "
+                           f"found {[direction for direction, _ in edges]}")
+    return falls[0]
 
 
 def wake_time(table, edge, result):
