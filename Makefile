@@ -11,7 +11,7 @@ VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .DEFAULT_GOAL := all
-.PHONY: all results plots datasheet crossings linearity test pytest signoff venv clean layout layout-plot density views $(BENCHES)
+.PHONY: all results plots datasheet crossings linearity test pytest signoff venv clean layout layout-plot density lef stats views $(BENCHES)
 
 # ------------------------------------------------------------------------------
 # Python packages, in a venv so that no system Python is touched
@@ -47,32 +47,60 @@ datasheet: plots
 # Layout of the drawn core
 # ------------------------------------------------------------------------------
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := pail_input pail_combiner
+LAYOUT_CELLS := pail_input pail_combiner pail_driver pail_bias
+LAYOUT_SCRIPTS := core driver bias
 
 layout: venv
 	rm -rf build/layout
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$script.tcl > build/layout/$$script.log 2>&1 || exit 1; \
+	done
 	@for cell in $(LAYOUT_CELLS); do \
 	  python3 layout/fix_gds.py build/layout/$$cell.magic.gds build/layout/$$cell.gds || exit 1; \
+	  python3 layout/abstract.py build/layout/$$cell.gds netlist/$$cell.sp build/layout/$$cell.lef || exit 1; \
 	done
 
 layout-plot: layout
 	python3 layout/plot.py
 
 # ------------------------------------------------------------------------------
-# Current density of the drawn core at the operating point of every corner
+# Current density of the drawn blocks at the operating point of every corner,
+# each path within 0.75 of the kit's limit
 # ------------------------------------------------------------------------------
 DENSITY_CORNERS := tt,ss_cold,ss_hot,ff_cold
 DENSITY_RUN     := signoff sim --out build/density signoff/pail_schematic.toml op --corner $(DENSITY_CORNERS) --schematic
 
 density: venv layout
 	$(DENSITY_RUN)
-	python3 layout/density.py --op build/density/spec/op --corners $(DENSITY_CORNERS) \
+	python3 layout/density.py --op build/density/spec/op --corners $(DENSITY_CORNERS) --bar 0.75 \
 	  --run "$(DENSITY_RUN)" --out doc/current_density.rst $(addprefix build/layout/,$(LAYOUT_CELLS))
 
 # ------------------------------------------------------------------------------
-# Touchstone and noise figure views at every corner, both modes, transistors and model
+# Size, vias and extracted wiring of each drawn block, outside CI
+# ------------------------------------------------------------------------------
+stats: venv layout
+	rm -rf build/stats
+	mkdir -p build/stats/c build/stats/rc
+	@for cell in $(LAYOUT_CELLS); do \
+	  signoff extract signoff/pail.toml $$cell > /dev/null || exit 1; \
+	  cp build/extracted/$$cell.spice build/stats/c/ || exit 1; \
+	  signoff extract signoff/pail_rc.toml $$cell > /dev/null || exit 1; \
+	  cp build/extracted/$$cell.spice build/stats/rc/ || exit 1; \
+	done
+	python3 layout/stats.py --c build/stats/c --rc build/stats/rc --out doc/blocks.rst $(LAYOUT_CELLS)
+
+# ------------------------------------------------------------------------------
+# Pins of the LEF abstracts: reach from above and width for the supply current
+# ------------------------------------------------------------------------------
+lef: density
+	python3 layout/lef_check.py --op build/density/spec/op --corners $(DENSITY_CORNERS) \
+	  $(addprefix build/layout/,$(LAYOUT_CELLS))
+
+# ------------------------------------------------------------------------------
+# Views for an integrator: GDS, LEF and the netlist extracted with resistance
+# of each drawn block, and Touchstone files with noise parameters of the whole
+# amplifier at every corner in both modes, transistors and model
 # ------------------------------------------------------------------------------
 # Leave out --corner, so every row keeps its own corners and the rows of the
 # typical corner alone are not judged at the others.
@@ -80,8 +108,17 @@ views: venv layout
 	@for bench in sparam noise lowgain noise_low model; do \
 	  signoff sim $(CONFIG) $$bench --samples 0 || exit 1; \
 	done
+	@for bench in noise_params noise_params_low; do \
+	  signoff sim sweeps/views.toml $$bench || exit 1; \
+	done
 	rm -rf build/views
 	PYTHONPATH=. python3 views/touchstone.py
+	@for cell in $(LAYOUT_CELLS); do \
+	  signoff extract signoff/pail_rc.toml $$cell > /dev/null || exit 1; \
+	  cp build/layout/$$cell.gds build/layout/$$cell.lef build/views/ || exit 1; \
+	  cp build/extracted/$$cell.spice build/views/$$cell.rc.spice || exit 1; \
+	  echo "views: build/views/$$cell.gds, $$cell.lef, $$cell.rc.spice"; \
+	done
 
 # ------------------------------------------------------------------------------
 # Crossings of the operating range, outside CI
@@ -104,7 +141,7 @@ linearity: venv layout
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest density signoff
+test: pytest density lef signoff
 
 pytest: venv
 	python3 -m pytest -q tests

@@ -6,6 +6,7 @@ PAIL input stage gain, combiner as load
 .include ../netlist/pail_input.sp
 .include ../netlist/pail_combiner.sp
 .include ../netlist/pail_bias.sp
+.include ../netlist/pail_bypass.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply through the bond wire
@@ -27,7 +28,8 @@ Xpdc power_down pdctl vdd 0 sg13g2_buf_1
 
 Xdut  x  y1 y2 vbp vddi 0             pail_input
 Xcomb y1 y2 z  vbc vzr  vddi 0        pail_combiner
-Xbias vbp vbc vzr vbg vbs vddi vddf power_down vdd 0  pail_bias
+Xbias vbp vbc vzr vbg vbs vddi power_down vdd 0       pail_bias
+Xbyp  vddi vddf power_down vdd 0                       pail_bypass
 
 .control
 ac lin 1 900meg 900meg

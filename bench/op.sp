@@ -29,7 +29,7 @@ Xdut rfin rfout vdd 0 gain_low power_down pail
 * Device data are read at the end of a 1 us transient rather than from .op,
 * which can fall back to a transient op silently and leave the reference in
 * any state.
-save v(xdut.z) v(xdut.vddi) v(xdut.xbias.vddh) v(xdut.vddf) v(xdut.y1) v(xdut.out) v(vdd)
+save v(xdut.z) v(xdut.vddi) v(xdut.xbyp.vddh) v(xdut.vddf) v(xdut.y1) v(xdut.out) v(vdd)
 tran 1n 1u
 print @n.xdut.xin.xmn1.nsg13_lv_nmos[vds] @n.xdut.xin.xmn1.nsg13_lv_nmos[vdss] @n.xdut.xin.xmn1.nsg13_lv_nmos[ids] > op.txt
 print @n.xdut.xin.xmp1.nsg13_lv_pmos[vds] @n.xdut.xin.xmp1.nsg13_lv_pmos[vdss] @n.xdut.xin.xmp1.nsg13_lv_pmos[ids] >> op.txt
@@ -39,17 +39,22 @@ print @n.xdut.xcomb.xmn.nsg13_lv_nmos[vds] @n.xdut.xcomb.xmn.nsg13_lv_nmos[vdss]
 print @n.xdut.xcomb.xmp.nsg13_lv_pmos[vds] @n.xdut.xcomb.xmp.nsg13_lv_pmos[vdss] @n.xdut.xcomb.xmp.nsg13_lv_pmos[ids] >> op.txt
 print @n.xdut.xdrv.xmfol.nsg13_lv_nmos[vds] @n.xdut.xdrv.xmfol.nsg13_lv_nmos[vdss] @n.xdut.xdrv.xmfol.nsg13_lv_nmos[ids] >> op.txt
 print @n.xdut.xdrv.xmsink.nsg13_lv_nmos[vds] @n.xdut.xdrv.xmsink.nsg13_lv_nmos[vdss] @n.xdut.xdrv.xmsink.nsg13_lv_nmos[ids] >> op.txt
+print @n.xdut.xdrv.xmstep.nsg13_lv_nmos[ids] >> op.txt
+print @n.xdut.xdrv.xmbufp1.nsg13_lv_pmos[ids] @n.xdut.xdrv.xmbufp2.nsg13_lv_pmos[ids] >> op.txt
+print @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids] @n.xdut.xbias.xmnc.nsg13_lv_nmos[ids] >> op.txt
+print @n.xdut.xbias.xmp4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzp.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbp.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbq.nsg13_lv_pmos[ids] >> op.txt
+print @n.xdut.xbias.xmcd.nsg13_lv_pmos[ids] @n.xdut.xbias.xmsp.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmsg.nsg13_lv_pmos[ids] >> op.txt
 print @n.xdut.xcomb.xmn.nsg13_lv_nmos[gm] @n.xdut.xcomb.xmp.nsg13_lv_pmos[gm] >> op.txt
 meas tran z_dc    find v(xdut.z)    at=1u
 meas tran vddi_dc find v(xdut.vddi) at=1u
-meas tran vddh_dc find v(xdut.xbias.vddh) at=1u
+meas tran vddh_dc find v(xdut.xbyp.vddh) at=1u
 meas tran vddf_dc find v(xdut.vddf) at=1u
 meas tran vdd_dc  find v(vdd) at=1u
 meas tran y_dc    find v(xdut.y1)   at=1u
 meas tran out_dc  find v(xdut.out)  at=1u
 echo "v(xdut.z) = $&z_dc" >> op.txt
 echo "v(xdut.vddi) = $&vddi_dc" >> op.txt
-echo "v(xdut.xbias.vddh) = $&vddh_dc" >> op.txt
+echo "v(xdut.xbyp.vddh) = $&vddh_dc" >> op.txt
 echo "v(xdut.vddf) = $&vddf_dc" >> op.txt
 echo "v(vdd) = $&vdd_dc" >> op.txt
 echo "v(xdut.y1) = $&y_dc" >> op.txt

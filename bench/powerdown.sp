@@ -45,14 +45,14 @@ XDECAP 0 vdd 0 0 sg13_lv_nmos w=720u l=10u ng=72
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vipail) v(vdd) v(power_down) v(src) v(rfout) @n.xdut.xbias.xmsu.nsg13_lv_nmos[ids]
+save i(vipail) v(vdd) v(power_down) v(src) v(rfout) v(xdut.xbias.startup_gate)
 
-* wake-up: standby through the ramp, then power_down falls; i_leg is the
-* reference's start-up leg, which must fire again at the wake-up
+* wake-up: standby through the ramp, then power_down falls; v_leg_gate is
+* the gate of the reference's start-up leg
 tran 10n 51u 0 20n
 let i_pail = i(vipail)
-let i_leg = @n.xdut.xbias.xmsu.nsg13_lv_nmos[ids]
-wrdata powerdown_wake.txt i_pail i_leg v(vdd) v(power_down) v(src) v(rfout)
+let v_leg_gate = v(xdut.xbias.startup_gate)
+wrdata powerdown_wake.txt i_pail v_leg_gate v(vdd) v(power_down) v(src) v(rfout)
 
 * cold start: the same ramp with power_down low and no tone
 alter @vpdc[pwl] = [ 0 0 51u 0 ]

@@ -41,23 +41,21 @@ echo "i_operating = $&i_operating" > startup_ref.txt
 
 set wr_singlescale
 set wr_vecnames
-save i(vpin) @n.xdut.xbias.xmsu.nsg13_lv_nmos[ids] @n.xdut.xbias.xmp4.nsg13_lv_pmos[ids]
+save i(vpin) v(xdut.xbias.startup_gate)
 
 * supply ramp from 0 V
 tran 10n 40u 0 20n
 let i_pail = -i(vpin)
-let i_startup = @n.xdut.xbias.xmsu.nsg13_lv_nmos[ids]
-let i_reference = @n.xdut.xbias.xmp4.nsg13_lv_pmos[ids]
-wrdata startup.txt i_pail i_startup i_reference
+let v_leg_gate = v(xdut.xbias.startup_gate)
+wrdata startup.txt i_pail v_leg_gate
 
 * full supply from the zero-current state
 let v_full = @vpin[dc]
 alter @vpin[pwl] = [ 0 $&v_full 40u $&v_full ]
 tran 10n 40u 0 20n
 let i_pail = -i(vpin)
-let i_startup = @n.xdut.xbias.xmsu.nsg13_lv_nmos[ids]
-let i_reference = @n.xdut.xbias.xmp4.nsg13_lv_pmos[ids]
-wrdata startup_zero.txt i_pail i_startup i_reference
+let v_leg_gate = v(xdut.xbias.startup_gate)
+wrdata startup_zero.txt i_pail v_leg_gate
 .endc
 
 .end

@@ -45,24 +45,27 @@ samples of the extracted core (section 4):
 2. Block diagram and pins
 -------------------------
 
-Every rail of PAIL sits behind a power-down header in the bias block, a
-1000 um pmos of 2.1 ohm at tt, whose gate ramps over about 1 us. Behind it,
-vddh holds 780 pF; the drawn core (input stage and combiner) runs from vddi,
-12.7 ohm and 1 nF further on, and the follower's drain from vddf, 40 ohm and
-100 pF further on. The gain step, in the driver block, is a switched shunt
-from z to vzr (section 6).
+Every rail of PAIL sits behind a power-down header in the bypass cell
+pail_bypass, a 1000 um pmos of 2.1 ohm at tt, whose gate ramps over about
+1 us. Behind it, vddh holds 780 pF; the input stage, the combiner and the
+bias block run from vddi, 12.7 ohm and 1 nF further on, and the follower's
+drain from vddf, 40 ohm and 100 pF further on. The gain step, in the driver
+block, is a switched shunt from z to vzr (section 6). The input stage, the
+combiner, the driver and the bias block are drawn (section 8); pail_bypass,
+whose 1.9 nF of MOS capacitance the SoC places under its own supply grid,
+stays a schematic.
 
 ::
 
-                +------------- drawn core (vddi) ------------------+
-  rfin --Cin--> x --[inverter 1, Rf1]--> y1 --+                     |
-                |                             +--[combiner, Rz]--> z +--[follower]--> out --Cout--+--> rfout
-                x --[inverter 2, Rf2]--> y2 --+                     |    |                       |
-                +---------------------------------------------------+   [gain step to vzr,      1 kohm to vss
-                                                                          gain_low high]
+            [pail_input, drawn]                    [pail_combiner, drawn]  [pail_driver, drawn]
+  rfin --Cin--> x --[inverter 1, Rf1]--> y1 --+
+                |                             +--[combiner, Rz]--> z --+--[follower]--> out --Cout--+--> rfout
+                x --[inverter 2, Rf2]--> y2 --+                        |                            |
+                                                            [gain step to vzr, gain_low high]    1 kohm to vss
+  [pail_bypass, schematic]
   vdd (die) --[header, power_down]-- vddh (780 pF) --+-- 12.7 ohm -- vddi (1 nF): core and bias
                                                      +-- 40 ohm ---- vddf (100 pF): follower's drain
-  bias lines vbp, vbc, vzr, vbg, vbs
+  [pail_bias, drawn]  reference, replicas and plates of the bias lines vbp, vbc, vzr, vbg, vbs
 
 The top-level subcircuit pail (netlist/pail.sp) has the pins listed below.
 
@@ -455,7 +458,7 @@ Power-down
 ~~~~~~~~~~
 
 power_down high turns XMHDR, the header between the die's vdd and vddh, off
-(pail_bias.sp). Behind it sit every MOS bypass capacitor (780 pF on vddh,
+(pail_bypass.sp). Behind it sit every MOS bypass capacitor (780 pF on vddh,
 the 1 nF core bypass on vddi and 100 pF on vddf), whose gates leak 35 uA a
 nF at tt, the reference and every bias line. A pmos switch opens the
 follower's gate filter from vdd, and an nmos holds the follower's gate at
@@ -490,9 +493,10 @@ DFT window. The droop is the die's vdd after the edge against its mean over
 the microsecond before, with the logic idle, through the bench's 1 nH and
 0.1 ohm bond wire. The current 20 us after the edge is set against a cold
 start from the same supply ramp with power_down low (powerdown bench).
-Standby comes from ``signoff run signoff/pail.toml``; the wake-up figures
-from ``signoff sim signoff/pail.toml powerdown`` of the same design, whose
-deck also reads the start-up leg's current.
+Every figure comes from ``signoff run signoff/pail.toml``, with all four
+blocks simulated from their extracted layout. The extracted bias block has
+no device names, so the deck reads the start-up leg's gate, startup_gate,
+instead of its current.
 
 .. list-table::
    :header-rows: 1
@@ -506,50 +510,54 @@ deck also reads the start-up leg's current.
      - 0.0353 uA
      - 0.23 nA
      - 0.0502 uA
-     - 0.0406 uA
+     - 0.0405 uA
    * - Standby, largest 1 us mean through the ramp
-     - 0.284 uA
-     - 0.0666 uA
-     - 0.352 uA
-     - 0.277 uA
+     - 0.289 uA
+     - 0.0671 uA
+     - 0.358 uA
+     - 0.281 uA
    * - Wake-up to within 1 dB
-     - 0.54 us
-     - 1.32 us
-     - 0.91 us
-     - 1.77 us
+     - 0.55 us
+     - 1.44 us
+     - 0.98 us
+     - 1.66 us
    * - Droop of the die vdd
      - 1.15 mV
-     - 0.74 mV
-     - 0.80 mV
-     - 1.77 mV
+     - 0.76 mV
+     - 0.83 mV
+     - 1.76 mV
    * - Current 20 us after the edge
-     - 9.492 mA
-     - 6.842 mA
-     - 7.576 mA
-     - 12.091 mA
+     - 9.801 mA
+     - 7.035 mA
+     - 7.838 mA
+     - 12.462 mA
    * - Cold start at the same time
-     - 9.492 mA
-     - 6.842 mA
-     - 7.576 mA
-     - 12.091 mA
+     - 9.801 mA
+     - 7.034 mA
+     - 7.837 mA
+     - 12.461 mA
    * - Difference
-     - 0.0033%
-     - 0.0069%
+     - 0.0031%
+     - 0.0060%
      - 0.0022%
      - 0.0029%
-   * - Start-up leg's current, largest after the edge
-     - 0.26 nA
-     - 0.0027 nA
-     - 0.6 nA
-     - 0.14 nA
+   * - Start-up leg's gate, highest after the edge
+     - 61 mV
+     - 86 mV
+     - 52 mV
+     - 62 mV
 
-The start-up leg stays below 3 nA through every wake-up: the reference
-starts from vddi's rise under the header before the leg's gate rises.
-The leg is armed at every wake-up all the same. In power-down vddi,
-ref_gate_n and startup_gate fall to within 10 mV of vss, the state that the
-startup bench starts from on its supply ramp, and its zero-current case, at
-full supply, is started by the leg alone (the planted fault startup_gate,
-which disables the leg, fails there at ss_cold).
+The start-up leg's gate stays below 90 mV after every wake-up, far below
+the leg's threshold: the reference starts from vddi's rise under the header
+before the leg's gate rises, as it did when the schematic's leg current
+read under 3 nA. The leg is armed at every wake-up all the same. In
+power-down vddi, ref_gate_n and startup_gate fall to within 10 mV of vss,
+the state that the startup bench starts from on its supply ramp, and its
+zero-current case, at full supply, is started by the leg alone (the planted
+fault startup_gate, which disables the leg, fails there at ss_cold). Once
+started, the leg carries at most 0.0011% of the reference's current
+(startup_leg row of signoff/pail_schematic.toml, on the schematic, which
+reads device currents).
 
 At ff, 85 C and 1.32 V, outside the locked corners, standby is 3.12 uA
 (``signoff sim sweeps/crossings.toml standby --corner ff_hot_low_bcs --at
@@ -734,61 +742,102 @@ The intercept rises because the gain falls by 5 to 6 dB.
 8. Layout
 ---------
 
-The input stage and the combiner are drawn by layout/core.tcl from the PDK's
-device generators, with every DC path drawn within the kit's current density
-limits, and signed off alone with zero DRC errors, an LVS match and their LEF
-abstracts, their own rows simulated with wiring resistance
-(doc/layout.rst). The table below gives their size and their wiring
-capacitance in the capacitance-only extraction.
+All four blocks are drawn by Magic scripts from the PDK's device generators
+(layout/core.tcl for the input stage and the combiner, layout/driver.tcl and
+layout/bias.tcl), with every DC path within 0.75 of the kit's current
+density limits at every corner, and each is signed off alone with zero DRC
+errors, an LVS match, a LEF abstract whose pins a router can reach, and its
+own row simulated with wiring resistance (doc/layout.rst). pail_bypass
+stays a schematic. The table below gives each block's size, via cuts, total
+wiring capacitance (capacitance-only extraction) and wiring resistors
+(extraction with resistance), written by ``make stats``.
+
+.. include:: blocks.rst
+
+The next table gives each block's worst DC path against the kit's limit at
+ff_cold, the worst corner (``make density``, doc/current_density.rst), and
+its own row from its capacitance-only extraction and with its wiring
+resistance, at ss_hot, the worst corner of every row (doc/layout.rst,
+section 6). The LEF check of ``make lef`` passes on every pin of the four
+abstracts.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Area
-     - Wiring capacitance
+     - Worst DC path, share of the limit
+     - Row
+     - c
+     - rc
    * - pail_input
-     - 11838 um2
-     - 289.0 fF
+     - 0.684 (Metal3 drain track)
+     - gain x to y1 at 900 MHz, at least 15.5 dB
+     - 17.05 dB
+     - 16.82 dB
    * - pail_combiner
-     - 5029 um2
-     - 117.3 fF
+     - 0.423 (Metal1 source strip)
+     - gain y1 to z at 900 MHz, at least 7.2 dB
+     - 7.63 dB
+     - 7.61 dB
+   * - pail_driver
+     - 0.685 (Metal3 sink drain track)
+     - gain z to rfout at 900 MHz, at least -7.5 dB
+     - -7.15 dB
+     - -7.26 dB
+   * - pail_bias
+     - 0.410 (Metal4 supply tracks)
+     - current from vddi, 0.9 to 2.0 mA
+     - 1.168 mA
+     - 1.147 mA
 
 .. image:: img/pail_input.png
+   :width: 45%
 
 .. image:: img/pail_combiner.png
+   :width: 45%
+
+.. image:: img/pail_driver.png
+   :width: 60%
+
+.. image:: img/pail_bias.png
+   :width: 60%
+
+``make views`` writes the integrator's set into build/views/: the GDS, the
+LEF and the netlist extracted with resistance of each drawn block, and a
+Touchstone file of the whole amplifier at each corner in both modes, with a
+noise block (NFmin, the optimum source reflection and Rn over 50 ohm from
+300 MHz to 1 GHz). The noise parameters come from .noise with five source
+impedances (50, 25 and 100 ohm, 50 ohm with 8 nH and with 5 pF in series;
+bench/noise_params.sp, run from sweeps/views.toml), fitted at each
+frequency to F = Fmin + Rn/Gs |Ys - Yopt|^2. The model's Touchstone files
+carry S-parameters and the 50 ohm noise figure only.
 
 9. Verification status
 ----------------------
 
-``make test`` runs the tests of the measurements, the model, the views,
-the current-density check and this datasheet's table, then ``make
-density`` and ``signoff run`` on every configuration in signoff/. The last such run ended as below.
+``make test`` runs the tests of the measurements, the model, the views, the
+layout checks and this datasheet's table, then ``make density``, ``make
+lef`` and ``signoff run`` on every configuration in signoff/. The last such
+run's verdicts are printed by ``.ci/run``; the configurations judge the
+following.
 
 .. list-table::
    :header-rows: 1
 
    * - Configuration
-     - Verdict
      - What it judges
    * - signoff/pail.toml
-     - SIGNOFF PASS
-     - the specification's rows, project rows in both modes, in power-down and on the clock products, and five planted faults, on the extracted core
+     - the specification's rows, project rows in both modes, in power-down and on the clock products, and five planted faults, with all four drawn blocks extracted (capacitance only)
    * - signoff/pail_rc.toml
-     - SIGNOFF PASS
-     - S21, S11, NF and supply rejection with the margins, S11 and NF over ten mismatch samples at tt and ss_hot, and the low-gain S11 and NF, on the core extracted with resistance
-   * - signoff/pail_input.toml
-     - SIGNOFF PASS
-     - DRC, LVS, LEF, the input stage's gain with wiring resistance and a layout fault
-   * - signoff/pail_combiner.toml
-     - SIGNOFF PASS
-     - DRC, LVS, LEF and the combiner's gain with wiring resistance
+     - S21, S11, NF and supply rejection with the margins, S11 and NF over ten mismatch samples at tt and ss_hot, and the low-gain S11 and NF, with all four drawn blocks extracted with resistance
+   * - signoff/pail_input.toml, pail_combiner.toml, pail_driver.toml, pail_bias.toml
+     - DRC, LVS, LEF and each block's own row with wiring resistance; pail_input also a layout fault
    * - signoff/pail_schematic.toml
-     - SIGNOFF PASS
-     - headroom, combiner balance and bias resistor noise, on schematics
+     - headroom, combiner balance, bias resistor noise and the start-up leg's current, on schematics
 
 Each planted fault is a patch under tests/faults/ that signoff applies to a
-copy. Each is caught as listed below.
+copy; the patches of drawn blocks change their layout scripts and are built
+with ``make layout``. Each is caught as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -797,40 +846,33 @@ copy. Each is caught as listed below.
      - Slip
      - Caught by
    * - core_bypass_vdd
-     - C_core on vdd instead of vddi
+     - C_core on vdd instead of vddi (pail_bypass.sp)
      - psrr
    * - startup_gate
-     - start-up pull-up's gate on ref_gate_p
+     - start-up pull-up's gate drawn on ref_gate_p (layout/bias.tcl)
      - startup (ss_cold, zero-current state)
    * - reference_width
-     - reference rppd XRS 1 um wide instead of 2 um
-     - nf (4.88 dB at ss_hot); it also moves the model (section 7)
+     - reference rppd XRS drawn 4 um wide instead of 8 um (layout/bias.tcl)
+     - nf (above 4.0 dB at ss_hot)
    * - gain_polarity
-     - gain-step switch's gate resistor fed from the buffer's first inverter
+     - gain-step switch's gate resistor drawn from the buffer's first inverter (layout/driver.tcl)
      - s21 (the default mode becomes the low-gain one)
    * - vbg_switch
-     - the follower's gate filter fed from vdd without its power-down switch
-     - standby_typical (15.2 uA at tt, through the filter and the gate's pull-down)
+     - the follower's gate filter drawn from vdd, its power-down switch left open (layout/bias.tcl)
+     - standby_typical (15 uA at tt, through the filter and the gate's pull-down)
    * - layout_finger
-     - one pmos unit of inverter 2 left out of the layout
+     - one pmos unit of inverter 2 left out of the layout (layout/core.tcl)
      - LVS of pail_input
 
-The reference_width fault also leaves S21 at 11.68 dB at ss_hot, below the
-12 dB row, and S11 at -8.38 dB at ss_hot and -8.75 dB at ss_cold. These
-figures come from ``signoff sim`` of the sparam and noise benches on a copy
-with the patch applied.
-
-signoff/pending holds six open items. The stretch row iip3 is unmet: the
-model's IIP3 at 900 MHz is at worst -18.27 dBm (ff_cold) against -10 dBm,
-after four recorded attempts. The stretch row iip3_low_stretch is unmet at
-ss_cold alone (-10.63 dBm against -10 dBm). At that corner the model's
+signoff/pending lists every open item, and CI prints it. The stretch row
+iip3 is unmet (the model's IIP3 at 900 MHz, at worst -18.27 dBm at ff_cold
+in the design before the driver and the bias block were drawn, against
+-10 dBm, after four recorded attempts); the stretch row iip3_low_stretch is
+unmet at ss_cold alone (-10.63 dBm against -10 dBm), where the model's
 low-gain IIP3 reads 2.4 dB below the transistor two-tone (section 6). The
-gain step, the sink reference and the power-down header have not had the
-design review that the specification asks for architecture changes. The
-drawn core's layout repairs R24 to R27 of the review table wait for the
-drawing of the driver and the bias block, which are still schematics, and
-the bypass capacitors are not yet a cell of their own. The transistor two-tone of
-``make linearity``, the crossings of ``make crossings`` and the Touchstone
-files of ``make views`` (build/views/, S-parameters and the 50 ohm noise
-figure of each corner and mode, transistors and model, no noise parameters)
-run outside CI.
+gain step, the sink reference, the power-down header and the drawn blocks
+have not had the design review that the specification asks for
+architecture changes. The transistor two-tone of ``make linearity``, the
+crossings of ``make crossings``, ``make stats`` and ``make views`` run
+outside CI; doc/linearity.rst and doc/crossings.rst give their last runs,
+on the design before the driver and the bias block were drawn.

@@ -301,8 +301,8 @@ A later review, on copies of the design with the gain step, ran the clock
 aggressor with wiring resistance, the kit's full KLayout decks on the drawn
 core and a reading of its LEF abstracts. It gives the findings R24 to R29.
 R28 and R29 are closed with the power-down mode, which rebuilt the core's
-supply. R24 to R27 are repairs of the drawn core and its abstracts, left to
-the drawing of the driver and the bias block, and stay open until then.
+supply. R24 to R27 are repairs of the drawn core and its abstracts, closed
+with the drawing of the driver and the bias block.
 
 .. list-table::
    :header-rows: 1
@@ -319,33 +319,40 @@ the drawing of the driver and the bias block, and stay open until then.
        them, and the whole cell's 5.0 mA at ff_cold enters one 2 um pin
        edge, 1.25 times the Metal5 limit.
      - serious
-     - Open: each supply pin the whole strap it sits on, obstructions cut
-       back from every pin and the layer above it, and a project test of
-       every LEF abstract, with the pin entry in the current-density table.
-     - Not yet built.
+     - Each LEF abstract is written by layout/abstract.py: a pin is the
+       whole metal under its label (a supply pin its strap, trunks and
+       plates), and every other shape is an obstruction exactly as drawn.
+       layout/lef_check.py fails a pin with no 0.5 um landing free of
+       obstruction on its layer and the one above, or a supply pin whose
+       widest rectangle carries less than its entry path's current; its own
+       tests give it a good pin and a buried one. Each supply pin's entry is
+       a path of the current-density table.
+     - ``make lef`` in CI on all four abstracts, and tests/test_lef.py.
    * - R25
      - Every matched row of the input stage ends on inverter 1, behind one
        dummy finger.
      - moderate
-     - Open: two dummies at each row end, or an order that gives each
-       inverter one end, stated in the layout document.
-     - Not yet built.
+     - Two dummy fingers close each end of every transistor row, and
+       doc/layout.rst (section 4) states each row's order.
+     - LVS of every block configuration; the layout document.
    * - R26
      - The Metal3 drain tracks beside the risers carry 0.88 of their
        current limit at ff_cold.
      - low
-     - Open: wider tracks or split risers, so that no DC path exceeds 0.75
-       of its limit at ff_cold. With the rebuilt rails vddi sits 17 mV
-       higher at ff_cold, and the ratio is 0.895.
-     - Not yet built.
+     - The tracks are 1.1 um wide; the worst path is now 0.69 of its limit
+       at ff_cold, in the core and in the driver.
+     - ``make density`` in CI, which fails a path above 0.75 of its limit
+       at any corner.
    * - R27
      - The MIM bottom plates on g1, g2 and gp face the substrate without a
        shield, and Rz is 0.75 square of rppd, set by its contact heads.
      - low
-     - Open: a Metal1 or Metal2 shield on vddi under those plates, counted
-       in the load budgets, and Rz drawn as two squares or more with
-       dummies.
-     - Not yet built.
+     - A Metal1 comb on vddi under the plates of g1, g2 and gp, in the
+       extraction that every row simulates (0.09 dB of S11 at ss_hot with
+       wiring resistance); Rz three parallel units of 2.3 squares between
+       two dummies.
+     - pail.toml and pail_rc.toml from the extracted blocks, with S11 and NF
+       over ten mismatch samples at ss_hot; LVS of pail_combiner.
    * - R28
      - The 48 MHz clock's harmonics reach the input at -95 to -100 dBm in
        863 to 870 and 902 to 928 MHz, about 20 dB above a 200 kHz

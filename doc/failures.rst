@@ -380,3 +380,48 @@ back. The plates now go to vss: the supply rejection moved by less than
 0.05 dB in band, because at RF the gates follow x through their coupling
 capacitors, not vbp. With the header's ramp resistor doubled to 400 kohm,
 vddi rises over about 1 us, and the wake-up at ss_cold fell to 1.32 us.
+
+18. Follower source strips over the Metal1 limit
+------------------------------------------------
+
+The first drawn driver kept the follower's ten 10 um fingers, now five units
+of two. ``make density`` read 1.35 times the Metal1 limit at ff_cold (1.11
+at tt) on each source strip: a strip carries half of two fingers' current
+to each supply band, 0.33 mA at tt, through 0.3 um of Metal1 that the
+0.58 um finger pitch allows, and its drain strip 1.03 times the limit. The
+follower is now twenty fingers of 5 um (w = 100 um), which halves each
+strip's current; its worst path is 0.67 of the limit. The narrower fingers
+raise the threshold a little: the least Vds - Vdsat at ss_hot fell from
+0.212 V to 0.195 V (op bench of signoff/pail_schematic.toml, schematic),
+against 0.15 V, and the driver's gain at ss_hot moved by less than 0.05 dB.
+
+19. Reference mismatch and wiring in series with XRS
+----------------------------------------------------
+
+Once all four blocks were drawn, NF at ss_hot with wiring resistance read
+3.86 dB in mismatch sample 5 against the 3.8 dB project row (nominal
+3.68 dB; ``signoff run signoff/pail_rc.toml``). The samples draw anew for
+every device once the netlist changes, so the worst of ten moved from
+sample 1 (3.72 dB) to sample 5. An operating point of that sample showed
+vbp 28 mV above nominal and PAIL's supply current 8% low: the reference's
+one-finger XMP4 (5 x 0.2 um) sets vbp for every pmos mirror, and its
+threshold mismatch moves every core current. Three attempts, each on a copy
+with ten samples at ss_hot with wiring resistance:
+
+- 4.7% more reference current (XRS 16.8 um long): nominal 3.65 dB, worst
+  sample 3.82 dB, and 11.58 mW at tt.
+- The combiner's balance moved by 7% either way through XMCD: NF moved by
+  0.002 dB on the schematic, so the balance is not the cause.
+- The reference at four times its width and current (XMP4 four units, XMP3
+  sixteen, XMN1 and XMN2 64 um each, XRS 8 um wide, 580 ohm), which halves
+  its mismatch: the spread of the ten samples fell from 0.18 dB to 0.04 dB,
+  but the nominal NF rose to 3.75 dB, with S11 at -10.20 dB. XRS is now a
+  quarter of its resistance, and the Metal4 tracks and via drops in series
+  with it in the drawn bias block took the reference current down by
+  several percent.
+
+The fix keeps the fourfold reference and gives XRS straps of its own to
+XMP4's vddi bar and XMP3's ref_degen bar, so that the channel only adds
+paths in parallel: NF 3.68 dB nominal and 3.73 dB in the worst sample,
+S11 -10.26 dB and -10.17 dB. It costs 0.37 mW at tt (11.76 mW against
+12 mW).

@@ -1,29 +1,36 @@
 .. ==============================================================================
-.. layout.rst: floorplan, wiring, matching and parasitics of the drawn core
+.. layout.rst: floorplan, wiring, matching and parasitics of the drawn blocks
 .. ==============================================================================
 
-PAIL core layout
-================
+PAIL layout
+===========
 
 1. Design
 ---------
 
-The drawn core consists of two cells, pail_input and pail_combiner, drawn by
-one Magic script, ``layout/core.tcl``, from the PDK's device generators
-(sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh and cap_cmim). Devices are placed
-by hand and joined by drawn straps and via arrays. ``make layout`` writes
-into ``build/layout/`` the GDS of each cell, its LEF abstract (Magic's
-``lef write -hide``: every port a pin, the rest of the metal an obstruction)
-and its list of current paths, in about 25 seconds. Magic leaves EXTBlock off
-both poly resistors and nSD off rhigh, so ``layout/fix_gds.py`` adds them and
-flattens each cell. Every device size is set in the table at the top of the
-script, so a size change in a schematic is a one-line edit there. The finger
-width is w/ng of the schematic, and the number of fingers of each device must
-be even.
+PAIL's four blocks are drawn by Magic scripts from the PDK's device
+generators (sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh and cap_cmim):
+``layout/core.tcl`` draws pail_input and pail_combiner, ``layout/driver.tcl``
+pail_driver and ``layout/bias.tcl`` pail_bias, all with the helpers of
+``layout/devices.tcl``. Devices are placed by hand and joined by drawn straps
+and via arrays; no router or generator library is used. The bypass
+capacitors, the rail filters and the power-down header form a fifth cell,
+pail_bypass, which stays a schematic outside the drawn blocks (1.9 nF of MOS
+capacitance that the SoC places under its own supply grid).
 
-The ports are labelled in the top cell on Metal5 or TopMetal1, as listed
-below. The substrate is tapped by vss only, and every nwell is tapped by
-vddi.
+``make layout`` writes into ``build/layout/`` the GDS of each cell, its LEF
+abstract and its list of current paths, in about 40 seconds. Magic leaves
+EXTBlock off both poly resistors and nSD off rhigh, so ``layout/fix_gds.py``
+adds them and flattens each cell, and ``layout/abstract.py`` writes the LEF
+from the flattened GDS (section 5). Every device size is set at the top of
+its script, so a size change in a schematic is a one-line edit there.
+
+The ports are labelled in the top cell as listed below. Internal nets of
+pail_bias that the benches read (ref_gate_n, ref_gate_p, ref_degen,
+startup_gate, vbc_diode, vtr and vbg_s) carry labels too, so that they keep
+their names in the extracted netlist; the LEF leaves them out. The substrate
+is tapped by vss only. Every n-well is tapped by its pmos sources' net: vddi,
+except XMP3's well on ref_degen and XMSG's on vdd.
 
 .. list-table::
    :header-rows: 1
@@ -44,14 +51,10 @@ vddi.
      - vbp
      - Metal5
      - left edge, between the bias resistors
-   * - both
-     - vddi
+   * - pail_input, pail_combiner
+     - vddi, vss
      - Metal5
-     - strap over the n-well ring's top side
-   * - both
-     - vss
-     - Metal5
-     - strap over the p+ ring's bottom side
+     - supply frame: strap over a ring side, trunks and row plates
    * - pail_combiner
      - y1
      - Metal5
@@ -67,7 +70,39 @@ vddi.
    * - pail_combiner
      - vbc, vzr
      - Metal5
-     - lower ends of XRBC and XRZ
+     - lower ends of XRBC and Rz
+   * - pail_driver
+     - out
+     - TopMetal1
+     - pad over the follower's source plate
+   * - pail_driver
+     - z
+     - TopMetal1
+     - top plate of XCcpl
+   * - pail_driver
+     - vzr
+     - Metal5
+     - source plate of the gain-step switch
+   * - pail_driver
+     - vss, vddf
+     - Metal5
+     - strap over the ring's middle tap row with the sink's plate, strap above the ring
+   * - pail_driver
+     - vbg, vbs, gain_low, power_down, vdd
+     - Metal5
+     - pads beside XRbias, the sink row, the buffer and XMoff
+   * - pail_bias
+     - vbp, vbc, vbs, vbg, vzr
+     - TopMetal1
+     - top plates of their MIM groups
+   * - pail_bias
+     - vss
+     - Metal5
+     - plane under all MIM plates, joined to the channel's vss track
+   * - pail_bias
+     - vddi, vdd, power_down
+     - Metal5
+     - pads at the channel's right end
 
 2. Floorplan
 ------------
@@ -79,13 +114,28 @@ bottom plate and the lower strap (g2) the lower MIM's, each through a via
 array at the plate's edge. The nmos row lies below the pmos row, and the
 feedback resistors Rf1 and Rf2 below the nmos row, side by side between two
 dummies. A p+ guard ring surrounds the nmos row and the resistors, with a tap
-row between the two, so the nmos row has taps on both long sides. An n-well
-ring surrounds the pmos row.
+row between the two, and an n-well ring surrounds the pmos row.
 
 pail_combiner is drawn the same way at a smaller scale: the nmos row (gate
 on y1) with Rz below it in a p+ ring, the pmos row (gate on gp) above it in
-an n-well ring, and the MIM to the right. No MIM plate exceeds 5625 um2
-(MIM.g).
+an n-well ring, and the MIM to the right.
+
+pail_driver holds XCcpl (60 x 60 um) on the left, a column with XRbias and
+XMoff, and one p+ ring with three nmos rows: the gain-step switch at the
+bottom, the sink, and the follower above the sink's left half, with a tap
+row between each pair. XRstep lies under the ring, XRgate and the gain_low
+buffer beside its right side. The sink's drain riser rises into the
+follower's lower source band, which is node out, and the follower's drain
+riser rises through the ring's top to the vddf strap.
+
+pail_bias holds its fifteen MIM plates (vzr 8, vbp 2, vbs 2, vbg 2, vbc 1)
+in a grid of five columns and three rows, whose bottom plates form one vss
+plane on Metal5. Above them runs a channel of sixteen Metal4 tracks, one a
+net, and above the channel a band of devices. Each device is an island of
+single fingers that share their strips; every strip runs down on Metal1 to
+a Metal2 bar of its net, and every bar, gate bar and tap drops on Metal3 to
+its track. Each bias line rises from a plate of the top row to its track on
+TopMetal1. No MIM plate of any cell exceeds 5625 um2 (MIM.g).
 
 .. image:: img/pail_input.png
    :width: 45%
@@ -93,51 +143,53 @@ an n-well ring, and the MIM to the right. No MIM plate exceeds 5625 um2
 .. image:: img/pail_combiner.png
    :width: 45%
 
+.. image:: img/pail_driver.png
+   :width: 60%
+
+.. image:: img/pail_bias.png
+   :width: 60%
+
 The images are drawn from the GDS by ``make layout-plot``. The table below
-gives the size of each cell, from the GDS that ``make layout`` writes, and
-the area that ``signoff run`` reports.
+gives each cell's size and via cuts, counted in the GDS of ``make layout``,
+the total wiring capacitance of its capacitance-only extraction (``signoff
+extract signoff/pail.toml``) and the number of wiring resistors of its
+extraction with resistance (``signoff extract signoff/pail_rc.toml``). It is
+written by ``make stats``.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Width (um)
-     - Height (um)
-     - area_um2
-   * - pail_input
-     - 110.0
-     - 107.6
-     - 11838
-   * - pail_combiner
-     - 94.5
-     - 53.2
-     - 5029
+.. include:: blocks.rst
 
 3. Wiring for current
 ---------------------
 
 Every path that carries DC current is drawn for the current of the ff_cold
-corner, the largest, within the kit's limits (tech LEF, average DC current
-density: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, Via1 to Via4 0.4 mA a
-cut, TopVia1 1.4 mA a cut).
+corner, the largest, within 0.75 of the kit's limits (tech LEF, average DC
+current density: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, Via1 to Via4
+0.4 mA a cut, TopVia1 1.4 mA a cut).
 
-Supplies. Each source strip runs the whole finger width in Metal1 and meets
-a supply band along each long side of its row through its own via column.
-In the band, Metal2, Metal3 and Metal4 run the row's length, joined by via
-arrays, under a Metal5 plate that covers the whole row. At both row ends a
-Metal5 trunk, 5 um wide, takes the plate through a via array of 50 to 60
-cuts and runs to a Metal5 strap, 4 um wide, over the ring's outer side,
-which joins both trunks and carries the port. The rails never climb and
-fall back. The ring under the strap reaches it through via stacks every
-6 um.
+Supplies of the transistor rows. Each source strip runs the whole finger
+width in Metal1 and meets a supply band along each long side of its row
+through its own via column. In the band, Metal2, Metal3 and Metal4 run the
+row's length, joined by via arrays, under a Metal5 plate that covers the
+whole row. In the core a Metal5 trunk, 5 um wide, at each row end takes the
+plate to a Metal5 strap, 4 um wide, over the ring's outer side. In the driver
+the vss strap over the middle tap row runs up into the sink's plate, so the
+sink's current falls into it along the whole row.
 
-Drains. Each drain strip climbs to its Metal3 track (0.85 um) over the
-middle of the row, only under that track. A Metal4 riser, 2 um wide, joins
-the pmos track of each inverter to its nmos track and carries the
-inverter's whole drain current, so the tracks carry only their own side's
-share. The Metal4 supply bands are cut where a riser crosses them, and the
-Metal5 plate bridges the cut. In pail_input the risers also take the y ends
-of Rf1 and Rf2.
+Drains. Each drain strip climbs to its Metal3 track over the middle of the
+row, only under that track: 1.1 um in the core, 2 um in the driver. A Metal4
+riser joins each track to the next stage, 2 um wide in the core and 3 um in
+the driver, whose follower source and sink drain carry the whole output
+current, 4.0 mA at ff_cold. The Metal4 supply bands are cut where a riser
+crosses them, and the Metal5 plate bridges the cut. The follower's fingers
+are 5 um wide: with 10 um fingers each source strip carried 1.35 times the
+Metal1 limit at ff_cold (failure note 18).
+
+Bias block. Its currents are small (1.6 mA in all at ff_cold), but every
+supply drop takes four cuts at each via level and the vss and vddi tracks
+are 2 um wide. The reference resistor XRS is 580 ohm, so its heads meet
+XMP4's vddi bar and XMP3's ref_degen bar on straps of their own; through the
+channel alone, the wiring resistance cut the reference current by several
+percent (failure note 19).
 
 Gates. Node x carries no DC current, but its resistance adds noise directly
 at the input. x runs on TopMetal1 from the MIM gap to a spine at the nmos
@@ -149,50 +201,31 @@ gate straps that run the row's length. The pmos gate straps are Metal2,
 Magic's resistance extraction treats one via strip as one contact at its
 middle, so every long via strip is drawn as arrays about 1.4 um long with
 0.5 um between them (2.3 um for TopVia1), and each array is a contact of its
-own (failure note 10). The table below gives the via cuts of each cell by
-level, counted in the GDS that ``make layout`` writes.
+own (failure note 10).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Via1
-     - Via2
-     - Via3
-     - Via4
-     - TopVia1
-   * - pail_input
-     - 579
-     - 1121
-     - 805
-     - 1147
-     - 54
-   * - pail_combiner
-     - 251
-     - 270
-     - 208
-     - 535
-     - 0
-
-The layout script lists every DC path as a window on one layer, with the
-devices whose current it carries and its share of that current.
+The layout scripts list every DC path as a window on one layer, with the
+devices whose current it carries and its share of that current. Each supply
+pin also has an entry path: the cell's whole current crossing its strap.
 ``make density`` runs the operating-point bench at the four corners, reads
 each window's metal width or cut count from the GDS, and fails if any path
-exceeds its limit at any corner. The currents are the schematic's drain
-currents, and the highest ratio is 0.895 at ff_cold, on the Metal3 drain
-tracks beside the y2 riser.
+exceeds 0.75 of its limit at any corner. The currents are the schematic's
+drain currents. The highest ratio is 0.69 at ff_cold, on the Metal3 drain
+tracks beside the y2 riser of pail_input and on the sink's drain track of
+pail_driver; pail_combiner peaks at 0.42 and pail_bias at 0.41.
 
 .. include:: current_density.rst
 
 4. Matching
 -----------
 
-Each transistor is split into units of two fingers that share their drain,
-and neighbouring units share a source strip. The two inverters' nmos share
-one row and their pmos share another, each row closed by one dummy finger at
-either end. The dummies' gate, source and drain are tied to the row's supply
-(vss or vddi), so LVS drops them as shorted devices. The unit orders are
-given in the following table.
+Each transistor row of the core and the driver is split into units of two
+fingers that share their drain, and neighbouring units share a source strip.
+Two dummy fingers close each end of every row, so that the outermost units
+see the same diffusion, well and poly context as the inner ones. The
+dummies' gate, source and drain are tied to the row's supply, so LVS drops
+them as shorted devices. The unit orders are given in the following table;
+each order starts and ends on inverter 1's units, which the two dummies at
+each end shield.
 
 .. list-table::
    :header-rows: 1
@@ -212,181 +245,135 @@ given in the following table.
      - 5.0 x 0.2
      - 2 x 15
      - ABBA repeated, one AB pair in the middle
-   * - combiner nmos (XMN)
-     - 12
-     - 5.25 x 0.3
-     - 6
-     - one device
-   * - combiner pmos (XMP)
-     - 30
-     - 3.75 x 0.15
-     - 15
-     - one device
+   * - combiner nmos, combiner pmos
+     - 12, 30
+     - 5.25 x 0.3, 3.75 x 0.15
+     - 6, 15
+     - one device each
+   * - driver follower, sink, gain-step switch
+     - 20, 50, 90
+     - 5 x 0.2, 4 x 0.5, 10 x 0.3
+     - 10, 25, 45
+     - one device each
+   * - bias reference nmos (XMN1 = A, XMN2 = B, XMNC = C)
+     - 16, 16, 12
+     - 4 x 1
+     - 8, 8, 6
+     - C A B B A C A B B A C, then the same reversed
+   * - bias sink reference (XMBT = A, XMBS = B)
+     - 8, 8
+     - 5 x 0.13
+     - 4, 4
+     - ABBA ABBA
 
-In the nmos row the centroids of XMN1 and XMN2 coincide. With 15 units a
-device the pmos row cannot be exactly common-centroid, and the centroids of
-XMP1 and XMP2 lie one fifteenth of a unit pitch apart (0.08 um). The pmos
-gates are split by strap: XMP1's gates reach a Metal2 strap above the row,
-XMP2's a strap below it. Contacts cover the middle 60% of each strip, which
-shortens the drain strips and cuts the sidewall capacitance between drain
-and source by about a third.
+In the input nmos row and in the bias reference row the centroids coincide.
+With 15 units a device the input pmos row cannot be exactly
+common-centroid, and the centroids of XMP1 and XMP2 lie one fifteenth of a
+unit pitch apart (0.08 um). The pmos gates are split by strap: XMP1's gates
+reach a Metal2 strap above the row, XMP2's a strap below it. Contacts cover
+the middle 60% of each strip, which shortens the drain strips and cuts the
+sidewall capacitance between drain and source by about a third.
 
-The feedback resistors have dummies as well. Rf1 and Rf2 stand between two
-dummy rppd strips, in the order dummy, Rf1, Rf2, dummy at a pitch of 4 um.
-The dummies are placed from the same generated cell as Rf1 and Rf2
-(w = 2 um, l = 9 um, bar 0) in the same orientation. Both ends of each dummy
-reach the ring's bottom side through a Metal1 strip on its outer side, which
-keeps vss metal away from node x. All three terminals of a dummy are on vss,
-so LVS drops it as a shorted device and the schematic does not carry it.
+Devices matched across blocks are drawn from the same finger. The vbc diode
+XMCD uses the combiner pmos finger (3.75 x 0.15 um), the sink unit XMBN the
+sink's finger (4 x 0.5 um) with a dummy beside it, and XMP4 and the three
+vbp mirrors of the bias block the input pmos finger (5 x 0.2 um), each
+island closed by a dummy. XMP4 is four units: with one, its threshold
+mismatch alone moved every core current by up to 8% in the ten mismatch
+samples (failure note 19).
 
-5. Node capacitance
--------------------
+The resistors have dummies as well. Rf1 and Rf2 stand between two dummy
+rppd strips, in the order dummy, Rf1, Rf2, dummy at a pitch of 4 um. Rz is
+three parallel rppd units of 2 x 4.65 um (2.3 squares each, 212 ohm in
+all), so its value follows the sheet and not the contact heads, between two
+dummies at a pitch of 3 um. The dummies are placed from the same generated
+cell in the same orientation, and their ends reach the ring through Metal1
+on their outer side. All terminals of a dummy are on vss, so LVS drops it as
+a shorted device and the schematic does not carry it.
 
-The figures below come from the capacitance-only extraction of the core
-that ``signoff run signoff/pail.toml`` simulates (``signoff extract
-signoff/pail.toml`` writes the same netlist). They give the total wiring
-capacitance of each signal node and its largest parts. y1 and y2 appear in
-both cells, and the top level adds its own wire load between them.
+5. Shields and abstracts
+------------------------
+
+The bottom plates of the coupling MIMs sit on the high-impedance pmos gates
+g1, g2 and gp. A Metal1 shield on vddi lies under each of these plates, a
+comb of 5 um fingers from a spine, because the kit asks for slots in Metal1
+wider than 30 um. It puts the plates' capacitance to the substrate onto
+vddi instead, and it is counted in the extraction that every row simulates:
+it raises pail_input's wiring capacitance to 530 fF and costs S11 at ss_hot
+0.09 dB with wiring resistance, and NF 0.01 dB. The bias block's plates face
+the substrate with their vss bottom plates.
+
+``layout/abstract.py`` writes each LEF abstract from the GDS. A pin is the
+whole shape of metal under its port's label, on the label's layer, so each
+supply pin is the strap, trunks and plates it sits on. Every other shape of
+metal is an obstruction on its own layer, exactly as drawn, so no
+obstruction covers a pin on its layer, and the layer above holds only the
+metal that is really there. ``make lef`` (``layout/lef_check.py``) reads
+every abstract and fails when a pin has no area free of obstruction on its
+layer and the one above with room for a 0.5 um via landing, or when a
+supply pin's widest rectangle carries less than the current of its entry
+path at the worst corner. Every pin of the four abstracts passes; the
+narrowest margin is pail_bias's vddi pad, 2 um wide for 1.3 mA at ff_cold.
+
+6. Wiring resistance
+--------------------
+
+signoff/pail_rc.toml runs the sparam, noise, lowgain, noise_low and psrr
+benches with all four drawn blocks extracted with resistance, against the
+specification's limits and the margins of signoff/pail.toml, and S11 and NF
+over ten mismatch samples at tt and ss_hot. Each block's own row is also
+simulated with resistance in its own configuration. The table below gives
+the worst of each block's row over tt, ss_hot and ff_cold from its
+capacitance-only extraction (``signoff sim`` on a copy of its configuration
+with ``parasitics = "c"``) and with resistance (``signoff run`` of its
+configuration); the worst is at ss_hot for every block.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Node
-     - Total (fF)
-     - Largest parts (fF)
+     - Row
+     - c
+     - rc
    * - pail_input
-     - x
-     - 90.6
-     - vss 67.2, g2 5.3, g1 4.8, vddi 4.4, y2 4.2
-   * - pail_input
-     - y1
-     - 50.2
-     - vddi 20.1, vss 15.9, y2 8.1, x 4.2, g1 1.2
-   * - pail_input
-     - y2
-     - 49.7
-     - vddi 19.6, vss 15.9, y1 8.1, x 4.2, g2 1.3
-   * - pail_input
-     - g1
-     - 55.1
-     - vss 27.4, vddi 16.5, g2 4.8, x 4.8, y1 1.2
-   * - pail_input
-     - g2
-     - 54.5
-     - vss 27.3, vddi 15.2, x 5.3, g1 4.8, y2 1.3
+     - gain x to y1 at 900 MHz (at least 15.5 dB)
+     - 17.05 dB
+     - 16.82 dB
    * - pail_combiner
-     - y1
-     - 15.3
-     - vss 13.7, z 1.3
-   * - pail_combiner
-     - y2
-     - 15.7
-     - vss 10.1, gp 4.0, vddi 1.0
-   * - pail_combiner
-     - z
-     - 28.9
-     - vddi 15.8, vss 9.6, gp 1.5, y1 1.3
-   * - pail_combiner
-     - gp
-     - 53.2
-     - vss 28.2, vddi 19.3, y2 4.0, z 1.5
-
-Node x carries more than its own wiring. The pmos coupling MIMs (4 pF) tie
-g1 and g2 to x at RF, so their capacitance to the supplies, mostly the MIM
-bottom plates' to the substrate, loads x as well: 43.9 fF from g1 and 42.5 fF
-from g2. With its own 90.6 fF, x carries 177 fF of wiring and plates, beside
-the gates of XMN1 and XMN2 and the MIMs themselves. Most of x's own wiring
-capacitance to vss lies between the gate straps and walls and the supply
-bands and plates beside them. The total wiring capacitance of the extraction
-is 289.0 fF in pail_input and 117.3 fF in pail_combiner.
-
-6. Wiring resistance
---------------------
-
-signoff/pail_rc.toml runs the sparam, noise and psrr benches with both drawn
-cells extracted with resistance, against the specification's limits and the
-margins of signoff/pail.toml. The table below compares the worst figures over
-300 MHz to 1 GHz with those of the capacitance-only core (``signoff sim`` of
-each configuration at each corner).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - NF, c / rc (dB)
-     - S11, c / rc (dB)
-     - S21, c / rc (dB)
-   * - tt
-     - 2.62 / 2.73
-     - -12.80 / -12.60
-     - 20.23 / 19.98
-   * - ss_cold
-     - 2.64 / 2.73
-     - -11.50 / -11.25
-     - 18.50 / 18.29
-   * - ss_hot
-     - 3.57 / 3.69
-     - -10.54 / -10.33
-     - 16.72 / 16.51
-   * - ff_cold
-     - 1.96 / 2.06
-     - -12.36 / -12.83
-     - 22.94 / 22.66
-
-The wiring resistance costs at most 0.11 dB of NF and 0.25 dB of S11, and
-S11 is nearest the project's -10 dB margin at ss_hot. These figures come
-from ``signoff run`` of signoff/pail.toml and signoff/pail_rc.toml with the
-power-down header and the rebuilt rails in place, in the high-gain mode.
+     - gain y1 to z at 900 MHz (at least 7.2 dB)
+     - 7.63 dB
+     - 7.61 dB
+   * - pail_driver
+     - gain z to rfout at 900 MHz (at least -7.5 dB)
+     - -7.15 dB
+     - -7.26 dB
+   * - pail_bias
+     - current from vddi (0.9 to 2.0 mA)
+     - 1.168 mA
+     - 1.147 mA
 
 7. Sign-off
 -----------
 
-Each cell has its own configuration of kind analog, with the corners tt
-(1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold (1.32 V,
--20 C, bcs passives), its LEF abstract, and one row on the cell alone,
-simulated from its extraction with resistance. The input row measures the
-gain from x to y1 at 900 MHz with x fed from 50 ohm through the 30 pF input
-DC block and the combiner as load. The combiner row measures z over y1 at
-900 MHz with the input stage driving y1 and y2 and the driver as load. Both
-benches take the supply through 1 nH and 0.1 ohm from vdd and bias the
-blocks from pail_bias. The table below gives the results of ``signoff run
-signoff/pail_input.toml`` and ``signoff run signoff/pail_combiner.toml``,
-both with the verdict SIGNOFF PASS.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - pail_input
-     - pail_combiner
-   * - drc (PDK KLayout deck)
-     - 0 errors
-     - 0 errors
-   * - lvs
-     - match
-     - match
-   * - lef
-     - size, pins and obstructions
-     - size, pins and obstructions
-   * - Row limit (dB)
-     - gain at least 15.5
-     - gain at least 7.2
-   * - tt (dB)
-     - 18.41
-     - 9.17
-   * - ss_hot (dB)
-     - 16.98
-     - 7.35
-   * - ff_cold (dB)
-     - 19.54
-     - 10.76
-
-The driver as the combiner's load carries the gain step's switch, whose
-off-state capacitance on z leaves the combiner's row 0.15 dB above its limit
-at ss_hot.
+Each drawn block has its own configuration of kind analog, with the
+corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives) and ff_cold
+(1.32 V, -20 C, bcs passives), its LEF abstract, and one row on the block
+alone, simulated from its extraction with resistance. The benches take the
+supply through 1 nH and 0.1 ohm and drive power_down (and gain_low) from a
+logic buffer. The input row measures the gain from x to y1 at 900 MHz with
+x fed from 50 ohm through the 30 pF input DC block and the combiner as load.
+The combiner row measures z over y1 at 900 MHz with the input stage driving
+y1 and y2 and the driver as load. The driver row measures rfout over z at
+900 MHz through the output DC block into 50 ohm, with the input stage and
+the combiner driving z. The bias row reads the bias block's current from
+vddi at the end of a 4 us transient, fed through pail_bypass. The results
+of ``signoff run`` of each configuration are in section 6, each with the
+verdict SIGNOFF PASS: zero DRC errors with the PDK's KLayout deck, an LVS
+match, and size, pins and obstructions of the LEF.
 
 The planted fault ``layout_finger`` leaves one two-finger unit of XMP2 out of
 the pmos row. ``signoff run signoff/pail_input.toml`` builds it with ``make
-layout``, and LVS fails: the layout then has ten nets against the
-schematic's eight, and g1 and g2 no longer match.
+layout``, and LVS fails. The faults of the driver and the bias block
+(gain_polarity, reference_width, startup_gate and vbg_switch) are patches
+of their layout scripts, built with ``make layout`` and caught by
+``signoff run signoff/pail.toml`` (datasheet, section 9).

@@ -1,5 +1,5 @@
 # ==============================================================================
-# density.py: DC current density of the drawn core
+# density.py: DC current density of the drawn blocks
 # ==============================================================================
 
 import argparse
@@ -246,7 +246,7 @@ def rst_table(rows, cells, source):
     lines = textwrap.wrap(header, 76, initial_indent=".. ", subsequent_indent=".. ",
                           break_long_words=False, break_on_hyphens=False)
     lines += [""] + textwrap.wrap(
-        "The table below gives the DC current of every path of the drawn core against the"
+        "The table below gives the DC current of every path of the drawn blocks against the"
         f" limit of the PDK's tech LEF, at {TYPICAL} and at the worst corner.", 79)
     lines += [
         "",
@@ -298,16 +298,16 @@ def run(arguments):
     print(text_table(rows))
     print(f"density: wrote {arguments.out}")
 
-    over = [row for row in rows if row["worst"][1] > 1]
+    over = [row for row in rows if row["worst"][1] > arguments.bar]
     for row in over:
         corner, ratio = row["worst"]
         print(f"density: {row['name']} ({row['layer']}) carries {ratio:.2f} times its limit "
-              f"at {corner}", file=sys.stderr)
+              f"at {corner}, above {arguments.bar:g}", file=sys.stderr)
     return 1 if over else 0
 
 
 def main():
-    parser = argparse.ArgumentParser(description="DC current density of the drawn core")
+    parser = argparse.ArgumentParser(description="DC current density of the drawn blocks")
     parser.add_argument("cells", nargs="+", help="cell stem, reads STEM.gds and STEM.paths")
     parser.add_argument("--out", required=True, help="RST table to write")
     parser.add_argument("--op", default=OP_DIR, help="folder of CORNER/op.txt")
@@ -315,14 +315,16 @@ def main():
                         help="comma-separated, by default " + ",".join(CORNERS))
     parser.add_argument("--run", help="command of the operating-point run, for the header")
     parser.add_argument("--lef", help="tech LEF, by default the PDK's sg13g2_tech.lef")
+    parser.add_argument("--bar", type=float, default=1.0,
+                        help="largest ratio of a path's current to its limit, 1 by default")
     arguments = parser.parse_args()
     try:
         status = run(arguments)
     except DensityError as error:
         sys.exit(f"density: error: {error}")
     if status:
-        sys.exit("density: FAIL, a path exceeds its current limit")
-    print("density: every path within its limit")
+        sys.exit(f"density: FAIL, a path exceeds {arguments.bar:g} of its current limit")
+    print(f"density: every path within {arguments.bar:g} of its limit")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ==============================================================================
-# plot.py: PNG views of the drawn core cells
+# plot.py: PNG views of the drawn cells
 # ==============================================================================
 
 import os
@@ -8,8 +8,9 @@ import klayout.lay as lay
 
 PDK_ROOT = os.environ["PDK_ROOT"]
 LAYER_PROPERTIES = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-CELLS = ["pail_input", "pail_combiner"]
+CELLS = ["pail_input", "pail_combiner", "pail_driver", "pail_bias"]
 PIXELS_PER_UM = 6
+LARGEST = 1200
 
 
 def plot(cell):
@@ -22,9 +23,11 @@ def plot(cell):
     view.max_hier()
     view.zoom_fit()
 
+    # Large cells are drawn at a coarser scale, to keep the picture small
     box = view.active_cellview().cell.dbbox()
-    width = int(box.width() * PIXELS_PER_UM)
-    height = int(box.height() * PIXELS_PER_UM)
+    scale = min(PIXELS_PER_UM, LARGEST / max(box.width(), box.height()))
+    width = int(box.width() * scale)
+    height = int(box.height() * scale)
     view.save_image(f"doc/img/{cell}.png", width, height)
 
 

@@ -25,6 +25,9 @@ MILLIWATT = 1e-3
 MILLIVOLT = 1e-3
 
 START_FRACTION = 0.9
+# XMSU's gate settles within 15 mV of vss once the reference runs; 0.15 V
+# is still far below its threshold
+LEG_OFF_VOLTS = 0.15
 
 # bands searched for clock spurs
 SPUR_BANDS = (
@@ -119,6 +122,87 @@ def noise(folder):
 
 def noise_low(folder):
     return noise_figures(folder / "noise_low.txt")
+
+
+
+# ==============================================================================
+# Noise parameters from .noise at several source impedances
+# ==============================================================================
+
+SOURCES = 5
+FIT_RESIDUAL = 0.02
+
+
+def noise_parameters(frequency, sources, inoise):
+    """Fmin (a ratio), Yopt (S) and Rn (ohm) at each frequency.
+
+    sources holds (R, L, C) of each noiseless series source impedance, inoise
+    the amplifier's own input noise (V/sqrt(Hz)) with it. F(Ys) = Fmin +
+    Rn/Gs |Ys - Yopt|^2 is linear in Fmin - 2 Rn Gopt, Rn, -2 Rn Bopt and
+    Rn |Yopt|^2 once multiplied by Gs, so four sources or more fix it.
+    """
+    if len(sources) < 4 or len(sources) != len(inoise):
+        raise MeasureError(f"noise parameters need four sources or more, with a run each; "
+                           f"got {len(sources)} sources and {len(inoise)} runs")
+    omega = 2 * np.pi * np.asarray(frequency)
+    fmin, yopt, rn = [], [], []
+    for k, w in enumerate(omega):
+        rows, right = [], []
+        for (r, l, c), noise in zip(sources, inoise):
+            y = 1 / (r + 1j * w * l + 1 / (1j * w * c))
+            factor = 1 + noise[k] ** 2 / (4 * BOLTZMANN * T0 * r)
+            rows.append([y.real, abs(y) ** 2, y.imag, 1.0])
+            right.append(factor * y.real)
+        rows, right = np.array(rows), np.array(right)
+        (a, resistance, c_term, d), *_ = np.linalg.lstsq(rows, right, rcond=None)
+        residual = np.max(np.abs(rows @ [a, resistance, c_term, d] - right) / np.abs(right))
+        if residual > FIT_RESIDUAL:
+            raise MeasureError(f"at {frequency[k]:.4g} Hz the noise of the runs departs {100 * residual:.2g}% "
+                               "from a linear two-port's")
+        b_opt = -c_term / (2 * resistance) if resistance > 0 else 0.0
+        g_squared = d / resistance - b_opt ** 2 if resistance > 0 else -1.0
+        if g_squared <= 0:
+            raise MeasureError(f"at {frequency[k]:.4g} Hz the fit gives no positive Rn and Gopt")
+        g_opt = np.sqrt(g_squared)
+        fmin.append(a + 2 * resistance * g_opt)
+        yopt.append(g_opt + 1j * b_opt)
+        rn.append(resistance)
+    return np.array(fmin), np.array(yopt), np.array(rn)
+
+
+def noise_runs(folder, stem):
+    """Frequency, source impedances and input noise of the runs of one mode."""
+    entries = dict(read_assignments(folder / "sources.txt"))
+    sources, inoise, frequency = [], [], None
+    for index in range(1, SOURCES + 1):
+        try:
+            sources.append(tuple(entries[f"source{index}_{part}"] for part in "rlc"))
+        except KeyError as missing:
+            raise MeasureError(f"{folder / 'sources.txt'}: no {missing.args[0]}") from None
+        table = read_wrdata(folder / f"{stem}_{index}.txt", "frequency")
+        if frequency is None:
+            frequency = table.scale
+        elif len(table.scale) != len(frequency) or not np.allclose(table.scale, frequency, rtol=1e-9):
+            raise MeasureError(f"{table.path}: frequencies differ from the first run's")
+        inoise.append(table.real("inoise_spectrum"))
+    return frequency, sources, inoise
+
+
+def noise_parameter_figures(folder, stem):
+    frequency, sources, inoise = noise_runs(folder, stem)
+    fmin, yopt, rn = noise_parameters(frequency, sources, inoise)
+    result = Result()
+    result.add("nfmin_max_db", float(np.max(10 * np.log10(fmin))))
+    result.add("rn_max_ohm", float(np.max(rn)))
+    return result
+
+
+def noise_params(folder):
+    return noise_parameter_figures(folder, "noise_params")
+
+
+def noise_params_low(folder):
+    return noise_parameter_figures(folder, "noise_params_low")
 
 
 def noise_parts(folder):
@@ -387,12 +471,12 @@ def start_time(table, operating):
     """Last upward crossing by i_pail of 90% of the run's own settled current.
 
     A run that has not started by its end gives its length, a lower bound of the
-    start-up time, and the reason.
+    start-up time, and the reason. The start-up leg is judged off by its gate,
+    v_leg_gate, because its current cannot be read on the extracted bias block.
     """
     time = table.scale
     supply = table.real("i_pail")
-    leg = np.abs(table.real("i_startup"))
-    reference = np.abs(table.real("i_reference"))
+    gate = table.real("v_leg_gate")
     end = time[-1]
     covered(time, 0, 40 * US, f"{table.path} run")
 
@@ -402,12 +486,9 @@ def start_time(table, operating):
     settled = average(time, supply, end - US, end, window)
     if abs(settled - operating) > 0.1 * operating:
         return end, f"i_pail ends at {settled:.4g} A, more than 10% from i_operating {operating:.4g} A"
-    leg_mean = average(time, leg, end - US, end, window)
-    reference_mean = average(time, reference, end - US, end, window)
-    if reference_mean == 0:
-        return end, "no reference current over the last 1 us"
-    if leg_mean > 0.01 * reference_mean:
-        return end, f"start-up leg still on ({leg_mean:.4g} A against a reference of {reference_mean:.4g} A)"
+    gate_mean = average(time, gate, end - US, end, window)
+    if gate_mean > LEG_OFF_VOLTS:
+        return end, f"start-up leg still on (its gate at {gate_mean:.3g} V, above {LEG_OFF_VOLTS:g} V)"
 
     # last upward crossing
     threshold = START_FRACTION * settled
@@ -420,6 +501,27 @@ def start_time(table, operating):
     if not above[rises[-1] + 1:].all():
         return end, f"i_pail falls below {threshold:.4g} A after its last rise"
     return crossing(time, supply, threshold, rises[-1]), None
+
+
+
+def startup_leg(folder):
+    """Start-up leg's current against the reference's over the last 1 us of
+    both start-up runs, on the schematic, where device currents can be read."""
+    result = Result()
+    ratios = []
+    for name in ("startup_leg.txt", "startup_leg_zero.txt"):
+        table = read_wrdata(folder / name, "time")
+        time = table.scale
+        end = time[-1]
+        covered(time, 0, 40 * US, f"{table.path} run")
+        window = f"{table.path} last 1 us"
+        leg = average(time, np.abs(table.real("i_startup")), end - US, end, window)
+        reference = average(time, np.abs(table.real("i_reference")), end - US, end, window)
+        if reference == 0:
+            raise MeasureError(f"{table.path}: no reference current over the last 1 us")
+        ratios.append(100 * leg / reference)
+    result.add("leg_pct", max(ratios))
+    return result
 
 
 def power(folder):
@@ -498,13 +600,13 @@ def powerdown(folder):
     result = Result()
     result.add("wake_us", wake_time(wake, edge, result) / US)
 
-    # the reference's start-up leg: its peak after the edge, and its mean over
-    # the run's last microsecond, when it must be off again
-    leg = np.abs(wake.real("i_leg"))
-    _, fired = band(time, leg, edge, edge + WAKE_BURST, f"{wake.path} start-up leg")
-    result.add("leg_peak_ua", fired.max() / MICROAMP)
-    result.add("leg_end_ua", average(time, leg, time[-1] - CURRENT_WINDOW, time[-1],
-                                     f"{wake.path} start-up leg at the end") / MICROAMP)
+    # the gate of the reference's start-up leg: its peak after the edge, and
+    # its mean over the run's last microsecond, when the leg must be off again
+    gate = wake.real("v_leg_gate")
+    _, fired = band(time, gate, edge, edge + WAKE_BURST, f"{wake.path} start-up leg's gate")
+    result.add("leg_gate_peak_mv", fired.max() / MILLIVOLT)
+    result.add("leg_gate_end_mv", average(time, gate, time[-1] - CURRENT_WINDOW, time[-1],
+                                          f"{wake.path} start-up leg's gate at the end") / MILLIVOLT)
 
     # droop of the die's vdd against its level just before the edge
     vdd = wake.real("v(vdd)")
@@ -691,11 +793,14 @@ BENCHES = {
     "noise":     noise,
     "noise_low": noise_low,
     "noise_parts": noise_parts,
+    "noise_params": noise_params,
+    "noise_params_low": noise_params_low,
     "psrr":      psrr,
     "aggressor": aggressor,
     "mode":      mode,
     "settling":  settling,
     "startup":   startup,
+    "startup_leg": startup_leg,
     "power":     power,
     "linearity": linearity,
     "op":        op,

@@ -15,6 +15,7 @@ BLOCK_PORTS = {
     "combiner": ["y1", "y2", "z"],
     "driver":   ["z", "out"],
     "bias":     [],
+    "bypass":   [],
     "passives": ["rfin", "rfout"],
 }
 STAGES = ["input", "combiner", "driver"]

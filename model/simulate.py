@@ -22,7 +22,7 @@ from .predict import STAGE_INPUTS, STAGE_OUTPUTS, stage_drives
 
 DECKS = Path(__file__).parent / "decks"
 TOP = Path("netlist/pail.sp")
-CELLS = ["pail_input", "pail_combiner", "pail_driver", "pail_bias"]
+CELLS = ["pail_input", "pail_combiner", "pail_driver", "pail_bias", "pail_bypass"]
 SENSE_OHMS = 1e-3
 GROUND = "vss"
 
@@ -34,7 +34,7 @@ MODES = {"high": {"gain_low": 0, "power_down": 0}, "low": {"gain_low": 1, "power
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FREQUENCIES = "lin 15 300meg 1g"
 BLOCK_NAMES = {"pail_input": "input", "pail_combiner": "combiner", "pail_driver": "driver",
-               "pail_bias": "bias", "pail_passives": "passives"}
+               "pail_bias": "bias", "pail_bypass": "bypass", "pail_passives": "passives"}
 
 # Two-tone runs of the stages, at the source level of the transistors' own
 # two-tone in each mode. The low-gain mode runs 10 dB hotter, because at
@@ -113,10 +113,15 @@ def signal_ports(nets):
 
 
 def control_sources(mode):
-    """DC sources that hold each logic input at its level in this mode."""
+    """DC sources that hold each logic input at its level in this mode, each
+    through 1 kohm as a logic output would. An ideal source straight on the
+    extracted gates stopped the two-tone runs with 'timestep too small'."""
     if mode not in MODES:
         raise ModelError(f"no mode '{mode}', known: {', '.join(MODES)}")
-    return [f"V{net} {net} 0 dc {{{MODES[mode][net]}*vdd}}" for net in CONTROLS]
+    lines = []
+    for net in CONTROLS:
+        lines += [f"V{net} {net}_level 0 dc {{{MODES[mode][net]}*vdd}}", f"R{net} {net}_level {net} 1k"]
+    return lines
 
 
 def block_deck(cell, blocks, mode="high"):

@@ -6,6 +6,7 @@
 .include pail_combiner.sp
 .include pail_driver.sp
 .include pail_bias.sp
+.include pail_bypass.sp
 
 .subckt pail rfin rfout vdd vss gain_low power_down
 
@@ -24,7 +25,8 @@ XCIN4 x rfin cap_cmim w=71u l=71u
 Xin   x  y1 y2 vbp vddi vss         pail_input
 Xcomb y1 y2 z  vbc vzr vddi vss     pail_combiner
 Xdrv  z  out vbg vbs vzr gain_low power_down vddf vdd vss  pail_driver
-Xbias vbp vbc vzr vbg vbs vddi vddf power_down vdd vss  pail_bias
+Xbias vbp vbc vzr vbg vbs vddi power_down vdd vss       pail_bias
+Xbyp  vddi vddf power_down vdd vss                       pail_bypass
 
 * ------------------------------------------------------------------------------
 * Output DC block, 20 pF

@@ -1,52 +1,18 @@
 * ==============================================================================
-* pail_bias.sp: PAIL bias reference, replicas and rail filter
+* pail_bias.sp: PAIL bias reference and replicas
 * ==============================================================================
 
-.subckt pail_bias vbp vbc vzr vbg vbs vddi vddf power_down vdd vss
-
-* ==============================================================================
-* Power-down header
-* ==============================================================================
-
-* power_down high turns XMHDR off and cuts every rail and bypass behind it:
-* the MOS capacitors leak through their gates, 35 uA a nF at tt. XRramp and
-* the header's own gate capacitance ramp its gate down over about 1 us, so
-* the 1.9 nF behind it charge from the shared rail at a few mA above the
-* operating current, not tens.
-XMpd1p  pd_n  power_down  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-XMpd1n  pd_n  power_down  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMpd2p  pd    pd_n        vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-XMpd2n  pd    pd_n        vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRramp  pd    hg    vss   rhigh        w=0.5u    l=120u    b=0       $ 400 kohm
-XMHDR   vddh  hg    vdd   vdd   sg13_lv_pmos w=1000u l=0.13u ng=100  $ 2.1 ohm at tt, 2.9 ohm at ss_hot
-
-* ==============================================================================
-* Rail filters and bypass
-* ==============================================================================
-
-* Two sections from the pin to the core: the header's channel into XCVDD, then
-* XRISO into XCCORE. The header takes over part of the former 18 ohm Riso, so
-* vddi sits where it did at ss_hot. XCVDD behind the header also damps the
-* bond wire against the logic's decoupling, and moves that resonance below
-* the band.
-XCVDD   vss   vddh  vss   vss   sg13_lv_nmos w=20000u l=3u  ng=2000 $ 780 pF
-XRISO   vddh  vddi  vss   rppd         w=30u     l=1.2u   b=0       $ 12.7 ohm, 0.27 mA/um at 8 mA (ff_cold)
-XCCORE  vss   vddi  vss   vss   sg13_lv_nmos w=27000u l=3u  ng=2700 $ 1.0 nF, short L keeps channel ESR below 0.05 ohm
-
-* The follower's drain has headroom to spare, so its rail takes a larger
-* resistor and a smaller capacitor.
-XRFOL   vddh  vddf  vss   rppd         w=6u      l=0.65u  b=0       $ 40 ohm with its heads, 0.7 mA/um at 4 mA
-XCFOL   vss   vddf  vss   vss   sg13_lv_nmos w=2600u  l=3u  ng=260  $ 100 pF, corner near 40 MHz
+.subckt pail_bias vbp vbc vzr vbg vbs vddi power_down vdd vss
 
 * ==============================================================================
 * Constant-gm reference
 * ==============================================================================
 
-XMN1    ref_gate_n  ref_gate_n  vss         vss         sg13_lv_nmos w=16u l=1u   ng=4  $ low Vdsat for XMN2 headroom, long L for matching
-XMN2    ref_gate_p  ref_gate_n  vss         vss         sg13_lv_nmos w=16u l=1u   ng=4  $ matches XMN1
-XMP3    ref_gate_n  ref_gate_p  ref_degen   ref_degen   sg13_lv_pmos w=20u l=0.2u ng=4  $ four units, K = 4
-XMP4    ref_gate_p  ref_gate_p  vddi        vddi        sg13_lv_pmos w=5u  l=0.2u ng=1  $ one unit, sets vbp
-XRS     vddi        ref_degen   vss         rppd         w=2u      l=17.2u  b=0      $ 2.3 kohm, 60 uA per unit at tt
+XMN1    ref_gate_n  ref_gate_n  vss         vss         sg13_lv_nmos w=64u l=1u   ng=16 $ low Vdsat for XMN2 headroom, long L for matching
+XMN2    ref_gate_p  ref_gate_n  vss         vss         sg13_lv_nmos w=64u l=1u   ng=16 $ matches XMN1
+XMP3    ref_gate_n  ref_gate_p  ref_degen   ref_degen   sg13_lv_pmos w=80u l=0.2u ng=16 $ sixteen units, K = 4
+XMP4    ref_gate_p  ref_gate_p  vddi        vddi        sg13_lv_pmos w=20u l=0.2u ng=4  $ four units set vbp; one unit's mismatch moved every core current by 8%
+XRS     vddi        ref_degen   vss         rppd         w=8u      l=17.2u  b=0      $ 580 ohm, 60 uA per unit at tt
 
 * ==============================================================================
 * Start-up
@@ -121,19 +87,9 @@ XCBS2   vbs   vss   cap_cmim                 w=57u  l=57u
 * ss_hot, so the gate is biased from vdd itself, low-pass filtered.
 * XMSG cuts the filter from vdd in power-down, where XMoff in the driver holds the
 * follower's gate at vss through XRbias.
-XMSG    vbg_s pd    vdd   vdd   sg13_lv_pmos w=1u   l=0.13u ng=1       $ carries only gate leakage
+XMSG    vbg_s power_down vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1          $ carries only gate leakage
 XRG     vbg_s vbg   vss   rppd         w=1u      l=76u    b=0        $ 20 kohm
 XCBG1   vbg   vss   cap_cmim                 w=58u  l=58u        $ two 5.0 pF MIM plates, no gate leakage across XRG
 XCBG2   vbg   vss   cap_cmim                 w=58u  l=58u
-
-* ==============================================================================
-* Wire loads
-* ==============================================================================
-
-XCW1    ref_gate_p       vss  cparasitic  c=10f  $ four drains and gates, XRF end
-XCW2    ref_gate_n       vss  cparasitic  c=10f  $ three gates and two drains
-XCW3    ref_degen        vss  cparasitic  c=5f   $ short strap from XRS to XMP3
-XCW4    startup_gate     vss  cparasitic  c=3f   $ local to the start-up leg
-XCW5    vbc_diode        vss  cparasitic  c=5f
 
 .ends pail_bias

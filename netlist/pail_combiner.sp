@@ -15,6 +15,8 @@ XRBC  gp  vbc vss  rhigh w=0.5u l=40u                     $ 100 kohm, noise far 
 * ------------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------------
-XRZ   z   vzr vss  rppd w=4u l=3u                         $ sets z over y near 8 dB and z's DC level
+XRZ1  z   vzr vss  rppd w=2u l=4.65u                      $ three units sum to 212 ohm: z over y near 8 dB, z's DC level
+XRZ2  z   vzr vss  rppd w=2u l=4.65u                      $ 2.3 squares each, so the sheet and not the heads sets the value
+XRZ3  z   vzr vss  rppd w=2u l=4.65u
 
 .ends pail_combiner

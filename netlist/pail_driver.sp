@@ -12,7 +12,7 @@
 * cost the sink its headroom at ss_hot. The drain is on vddf, a filtered rail of
 * its own behind the power-down header: on the raw vdd, its drain was the main
 * path of the supply's 864 and 912 MHz ripple to the output.
-XMfol    vddf  gate  out  vss  sg13_lv_nmos w=90u  l=0.2u ng=9   $ out 0.44 V at ss_hot, gm + gmb 24 mS at tt
+XMfol    vddf  gate  out  vss  sg13_lv_nmos w=100u l=0.2u ng=20  $ twenty fingers, ten drawn units of two
 XCcpl    z     gate             cap_cmim     w=60u  l=60u        $ 5.4 pF, divider loss under 0.3 dB at bcs
 XRbias   vbg   gate  vss        rhigh        w=0.5u l=18u  b=0   $ 60 kohm, 0.34 us with XCcpl for the wake-up; noise share under 0.3%
 XMoff    gate  power_down vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds the follower off in power-down
@@ -39,12 +39,5 @@ XMbufp1  step_n gain_low vdd  vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
 XMbufn1  step_n gain_low vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 XMbufp2  step   step_n   vdd  vdd  sg13_lv_pmos w=4u   l=0.13u ng=1
 XMbufn2  step   step_n   vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* The Metal5 bottom plate of XCcpl faces the gate, so its 32 fF is counted here.
-XCw_gate gate  vss              cparasitic   c=40f
-XCw_step step_s vss             cparasitic   c=40f  $ wide strap from the resistor to the switch
 
 .ends pail_driver

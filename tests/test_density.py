@@ -275,11 +275,11 @@ def bench(folder, current_tt, current_hot):
     write_lef(folder / "tech.lef", LIMITS)
 
 
-def run(folder):
+def run(folder, *options):
     return subprocess.run(
         [sys.executable, str(ROOT / "layout" / "density.py"), "--op", str(folder / "op"),
          "--corners", "tt,ss_hot", "--lef", str(folder / "tech.lef"),
-         "--out", str(folder / "density.rst"), str(folder / "cell")],
+         "--out", str(folder / "density.rst"), *options, str(folder / "cell")],
         capture_output=True, text=True, timeout=120)
 
 
@@ -297,8 +297,17 @@ def test_run_fails_above_limit(tmp_path):
     bench(tmp_path, 0.2e-3, 0.5e-3)
     done = run(tmp_path)
     assert done.returncode == 1
-    assert "cell_wire (Metal1) carries 1.25 times its limit at ss_hot" in done.stderr
+    assert "cell_wire (Metal1) carries 1.25 times its limit at ss_hot, above 1" in done.stderr
     assert "cell_vias" not in done.stderr
+
+
+def test_run_bar_below_the_limit(tmp_path):
+    # the wire at 0.75 of its limit at ss_hot passes a bar of 0.8 and fails 0.7
+    bench(tmp_path, 0.2e-3, 0.3e-3)
+    assert run(tmp_path, "--bar", "0.8").returncode == 0
+    done = run(tmp_path, "--bar", "0.7")
+    assert done.returncode == 1
+    assert "cell_wire (Metal1) carries 0.75 times its limit at ss_hot, above 0.7" in done.stderr
 
 
 @pytest.mark.parametrize("missing", ["cell.gds", "cell.paths", "tech.lef", "op/ss_hot/op.txt"])

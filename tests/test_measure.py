@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
 sys.path.insert(0, str(ROOT))
 
-from measure.benches import BENCHES, BOLTZMANN, bias_noise_share  # noqa: E402
+from measure.benches import BENCHES, BOLTZMANN, bias_noise_share, noise_parameters  # noqa: E402
 from measure.files import MeasureError, read_wrdata  # noqa: E402
 
 MHZ = 1e6
@@ -710,15 +710,15 @@ def test_settling_no_pulse(tmp_path):
 TIME = np.linspace(0, 40 * US, 4001)
 
 
-def startup_case(path, supply, leg=1e-7, reference=-50e-6, ripple=0.0):
+def startup_case(path, supply, gate=0.01, ripple=0.0):
+    """The leg's gate high until 25 us, then falling to `gate` by 26 us."""
     supply = np.interp(TIME, *zip(*supply)) + ripple * (TIME >= 38 * US) * np.cos(2 * np.pi * TIME / (0.25 * US))
-    leg = np.interp(TIME, [0, 25 * US, 26 * US, 40 * US], [-1e-4, -1e-4, -leg, -leg])
-    write_wrdata(path, "time", TIME,
-                 {"i_pail": supply, "i_startup": leg, "i_reference": np.full(TIME.size, reference)})
+    gate = np.interp(TIME, [0, 25 * US, 26 * US, 40 * US], [0.8, 0.8, gate, gate])
+    write_wrdata(path, "time", TIME, {"i_pail": supply, "v_leg_gate": gate})
 
 
-def startup_run(folder, supply, leg=1e-7, reference=-50e-6, operating=1e-3, zero=None, ripple=0.0):
-    startup_case(folder / "startup.txt", supply, leg, reference, ripple)
+def startup_run(folder, supply, gate=0.01, operating=1e-3, zero=None, ripple=0.0):
+    startup_case(folder / "startup.txt", supply, gate, ripple)
     startup_case(folder / "startup_zero.txt", ZERO_STARTS if zero is None else zero)
     (folder / "startup_ref.txt").write_text(f"i_typical = 2.0e-03\ni_operating = {operating:.6e}\n")
 
@@ -786,10 +786,10 @@ def test_startup_dead_zero_state(tmp_path):
     ([(0, 0), (20 * US, 0), (25 * US, 1e-3), (30 * US, 1e-3), (32 * US, 1e-4), (40 * US, 1e-4)], {}, "ends at"),
     ([(0, 0), (20 * US, 0), (25 * US, 1e-3), (39.5 * US, 1e-3), (40 * US, 0.85e-3)], {}, "falls below"),
     ([(0, 0), (20 * US, 0), (25 * US, 3e-4), (40 * US, 3e-4)], {}, "ends at"),
-    (STARTS, {"leg": 20e-6}, "leg still on"),
-    (STARTS, {"reference": 0.0, "leg": 0.0}, "no reference"),
+    (STARTS, {"gate": 0.5}, "leg still on (its gate at 0.5 V"),
+    (STARTS, {"gate": 0.16}, "leg still on (its gate at 0.16 V"),
     (STARTS, {"operating": 1.2e-3}, "i_operating"),
-], ids=["collapses", "sags at the end", "never starts", "leg on", "dead reference", "off operating point"])
+], ids=["collapses", "sags at the end", "never starts", "leg on", "leg just on", "off operating point"])
 def test_startup_not_started(tmp_path, supply, options, reason):
     startup_run(tmp_path, supply, **options)
     not_started(tmp_path, "ramp", reason)
@@ -798,6 +798,28 @@ def test_startup_not_started(tmp_path, supply, options, reason):
 def test_startup_no_rise(tmp_path):
     startup_run(tmp_path, STARTS, zero=[(0, 1e-3), (40 * US, 1e-3)])
     assert_fails("startup", tmp_path, "never rises")
+
+
+def startup_leg_run(folder, ramp_leg, zero_leg, reference=-60e-6):
+    """Leg and reference currents (negative ids for the pmos) that settle from 30 us."""
+    for name, leg in (("startup_leg.txt", ramp_leg), ("startup_leg_zero.txt", zero_leg)):
+        settled = np.interp(TIME, [0, 30 * US, 40 * US], [1e-5, leg, leg])
+        write_wrdata(folder / name, "time", TIME,
+                     {"i_startup": settled, "i_reference": np.full(TIME.size, reference)})
+
+
+@pytest.mark.parametrize("ramp_leg, zero_leg", [(0.3e-6, 0.6e-6), (0.6e-6, 0.3e-6)])
+def test_startup_leg_takes_larger_run(tmp_path, ramp_leg, zero_leg):
+    startup_leg_run(tmp_path, ramp_leg, zero_leg)
+    assert figures("startup_leg", tmp_path)["leg_pct"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_startup_leg_dead_reference_and_missing_run(tmp_path):
+    startup_leg_run(tmp_path, 1e-9, 1e-9, reference=0.0)
+    assert_fails("startup_leg", tmp_path, "no reference current")
+    startup_leg_run(tmp_path, 1e-9, 1e-9)
+    (tmp_path / "startup_leg_zero.txt").unlink()
+    assert_fails("startup_leg", tmp_path, "startup_leg_zero.txt")
 
 
 def test_startup_zero_state_missing(tmp_path):
@@ -1091,10 +1113,10 @@ def powerdown_run(folder, woken=2 * US, dips=(), droops=(), late_db=20.0, wake_m
     for at, depth in droops:
         vdd -= depth * np.clip(1 - np.abs(time - WAKE_EDGE - at) / (50 * NS), 0, None)
     current = np.where(time < WAKE_EDGE + 1 * US, 1e-7, wake_ma * 1e-3)
-    # the leg draws 5 uA (as a negative ids) from 0.2 to 0.4 us after the edge, 1 nA after
-    leg = np.where((time > WAKE_EDGE + 0.2 * US) & (time < WAKE_EDGE + 0.4 * US), -5e-6, -1e-9)
+    # the leg's gate rises to 0.3 V from 0.2 to 0.4 us after the edge, 10 mV after
+    leg = np.where((time > WAKE_EDGE + 0.2 * US) & (time < WAKE_EDGE + 0.4 * US), 0.3, 0.01)
     write_wrdata(folder / "powerdown_wake.txt", "time", time,
-                 {"i_pail": current, "i_leg": leg, "v(vdd)": vdd, "v(power_down)": level,
+                 {"i_pail": current, "v_leg_gate": leg, "v(vdd)": vdd, "v(power_down)": level,
                   "v(src)": source, "v(rfout)": output})
     cold_time = np.linspace(0, stop, 2001)
     write_wrdata(folder / "powerdown_cold.txt", "time", cold_time,
@@ -1112,8 +1134,8 @@ def test_powerdown_known_answers(tmp_path):
     assert result["wake_current_ma"] == pytest.approx(9.9, rel=1e-6)
     assert result["cold_current_ma"] == pytest.approx(10.0, rel=1e-6)
     assert result["wake_current_error_pct"] == pytest.approx(1.0, rel=1e-4)
-    assert result["leg_peak_ua"] == pytest.approx(5.0, rel=1e-6)
-    assert result["leg_end_ua"] == pytest.approx(1e-3, rel=1e-3)
+    assert result["leg_gate_peak_mv"] == pytest.approx(300.0, rel=1e-6)
+    assert result["leg_gate_end_mv"] == pytest.approx(10.0, rel=1e-6)
 
 
 def test_powerdown_later_dip_sets_the_wake_up(tmp_path):
@@ -1190,3 +1212,50 @@ def test_signoff_dir_variable(tmp_path):
                           text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0, done.stderr
     assert done.stdout.startswith("pdc_mw = 5.75")
+
+
+# ==============================================================================
+# noise parameters
+# ==============================================================================
+
+PARAM_SOURCES = [(50, 1e-15, 1), (25, 1e-15, 1), (100, 1e-15, 1), (50, 8e-9, 1), (50, 1e-15, 5e-12)]
+PARAM_FREQUENCY = np.array([300e6, 600e6, 1e9])
+
+
+def param_inoise(r, l, c, fmin=1.6, yopt=0.015 + 0.006j, rn=30.0):
+    y = 1 / (r + 2j * np.pi * PARAM_FREQUENCY * l + 1 / (2j * np.pi * PARAM_FREQUENCY * c))
+    factor = fmin + rn / y.real * np.abs(y - yopt) ** 2
+    return np.sqrt((factor - 1) * 4 * BOLTZMANN * 290 * r)
+
+
+@pytest.mark.parametrize("yopt", [0.015 + 0.006j, 0.03 - 0.01j])
+def test_noise_parameters_recovered(yopt):
+    inoise = [param_inoise(*source, yopt=yopt) for source in PARAM_SOURCES]
+    fmin, found, rn = noise_parameters(PARAM_FREQUENCY, PARAM_SOURCES, inoise)
+    assert fmin == pytest.approx(np.full(3, 1.6), rel=1e-9)
+    assert found == pytest.approx(np.full(3, yopt), rel=1e-9)
+    assert rn == pytest.approx(np.full(3, 30.0), rel=1e-9)
+
+
+def test_noise_parameters_refuse_bad_runs():
+    inoise = [param_inoise(*source) for source in PARAM_SOURCES]
+    with pytest.raises(MeasureError, match="four sources or more"):
+        noise_parameters(PARAM_FREQUENCY, PARAM_SOURCES[:3], inoise[:3])
+    # one run's noise doubled is no linear two-port
+    inoise[3] = 2 * inoise[3]
+    with pytest.raises(MeasureError, match="linear two-port"):
+        noise_parameters(PARAM_FREQUENCY, PARAM_SOURCES, inoise)
+
+
+def test_noise_params_figures(tmp_path):
+    lines = []
+    for index, source in enumerate(PARAM_SOURCES, 1):
+        lines += [f"source{index}_{part} = {value}" for part, value in zip("rlc", source)]
+        write_wrdata(tmp_path / f"noise_params_{index}.txt", "frequency", PARAM_FREQUENCY,
+                     {"inoise_spectrum": param_inoise(*source)})
+    (tmp_path / "sources.txt").write_text("\n".join(lines) + "\n")
+    result = figures("noise_params", tmp_path)
+    assert result["nfmin_max_db"] == pytest.approx(10 * np.log10(1.6), rel=1e-9)
+    assert result["rn_max_ohm"] == pytest.approx(30.0, rel=1e-9)
+    (tmp_path / "sources.txt").write_text("\n".join(lines[:-1]) + "\n")
+    assert_fails("noise_params", tmp_path, "no source5_c")

@@ -329,6 +329,7 @@ def synthetic_params():
         "combiner": {"ports": ["y1", "y2", "z"], "y": summer, "noise": np.zeros((count, 3))},
         "driver": {"ports": ["z", "out"], "y": follower, "noise": np.zeros((count, 2))},
         "bias": {"ports": ["vbp"], "y": bias, "noise": np.zeros((count, 1))},
+        "bypass": {"ports": ["vddi"], "y": bias, "noise": np.zeros((count, 1))},
         "passives": {"ports": ["rfin", "x", "out", "rfout"], "y": passives, "noise": np.zeros((count, 4))},
     }
     # IM3 ratios 3 a3 / 4 a1 of memoryless cubics
@@ -436,10 +437,14 @@ def test_mode_names():
 
 
 def test_control_levels():
-    assert control_sources("high") == ["Vgain_low gain_low 0 dc {0*vdd}",
-                                       "Vpower_down power_down 0 dc {0*vdd}"]
-    assert control_sources("low") == ["Vgain_low gain_low 0 dc {1*vdd}",
-                                      "Vpower_down power_down 0 dc {0*vdd}"]
+    assert control_sources("high") == ["Vgain_low gain_low_level 0 dc {0*vdd}",
+                                       "Rgain_low gain_low_level gain_low 1k",
+                                       "Vpower_down power_down_level 0 dc {0*vdd}",
+                                       "Rpower_down power_down_level power_down 1k"]
+    assert control_sources("low") == ["Vgain_low gain_low_level 0 dc {1*vdd}",
+                                      "Rgain_low gain_low_level gain_low 1k",
+                                      "Vpower_down power_down_level 0 dc {0*vdd}",
+                                      "Rpower_down power_down_level power_down 1k"]
     with pytest.raises(ModelError):
         control_sources("medium")
 
@@ -451,8 +456,8 @@ def test_block_deck_holds_gain_low_at_a_rail(mode, level):
     dut = next(line for line in deck.splitlines() if line.startswith("Xdut"))
     assert dut.split()[1:] == ["p_z", "p_out", "p_vbg", "p_vbs", "p_vzr", "gain_low", "power_down", "p_vddf",
                                "p_vdd", "0", "pail_driver"]
-    assert f"Vgain_low gain_low 0 dc {level}" in deck
-    assert "Vpower_down power_down 0 dc {0*vdd}" in deck
+    assert f"Vgain_low gain_low_level 0 dc {level}" in deck
+    assert "Vpower_down power_down_level 0 dc {0*vdd}" in deck
     assert "Lp_gain_low" not in deck and "Lp_power_down" not in deck and "Lp_vzr" in deck
 
 

@@ -29,6 +29,17 @@ S21 = 10 * np.exp(-1j * np.pi * FREQUENCY / 2e9)
 # Touchstone and noise figure views
 # ==============================================================================
 
+NOISE_SOURCES = [(50, 1e-15, 1), (25, 1e-15, 1), (100, 1e-15, 1), (50, 8e-9, 1), (50, 1e-15, 5e-12)]
+FMIN, YOPT, RN = 10 ** 0.2, 0.012 - 0.004j, 20.0
+
+
+def two_port_inoise(frequency, r, l, c):
+    """Input noise of a two-port with FMIN, YOPT and RN behind a series source."""
+    y = 1 / (r + 2j * np.pi * frequency * l + 1 / (2j * np.pi * frequency * c))
+    factor = FMIN + RN / y.real * np.abs(y - YOPT) ** 2
+    return np.sqrt((factor - 1) * 4 * BOLTZMANN * 290 * r)
+
+
 def runs(folder):
     """One corner of each run that the views read, in folders named by bench."""
     small = np.full(FREQUENCY.size, 0.1 + 0.05j)
@@ -46,6 +57,18 @@ def runs(folder):
         inoise = np.full(NOISE_FREQUENCY.size, np.sqrt((10 ** (nf_db / 10) - 1) * 4 * BOLTZMANN * 290 * 50))
         write_wrdata(files[-1], "frequency", NOISE_FREQUENCY, {"inoise_spectrum": inoise})
 
+    # noise parameters Fmin 2 dB, Yopt 0.012 - 0.004j S, Rn 20 ohm in both modes
+    for bench in ("noise_params", "noise_params_low"):
+        run = folder / bench / "tt"
+        run.mkdir(parents=True)
+        lines = []
+        for index, (r, l, c) in enumerate(NOISE_SOURCES, 1):
+            lines += [f"source{index}_r = {r}", f"source{index}_l = {l}", f"source{index}_c = {c}"]
+            write_wrdata(run / f"{bench}_{index}.txt", "frequency", NOISE_FREQUENCY,
+                         {"inoise_spectrum": two_port_inoise(NOISE_FREQUENCY, r, l, c)})
+        (run / "sources.txt").write_text("\n".join(lines) + "\n")
+        files.append(run / "sources.txt")
+
     model = folder / "model" / "tt"
     model.mkdir(parents=True)
     for name in ("params.json", "params_low.json"):
@@ -61,6 +84,7 @@ def runs(folder):
 def views(folder):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     return subprocess.run([sys.executable, "views/touchstone.py", "tt", "--runs", str(folder / "{bench}"),
+                           "--noise-runs", str(folder / "{bench}"),
                            "--out", str(folder / "views")],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
 
@@ -80,6 +104,32 @@ def test_s21_reads_back(tmp_path):
     nf = np.loadtxt(tmp_path / "views" / "pail_tt_nf.csv", delimiter=",", skiprows=1)
     assert nf[:, 0] == pytest.approx(NOISE_FREQUENCY)
     assert nf[:, 1] == pytest.approx(3.0, abs=1e-4)
+
+
+def test_noise_block_reads_back(tmp_path):
+    runs(tmp_path)
+    assert views(tmp_path).returncode == 0
+    network = skrf.Network(str(tmp_path / "views" / "pail_tt.s2p"))
+    assert network.noisy
+    assert network.f_noise.f == pytest.approx(NOISE_FREQUENCY, rel=1e-6)
+    # skrf carries the noise block onto the S-parameter points inside its span
+    inside = (network.f >= NOISE_FREQUENCY[0]) & (network.f <= NOISE_FREQUENCY[-1])
+    assert inside.sum() == 7
+    assert network.nfmin_db[inside] == pytest.approx(2.0, abs=1e-3)
+    assert network.rn[inside] == pytest.approx(RN, rel=1e-3)
+    assert network.y_opt[inside] == pytest.approx(np.full(7, YOPT), rel=1e-3)
+    # the NF at 50 ohm follows from the parameters
+    assert network.nf(50.0)[inside] == pytest.approx(10 ** 0.2 + RN / 0.02 * abs(0.02 - YOPT) ** 2, rel=1e-3)
+    assert not skrf.Network(str(tmp_path / "views" / "pail_model_tt.s2p")).noisy
+
+
+def test_noise_block_needs_every_source(tmp_path):
+    runs(tmp_path)
+    (tmp_path / "noise_params" / "tt" / "noise_params_5.txt").unlink()
+    done = views(tmp_path)
+    assert done.returncode == 1
+    assert "noise_params_5.txt" in done.stderr
+    assert not (tmp_path / "views").exists()
 
 
 def test_low_gain_views(tmp_path):
@@ -105,7 +155,7 @@ def test_model_views(tmp_path, mode):
     assert nf[:, 1] == pytest.approx([row["nf_db"] for row in rows], abs=1e-4)
 
 
-@pytest.mark.parametrize("run", range(6))
+@pytest.mark.parametrize("run", range(8))
 def test_missing_file_fails(tmp_path, run):
     runs(tmp_path)[run].unlink()
     done = views(tmp_path)
@@ -144,7 +194,7 @@ def signoff_run(folder):
     time = np.linspace(0, 40e-6, 401)
     current = 9e-3 * np.clip(time / 20e-6, 0, 1)
     write_wrdata(spec / "startup" / "tt" / "startup.txt", "time", time,
-                 {"i_pail": current, "i_startup": current / 100, "i_reference": current / 10})
+                 {"i_pail": current, "v_leg_gate": np.full(time.size, 0.01)})
     (spec / "startup" / "tt" / "startup_ref.txt").write_text("i_typical = 0.0091\ni_operating = 0.009\n")
 
     time = np.linspace(0, 225e-9, 22501)

@@ -21,21 +21,23 @@ input, under the -118 dBm noise floor of a 200 kHz channel.
 ## 1. Block diagram
 
 ```
-              +------------- drawn core (vddi) ------------------+
-rfin --Cin--> x --[inverter 1, Rf1]--> y1 --+                     |
-              |                             +--[combiner, Rz]--> z +--[follower]--> out --Cout--+--> rfout
-              x --[inverter 2, Rf2]--> y2 --+                     |    |                       |
-              +---------------------------------------------------+   [gain step to vzr,      1 kohm to vss
-                                                                        gain_low high]
+          [pail_input, drawn]                    [pail_combiner, drawn]  [pail_driver, drawn]
+rfin --Cin--> x --[inverter 1, Rf1]--> y1 --+
+              |                             +--[combiner, Rz]--> z --+--[follower]--> out --Cout--+--> rfout
+              x --[inverter 2, Rf2]--> y2 --+                        |                            |
+                                                          [gain step to vzr, gain_low high]    1 kohm to vss
+[pail_bypass, schematic]
 vdd (die) --[header, power_down]-- vddh (780 pF) --+-- 12.7 ohm -- vddi (1 nF): core and bias
                                                    +-- 40 ohm ---- vddf (100 pF): follower's drain
-bias lines vbp, vbc, vzr, vbg, vbs
+[pail_bias, drawn]  reference, replicas and plates of the bias lines vbp, vbc, vzr, vbg, vbs
 ```
 
 The blocks are hand-written SPICE subcircuits in netlist/, one a file, with
 the reason for each size beside the device. The input stage and the
-combiner are drawn by layout/core.tcl and signed off from their extracted
-layout; the driver and the bias block are schematics.
+combiner are drawn by layout/core.tcl, the driver by layout/driver.tcl and
+the bias block by layout/bias.tcl, and all four are signed off from their
+extracted layout. The bypass cell, the rail filters and the power-down
+header stay a schematic outside the drawn blocks.
 
 | Block | File | Ports |
 |---|---|---|
@@ -43,7 +45,8 @@ layout; the driver and the bias block are schematics.
 | Input stage | pail_input.sp | x y1 y2 vbp vddi vss |
 | Combining stage | pail_combiner.sp | y1 y2 z vbc vzr vddi vss |
 | Output driver and gain step | pail_driver.sp | z out vbg vbs vzr gain_low power_down vddf vdd vss |
-| Bias block, rails and power-down header | pail_bias.sp | vbp vbc vzr vbg vbs vddi vddf power_down vdd vss |
+| Bias block | pail_bias.sp | vbp vbc vzr vbg vbs vddi power_down vdd vss |
+| Bypass, rail filters and power-down header | pail_bypass.sp | vddi vddf power_down vdd vss |
 
 The combiner's pmos bias pin vbc is fed from the bias block's line of the
 same name, a diode of its own that runs the combiner pmos at lower overdrive
@@ -51,7 +54,7 @@ than the inverters' pmos, so that the combiner's two gm agree within 5%.
 The follower's sink takes a threshold-referenced current, a Vgs across an
 rppd, so that it rises where the constant-gm current falls: 3.33 mA at tt and
 3.18 mA at ss_cold (op bench of `signoff run signoff/pail_schematic.toml`).
-The bias block also holds the power-down header, which feeds every rail, and
+The bypass cell holds the power-down header, which feeds every rail, and
 the rails' filters: the core's rail has two sections (the header's channel
 into 780 pF, then 12.7 ohm into 1 nF), and the follower's drain a rail of
 its own behind 40 ohm and 100 pF.
@@ -62,7 +65,10 @@ The datasheet, doc/datasheet.rst, gives every row with its least, typical
 and greatest figure, the typical curves, the model and its agreement, the
 layout and the verification status.
 
-The table below gives the worst figure over the corners tt, ss_cold, ss_hot
+The table below comes from the runs of the design before the driver and the
+bias block were drawn (commit 6202f05), with the input stage and the combiner
+drawn; the layout document gives the drawn blocks' own figures and the
+wiring-resistance rows of this design. It gives the worst figure over the corners tt, ss_cold, ss_hot
 and ff_cold and ten fixed-seed mismatch samples at tt, in the high-gain
 mode unless the row says otherwise. The extracted figures come from
 `signoff run signoff/pail.toml`, which simulates the input stage and the
@@ -129,26 +135,25 @@ power-down at every corner.
 
 Each drawn block is also signed off alone, with zero DRC errors, an LVS
 match, its LEF abstract and one row of its own, simulated with its wiring
-resistance (doc/layout.rst). Every path of the drawn core that carries DC
-current lies within the kit's current density limits at every corner, at
-worst 0.895 of the limit (ff_cold) (`make density`, doc/current_density.rst). The
-table below gives each block's figures, from
-`signoff run signoff/pail_input.toml` and
-`signoff run signoff/pail_combiner.toml`. The wiring capacitance is that of
-the capacitance-only extraction simulated by `signoff run signoff/pail.toml`.
+resistance (doc/layout.rst). Every path that carries DC current lies within
+0.75 of the kit's current density limits at every corner, at worst 0.685
+(ff_cold) (`make density`, doc/current_density.rst), and every pin of the
+four LEF abstracts can be reached and carries its current (`make lef`). The
+table below gives each block's own row at ss_hot, its worst corner, from
+`signoff run` of its configuration (wiring resistance), and its size and
+wiring capacitance from `make stats`.
 
-| Cell | Area | Wiring capacitance | Row | Worst |
+| Cell | Size | Wiring capacitance | Row | Worst |
 |---|---|---|---|---|
-| pail_input | 11838 um2 | 289.0 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 16.98 dB, ss_hot |
-| pail_combiner | 5029 um2 | 117.3 fF | gain y1 to z at 900 MHz, at least 7.2 dB | 7.35 dB, ss_hot |
-
-The combiner's row is taken with the driver as its load, so the gain step's
-off-state capacitance on z leaves it 0.15 dB above its limit at ss_hot.
+| pail_input | 111.2 x 107.6 um | 529.7 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 16.82 dB |
+| pail_combiner | 95.6 x 53.2 um | 236.8 fF | gain y1 to z at 900 MHz, at least 7.2 dB | 7.61 dB |
+| pail_driver | 154.5 x 61.2 um | 415.7 fF | gain z to rfout at 900 MHz, at least -7.5 dB | -7.26 dB |
+| pail_bias | 341.0 x 309.2 um | 712.0 fF | current from vddi, 0.9 to 2.0 mA | 1.147 mA |
 
 Six planted faults are caught by `signoff run`: C_core on vdd instead of
 vddi fails the supply rejection row, the start-up pull-up's gate on the
 wrong node fails the start-up row (at ss_cold, from the zero-current state),
-the reference resistor drawn 1 um wide instead of 2 um fails the noise
+the reference resistor drawn 4 um wide instead of 8 um fails the noise
 figure row at ss_hot and moves the model, the gain-step switch driven from
 the wrong polarity of gain_low fails S21, the follower's gate filter fed
 from vdd without its power-down switch fails the standby row at tt, and one
@@ -171,10 +176,9 @@ SIGNOFF PASS is signed off. Every configuration ends with SIGNOFF PASS. The
 stretch rows iip3 and iip3_low_stretch are unmet and gate nothing, so they
 stand open under keys of the project's own in signoff/pending, which CI
 prints. The same list holds the model's low-gain IIP3 at ss_cold, 2.4 dB
-below the transistor two-tone, the design review that the gain step, the
-new sink reference and the power-down header have not had yet, the layout
-repairs R24 to R27 of the review table, and the driver, the bias block and
-the bypass cell that are not drawn yet.
+below the transistor two-tone, and the design review that the gain step,
+the new sink reference, the power-down header and the drawn blocks have not
+had yet.
 
 Main job, every bench of the whole circuit at the typical corner with a
 results table:
@@ -185,12 +189,17 @@ Tests and sign-off (this is what CI runs):
 
     make test
 
-`make test` runs the tests of the measurements and the model, draws the core (`make layout`),
-checks the DC current density of its paths at every corner (`make density`, which writes
-doc/current_density.rst) and runs `signoff run` on every configuration in signoff/. `bash .ci/run`
+`make test` runs the tests of the measurements, the model and the layout
+checks, draws the four blocks (`make layout`), checks the DC current density
+of their paths at every corner against 0.75 of the kit's limits (`make
+density`, which writes doc/current_density.rst), checks that every pin of
+their LEF abstracts can be reached and carries its current (`make lef`), and
+runs `signoff run` on every configuration in signoff/. `bash .ci/run`
 installs what is missing first and prints the pending list and each
 configuration's run time. Outside CI, `make crossings` runs the crossings
 of the operating range, `make linearity` the transistor two-tone in both
-modes at the four corners, `make views` writes Touchstone files and noise
-figures of each corner and mode, transistors and model, into build/views/,
-and `make layout-plot` draws the layout pictures.
+modes at the four corners, `make stats` the size, vias and extracted wiring
+of each block (doc/blocks.rst), `make views` writes the integrator's set
+into build/views/ (GDS, LEF and the netlist extracted with resistance of
+each block, and Touchstone files of each corner and mode with noise
+parameters), and `make layout-plot` draws the layout pictures.
