@@ -555,7 +555,7 @@ power-down vddi, ref_gate_n and startup_gate fall to within 10 mV of vss,
 the state that the startup bench starts from on its supply ramp, and its
 zero-current case, at full supply, is started by the leg alone (the planted
 fault startup_gate, which disables the leg, fails there at ss_cold). Once
-started, the leg carries at most 0.0011% of the reference's current
+started, the leg carries at most 0.0003% of the reference's current
 (startup_leg row of signoff/pail_schematic.toml, on the schematic, which
 reads device currents).
 

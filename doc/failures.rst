@@ -422,6 +422,8 @@ with ten samples at ss_hot with wiring resistance:
 
 The fix keeps the fourfold reference and gives XRS straps of its own to
 XMP4's vddi bar and XMP3's ref_degen bar, so that the channel only adds
-paths in parallel: NF 3.68 dB nominal and 3.73 dB in the worst sample,
-S11 -10.26 dB and -10.17 dB. It costs 0.37 mW at tt (11.76 mW against
-12 mW).
+paths in parallel. With the bias block's supply tracks then widened to
+2 um, ``signoff run signoff/pail_rc.toml`` reads NF 3.71 dB nominal and
+3.77 dB in the worst sample at ss_hot, and S11 -10.24 dB and -10.12 dB. It
+costs 0.37 mW at tt (11.76 mW against 12 mW, power bench of ``signoff run
+signoff/pail.toml``).
