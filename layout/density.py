@@ -198,6 +198,15 @@ def worst(ratios):
     return corner, ratios[corner]
 
 
+def path_current(path, values, corner):
+    """A path's current in mA: its share of the summed drain currents."""
+    missing = [device for device in path["devices"] if device not in values]
+    if missing:
+        raise DensityError(f"{path['where']}: {path['name']}: no drain current of "
+                           f"{', '.join(missing)} at {corner}")
+    return 1e3 * path["share"] * sum(values[device] for device in path["devices"])
+
+
 def evaluate(cell, paths, limits, currents):
     """One row per path: size, limit in mA and current in mA at every corner."""
     rows = []
@@ -216,13 +225,7 @@ def evaluate(cell, paths, limits, currents):
             size_text = f"{size:.3f} um"
         limit = limits[layer] * size
 
-        current = {}
-        for corner, values in currents.items():
-            missing = [device for device in path["devices"] if device not in values]
-            if missing:
-                raise DensityError(f"{where}: no drain current of {', '.join(missing)} at {corner}")
-            total = sum(values[device] for device in path["devices"])
-            current[corner] = 1e3 * path["share"] * total
+        current = {corner: path_current(path, values, corner) for corner, values in currents.items()}
 
         ratios = {corner: value / limit for corner, value in current.items()}
         rows.append({"name": path["name"], "layer": layer, "size": size_text, "limit": limit,

@@ -11,8 +11,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from layout.density import (CORNERS, OP_DIR, DensityError, read_currents, read_limits,  # noqa: E402
-                            read_paths)
+from layout.density import (CORNERS, OP_DIR, DensityError, path_current, read_currents,  # noqa: E402
+                            read_limits, read_paths)
 
 # routing layers from the bottom; a pin must be free of obstruction on its
 # own layer and on the one above
@@ -127,11 +127,7 @@ def pin_currents(paths, currents, pin):
     worst = {}
     for path in entries:
         for corner, values in currents.items():
-            missing = [device for device in path["devices"] if device not in values]
-            if missing:
-                raise LefError(f"{path['where']}: no drain current of {', '.join(missing)} at {corner}")
-            worst[corner] = max(worst.get(corner, 0.0),
-                                1e3 * path["share"] * sum(values[device] for device in path["devices"]))
+            worst[corner] = max(worst.get(corner, 0.0), path_current(path, values, corner))
     return worst
 
 
