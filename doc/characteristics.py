@@ -9,26 +9,27 @@ import sys
 import tomllib
 from pathlib import Path
 
-CONFIGS = ["pail", "pail_rc", "pail_input", "pail_combiner", "pail_schematic"]
+CONFIGS = ["pail", "pail_rc", "pail_input", "pail_combiner", "pail_driver", "pail_bias", "pail_schematic"]
 RUNS = Path("build/signoff")
 OUT = Path("doc/characteristics.rst")
 
 # signoff's values.csv calls a run "schematic" when any cell in it is one, as
-# the driver and the bias block always are, so the source is named per
-# configuration.
+# the bypass cell always is, so the source is named per configuration.
 SOURCES = {
-    "pail": "extracted core",
-    "pail_rc": "core with wiring resistance",
-    "pail_input": "extracted block",
-    "pail_combiner": "extracted block",
+    "pail":           "extracted blocks",
+    "pail_rc":        "blocks with wiring resistance",
+    "pail_input":     "block with wiring resistance",
+    "pail_combiner":  "block with wiring resistance",
+    "pail_driver":    "block with wiring resistance",
+    "pail_bias":      "block with wiring resistance",
     "pail_schematic": "schematic",
 }
 MODEL_SOURCES = {
-    "model_nf":         "model against extracted core",
-    "model_nf_low":     "model against extracted core",
-    "iip3":             "model of extracted core",
-    "iip3_low":         "model of extracted core",
-    "iip3_low_stretch": "model of extracted core",
+    "model_nf":         "model against extracted blocks",
+    "model_nf_low":     "model against extracted blocks",
+    "iip3":             "model of extracted blocks",
+    "iip3_low":         "model of extracted blocks",
+    "iip3_low_stretch": "model of extracted blocks",
 }
 
 

@@ -427,3 +427,22 @@ paths in parallel. With the bias block's supply tracks then widened to
 3.77 dB in the worst sample at ss_hot, and S11 -10.24 dB and -10.12 dB. It
 costs 0.37 mW at tt (11.76 mW against 12 mW, power bench of ``signoff run
 signoff/pail.toml``).
+
+20. The model's two-tone stops at ss_hot
+----------------------------------------
+
+With the driver and the bias block simulated from their layout, the model
+bench's combiner two-tone at ss_hot stopped at its first 10 fs step with
+'timestep too small' on node gain_low, so model_nf, model_nf_low and
+iip3_low had no figure there. The node named was only where the solver gave
+up. Each driven input of a stage deck hangs on a 1 H choke and takes its
+tones through 1 F, which adds about 1e14 S to the matrix, and the sparse
+solver lost its precision (source currents of -1.5 kA in the log). Holding
+the logic inputs through 1 kohm instead of ideal sources had cured tt but
+not ss_hot. The stage two-tone decks now solve with ``.option klu``, which
+passes the whole run at every corner and is also faster (39 s against 48 s
+for the first 30 ns of the tt combiner run). KLU breaks .noise, so it stays
+out of the model's block decks, its whole-circuit noise deck and every
+configuration's options. ``signoff sim signoff/pail.toml model`` at the four
+corners reads model_nf 0.025 to 0.037 dB and model_nf_low 0.041 to
+0.051 dB.

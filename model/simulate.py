@@ -280,8 +280,11 @@ def two_tone_deck(stage, blocks, mode, drives):
     and takes ideal tones through 1 F, so the stages before it play no part."""
     cell = STAGE_CELLS[stage]
     emf = tone_emf(mode) if stage == "input" else 0.0
+    # The 1 F and 1 H elements leave the matrix too ill-conditioned for the
+    # sparse solver at ss_hot, which stops at its first step. KLU solves it; it
+    # stays out of every deck that runs .noise, which it breaks.
     lines = [f"PAIL model, {stage} stage two-tone, {mode}-gain mode", ".include header.spice",
-             ".include cells.spice", "", "* supply through the bond wire", "Vpin  pin  0    {vdd}",
+             ".include cells.spice", ".option klu", "", "* supply through the bond wire", "Vpin  pin  0    {vdd}",
              "Lbond pin  wire 1n", "Rbond wire vdd  0.1", "", "* logic inputs", *control_sources(mode), "",
              "* source and load",
              f"Vs1 src smid dc 0 sin(0 {emf:.9g} {TONES[0]:.9g})", f"Vs2 smid 0 dc 0 sin(0 {emf:.9g} {TONES[1]:.9g})",

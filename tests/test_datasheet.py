@@ -24,13 +24,13 @@ def test_least_and_greatest_in_either_order():
         assert figure["least"] == "19 dB (ss_hot)"
         assert figure["greatest"] == "25 dB (ff_cold)"
         assert figure["typical"] == "22 dB"
-        assert figure["source"] == "extracted core"
+        assert figure["source"] == "extracted blocks"
 
 
 def test_samples_give_their_mean_as_typical():
     entries = [("tt sample 1", 2.0, "schematic"), ("tt sample 2", 3.0, "schematic")]
     assert characteristic(ROW, entries, "pail")["typical"] == "2.5 dB (mean)"
-    assert characteristic({**ROW, "name": "iip3"}, entries, "pail")["source"] == "model of extracted core"
+    assert characteristic({**ROW, "name": "iip3"}, entries, "pail")["source"] == "model of extracted blocks"
 
 
 def test_missing_or_garbled_run_fails(tmp_path, monkeypatch):

@@ -20,8 +20,8 @@ from model import params as parameter_file  # noqa: E402
 from model.__main__ import agreement, mode_name  # noqa: E402
 from model.network import ModelError, Network, inverter_parts, pail_network, source_analysis  # noqa: E402
 from model.predict import intercept, model_network, port_admittance, small_signal  # noqa: E402
-from model.simulate import (TONES, block_deck, control_sources, read_block, read_two_tone, run_deck,  # noqa: E402
-                            top_level)
+from model.simulate import (DECKS, STAGE_CELLS, TONES, block_deck, control_sources, read_block,  # noqa: E402
+                            read_two_tone, run_deck, top_level, two_tone_deck)
 from measure.signals import resample, tone  # noqa: E402
 from test_measure import write_wrdata  # noqa: E402
 
@@ -459,6 +459,16 @@ def test_block_deck_holds_gain_low_at_a_rail(mode, level):
     assert f"Vgain_low gain_low_level 0 dc {level}" in deck
     assert "Vpower_down power_down_level 0 dc {0*vdd}" in deck
     assert "Lp_gain_low" not in deck and "Lp_power_down" not in deck and "Lp_vzr" in deck
+
+
+def test_two_tone_decks_alone_use_klu():
+    _, _, blocks = top_level(ROOT / "netlist" / "pail.sp")
+    for stage, cell in STAGE_CELLS.items():
+        drives = {net: 1e-3 + 0j for net in blocks[cell][:1]}
+        assert ".option klu" in two_tone_deck(stage, blocks, "high", drives).splitlines()
+    for cell in ("pail_input", "pail_driver", "pail_passives"):
+        assert "klu" not in block_deck(cell, blocks, "high").lower()
+    assert "klu" not in (DECKS / "circuit_noise.sp").read_text().lower()
 
 
 # ==============================================================================
