@@ -21,24 +21,24 @@ drives the output, and a constant-gm bias block sets every current and
 filters the core's own rail.
 
 Features, each the worst figure over the four corners and ten mismatch
-samples of the extracted core (section 4):
+samples of the extracted blocks (section 4):
 
-- S21 of 16.7 dB or more and S11 of -10.5 dB or less from 300 MHz to 1 GHz
-- noise figure of 3.57 dB or less, 2.62 dB at the typical corner (290 K source)
-- supply rejection of 30.1 dB or more from 20 to 200 MHz and 46.6 dB or
-  more from 300 MHz to 1 GHz, with the bond wire, also with wiring
-  resistance
-- clock products of the logic on the shared rail at -119.6 dBm or less
+- S21 of 15.9 dB or more and S11 of -10.4 dB or less from 300 MHz to 1 GHz
+- noise figure of 3.62 dB or less, 2.65 dB at the typical corner (290 K source)
+- supply rejection of 29.5 dB or more from 20 to 200 MHz and 46.4 dB or
+  more from 300 MHz to 1 GHz, with the bond wire (29.2 dB and 46.1 dB with
+  wiring resistance)
+- clock products of the logic on the shared rail at -119.5 dBm or less
   referred to the input, in 863 to 870 and 902 to 928 MHz
-- 11.39 mW from 1.2 V at the typical corner
+- 11.76 mW from 1.2 V at the typical corner
 - a power-down that leaves 0.035 uA on the supply at tt and 0.05 uA or less
-  at every corner, and wakes within 1.8 us with 1.8 mV or less of droop
+  at every corner, and wakes within 1.7 us with 1.8 mV or less of droop
   on the shared rail
-- bias start-up within 17.2 us of the start of a 20 us supply ramp
+- bias start-up within 17.3 us of the start of a 20 us supply ramp
 - unconditionally stable (mu at least 1.09 from 10 MHz to 10 GHz) in both modes
-- a low-gain mode, 13.8 dB or more below the high-gain mode, with NF of
-  5.18 dB or less and IIP3 of -10.6 dBm or more (model), settled within
-  48 ns of a gain_low edge
+- a low-gain mode, 13.2 dB or more below the high-gain mode, with NF of
+  5.23 dB or less and IIP3 of -10.7 dBm or more (model), settled within
+  50 ns of a gain_low edge
 - a Python model of gain, noise and IIP3 whose noise figure agrees with the
   transistors within 0.06 dB in both modes
 
@@ -147,15 +147,18 @@ doc/crossings.rst. Every row holds there too.
 The table below gives every row of the sign-off with its limit and its
 least, typical and greatest figure over the corners (and over the mismatch
 samples for the mismatch rows, whose typical figure is their mean). Each
-figure comes from the named ``signoff run`` of this release. "Extracted
-core" means that pail_input and pail_combiner are simulated from their
-layout extracted by Magic (capacitance only) and pail_driver and pail_bias
-from their schematics. "Core with wiring resistance" is the same with the
-drawn cells extracted with resistance as well (signoff/pail_rc.toml). The signoff table calls those runs "schematic"
-because two of the four cells are. "Extracted block" is a drawn block alone,
-from its extraction. The rows of signoff/pail_schematic.toml read device
-names, so they run on the schematics. The model rows come from the model
-bench (section 7), which simulates the same extracted core.
+figure comes from the named ``signoff run`` in one clean-clone run of
+``bash .ci/run`` on commit 8d7d9f0, whose circuits and layout are those of
+this release. "Extracted blocks" means that pail_input, pail_combiner,
+pail_driver and pail_bias are simulated from their layout extracted by Magic
+(capacitance only) and pail_bypass from its schematic. "Blocks with wiring
+resistance" is the same with the four blocks extracted with resistance as
+well (signoff/pail_rc.toml). The signoff table calls those runs "schematic"
+because the bypass cell is one. "Block with wiring resistance" is a drawn
+block alone, from its extraction with resistance. The rows of
+signoff/pail_schematic.toml read device names, so they run on the
+schematics. The model rows come from the model bench (section 7), which
+simulates the same extracted blocks.
 
 .. include:: characteristics.rst
 
@@ -172,8 +175,8 @@ spur_868_stretch and spur_915_stretch are met.
 -----------------
 
 Each curve below is drawn by ``make plots`` (doc/plots.py) from the run
-folders of the last ``make signoff``, on the extracted core at all four
-corners.
+folders of the last ``make signoff``, on the extracted blocks at all four
+corners (the clean-clone run of commit 8d7d9f0).
 
 S21 and S11 from 10 MHz to 10 GHz (sparam bench):
 
@@ -238,29 +241,29 @@ command's run of that design.
      - 863 to 870 MHz, before
      - 902 to 928 MHz, before
    * - tt
-     - 0.098 dB
-     - -136.6 dBm
-     - -120.4 dBm
-     - -125.3 dBm
+     - 0.093 dB
+     - -135.1 dBm
+     - -120.3 dBm
+     - -125.2 dBm
      - -95.0 dBm
      - -99.1 dBm
    * - ss_cold
-     - 0.077 dB
-     - -131.8 dBm
-     - -121.8 dBm
-     - -126.1 dBm
+     - 0.073 dB
+     - -130.9 dBm
+     - -121.7 dBm
+     - -125.9 dBm
      - -95.2 dBm
      - -98.6 dBm
    * - ss_hot
-     - 0.090 dB
-     - -136.7 dBm
-     - -121.5 dBm
-     - -125.9 dBm
+     - 0.086 dB
+     - -135.5 dBm
+     - -121.4 dBm
+     - -125.7 dBm
      - -93.7 dBm
      - -97.0 dBm
    * - ff_cold
-     - 0.103 dB
-     - -137.1 dBm
+     - 0.097 dB
+     - -135.6 dBm
      - -119.6 dBm
      - -125.0 dBm
      - -96.2 dBm
@@ -270,7 +273,7 @@ The follower's drain moved from the raw vdd to a filtered rail of its own,
 and the core's rail gained a second filter section behind the power-down
 header (failure note 16). The table below gives the least supply rejection
 in band, 300 MHz to 1 GHz, before (commit 3dda9ac) and after, on the
-extracted core (``signoff run signoff/pail.toml``) and with wiring
+extracted blocks (``signoff run signoff/pail.toml``) and with wiring
 resistance (``signoff run signoff/pail_rc.toml``, run on a copy of the
 earlier design for its figures). Its worst frequency is 300 MHz at every
 corner in both designs, the edge of the band nearest the bond wire's
@@ -280,30 +283,30 @@ resonance with the die's decoupling.
    :header-rows: 1
 
    * - Corner
-     - Extracted core, before
-     - Extracted core
+     - Extracted, before
+     - Extracted blocks
      - With wiring resistance, before
      - With wiring resistance
    * - tt
      - 34.3 dB
-     - 46.9 dB
+     - 46.4 dB
      - 34.0 dB
-     - 46.6 dB
+     - 46.2 dB
    * - ss_cold
      - 33.5 dB
-     - 47.1 dB
+     - 46.5 dB
      - 33.3 dB
-     - 46.8 dB
+     - 46.3 dB
    * - ss_hot
      - 32.7 dB
-     - 47.0 dB
+     - 46.5 dB
      - 32.4 dB
-     - 46.8 dB
+     - 46.3 dB
    * - ff_cold
      - 35.7 dB
-     - 47.1 dB
+     - 46.7 dB
      - 35.4 dB
-     - 46.8 dB
+     - 46.4 dB
 
 6. Modes
 --------
@@ -334,11 +337,11 @@ driven by a two-inverter buffer on the die's vdd through 5 kohm, so that at
 RF it follows the channel. vzr carries eight MIM plates (50 pF), because it
 returns the shunt's current. The follower's sink takes a threshold-referenced
 current, Vgs across an rppd, which holds the output current at ss_cold
-within 5% of tt: 3.33 mA at tt, 3.18 mA at ss_cold, 2.73 mA at ss_hot and
-4.05 mA at ff_cold (op bench of signoff/pail_schematic.toml).
+within 5% of tt: 3.32 mA at tt, 3.17 mA at ss_cold, 2.72 mA at ss_hot and
+4.03 mA at ff_cold (op bench of signoff/pail_schematic.toml).
 
 The table below gives both modes at every corner, from ``signoff run
-signoff/pail.toml`` on the extracted core, over 300 MHz to 1 GHz. The step
+signoff/pail.toml`` on the extracted blocks, over 300 MHz to 1 GHz. The step
 is the high-gain S21 less the low-gain S21 at the same frequency, and its
 flatness is the spread of that difference over the band. The mode-change
 time runs from each gain_low edge at the pin until the gain of a -40 dBm,
@@ -354,40 +357,40 @@ the 10 ns DFT window.
      - ss_hot
      - ff_cold
    * - S21, high gain, least
-     - 20.23 dB
-     - 18.50 dB
-     - 16.72 dB
-     - 22.94 dB
+     - 19.54 dB
+     - 17.76 dB
+     - 15.99 dB
+     - 22.30 dB
    * - S21, low gain, least
-     - 5.06 dB
-     - 4.64 dB
-     - 2.88 dB
-     - 7.14 dB
+     - 4.91 dB
+     - 4.45 dB
+     - 2.70 dB
+     - 7.00 dB
    * - Gain step, least
-     - 15.17 dB
-     - 13.86 dB
-     - 13.85 dB
-     - 15.80 dB
+     - 14.63 dB
+     - 13.31 dB
+     - 13.29 dB
+     - 15.30 dB
    * - Gain step, flatness
-     - 1.82 dB
-     - 2.49 dB
-     - 2.48 dB
-     - 1.24 dB
+     - 2.26 dB
+     - 2.98 dB
+     - 2.99 dB
+     - 1.60 dB
    * - S11, low gain, greatest
-     - -13.91 dB
-     - -13.32 dB
-     - -12.01 dB
-     - -11.33 dB
+     - -14.10 dB
+     - -13.07 dB
+     - -11.79 dB
+     - -11.47 dB
    * - NF, high gain, greatest
-     - 2.62 dB
-     - 2.64 dB
-     - 3.57 dB
-     - 1.96 dB
-   * - NF, low gain, greatest
-     - 3.71 dB
-     - 3.69 dB
-     - 5.18 dB
+     - 2.65 dB
      - 2.67 dB
+     - 3.62 dB
+     - 1.98 dB
+   * - NF, low gain, greatest
+     - 3.74 dB
+     - 3.73 dB
+     - 5.23 dB
+     - 2.69 dB
    * - mu, low gain, least
      - 1.109
      - 1.101
@@ -395,24 +398,29 @@ the 10 ns DFT window.
      - 1.120
    * - Mode change, gain_low rising
      - 32.4 ns
+     - 49.8 ns
      - 47.3 ns
-     - 42.3 ns
-     - 22.4 ns
+     - 24.9 ns
    * - Mode change, gain_low falling
-     - 14.8 ns
+     - 17.3 ns
      - 12.2 ns
      - 14.7 ns
      - 17.3 ns
 
 With wiring resistance (signoff/pail_rc.toml) the low-gain S11 is at most
--11.70 dB (ff_cold) and the low-gain NF at most 5.34 dB (ss_hot).
-The switch's off-state capacitance on z costs the high-gain mode about
-1.5 dB of S21 at ss_hot, and leaves the combiner's own row in
-signoff/pail_combiner.toml at 7.35 dB against its 7.2 dB at ss_hot.
+-11.55 dB (ss_hot) and the low-gain NF at most 5.05 dB (ss_hot). The gain
+step falls to 11.81 dB at ss_hot and 11.83 dB at ss_cold there, because the
+low-gain S21 reads 1.3 dB higher with wiring resistance while the high-gain
+S21 falls by 0.15 dB. That is
+below the 12 dB of the low-gain budget, no row of signoff/pail_rc.toml holds
+it yet, and it stands open in signoff/pending. The switch's off-state
+capacitance on z costs the high-gain mode about 1.5 dB of S21 at ss_hot,
+and leaves the combiner's own row in signoff/pail_combiner.toml at 7.61 dB
+against its 7.2 dB at ss_hot.
 
 The table below gives IIP3 at 900 MHz in both modes: the model (section 7)
 from ``signoff run signoff/pail.toml`` and the transistor two-tone from
-``make linearity`` (doc/linearity.rst), both on the extracted core. The
+``make linearity`` (doc/linearity.rst), both on the extracted blocks. The
 high-gain two-tone is at -40 dBm a tone and the low-gain one at -30 dBm.
 
 .. list-table::
@@ -424,27 +432,27 @@ high-gain two-tone is at -40 dBm a tone and the low-gain one at -30 dBm.
      - Low gain, model
      - Low gain, transistors
    * - tt
-     - -17.11 dBm
-     - -17.13 dBm
-     - -7.28 dBm
-     - -7.42 dBm
+     - -16.47 dBm
+     - -16.53 dBm
+     - -7.27 dBm
+     - -7.35 dBm
    * - ss_cold
-     - -14.66 dBm
-     - -15.26 dBm
-     - -10.63 dBm
-     - -8.28 dBm
+     - -13.91 dBm
+     - -14.61 dBm
+     - -10.62 dBm
+     - -8.37 dBm
    * - ss_hot
-     - -15.81 dBm
-     - -15.95 dBm
-     - -7.96 dBm
-     - -7.39 dBm
+     - -15.18 dBm
+     - -15.34 dBm
+     - -8.09 dBm
+     - -7.35 dBm
    * - ff_cold
-     - -18.27 dBm
-     - -18.17 dBm
-     - -7.96 dBm
-     - -7.82 dBm
+     - -17.59 dBm
+     - -17.54 dBm
+     - -8.00 dBm
+     - -7.75 dBm
 
-The model reads the low-gain mode 2.4 dB below the transistors at ss_cold,
+The model reads the low-gain mode 2.3 dB below the transistors at ss_cold,
 beyond the 1 dB it holds at every other corner and mode. Each of its stage
 runs is driven by clean tones, so it leaves out the 10 MHz difference
 product that one stage hands to the next. A split of the transistor
@@ -598,7 +606,7 @@ gain_low is held at its mode's level, as a supply is.
 
 The same bench runs the whole circuit's .noise and prints nf_error_db, the
 larger magnitude of the model's error at 400 and 900 MHz, and
-nf_error_low_db in the low-gain mode (at most 0.053 dB). The table below
+nf_error_low_db in the low-gain mode (at most 0.051 dB). The table below
 gives the high-gain figures at each corner, from ``signoff run
 signoff/pail.toml``.
 
@@ -612,29 +620,29 @@ signoff/pail.toml``.
      - Transistors, 900 MHz
      - nf_error_db
    * - tt
-     - 2.425 dB
-     - 2.414 dB
-     - 2.594 dB
-     - 2.564 dB
+     - 2.441 dB
+     - 2.431 dB
+     - 2.620 dB
+     - 2.590 dB
      - 0.030 dB
    * - ss_cold
-     - 2.398 dB
-     - 2.388 dB
-     - 2.609 dB
-     - 2.577 dB
+     - 2.417 dB
+     - 2.406 dB
+     - 2.640 dB
+     - 2.608 dB
      - 0.032 dB
    * - ss_hot
-     - 3.251 dB
-     - 3.238 dB
-     - 3.527 dB
-     - 3.490 dB
+     - 3.274 dB
+     - 3.261 dB
+     - 3.567 dB
+     - 3.530 dB
      - 0.037 dB
    * - ff_cold
-     - 1.849 dB
-     - 1.841 dB
-     - 1.951 dB
-     - 1.926 dB
-     - 0.024 dB
+     - 1.861 dB
+     - 1.853 dB
+     - 1.968 dB
+     - 1.944 dB
+     - 0.025 dB
 
 The model's noise figure over the band, against the transistors' (model
 bench):
@@ -668,33 +676,33 @@ whole against the transistor two-tone.
      - Combiner, low gain
      - Follower, low gain
    * - tt
-     - -3.09 dBm
-     - -12.31 dBm
-     - -15.21 dBm
+     - -3.19 dBm
+     - -11.50 dBm
+     - -14.64 dBm
+     - -4.39 dBm
      - -4.40 dBm
-     - -4.31 dBm
-     - 0.51 dBm
+     - 0.59 dBm
    * - ss_cold
-     - -3.32 dBm
-     - -8.59 dBm
-     - -13.44 dBm
-     - -4.85 dBm
-     - -10.34 dBm
-     - 0.95 dBm
+     - -3.45 dBm
+     - -7.54 dBm
+     - -12.87 dBm
+     - -4.79 dBm
+     - -10.36 dBm
+     - 1.01 dBm
    * - ss_hot
-     - -3.83 dBm
-     - -11.36 dBm
-     - -13.60 dBm
-     - -5.84 dBm
-     - -4.45 dBm
-     - 0.75 dBm
+     - -4.08 dBm
+     - -10.50 dBm
+     - -13.03 dBm
+     - -5.82 dBm
+     - -4.63 dBm
+     - 0.80 dBm
    * - ff_cold
-     - -4.33 dBm
-     - -13.66 dBm
-     - -16.23 dBm
-     - -3.96 dBm
-     - -4.55 dBm
-     - 0.17 dBm
+     - -4.14 dBm
+     - -12.90 dBm
+     - -15.61 dBm
+     - -3.98 dBm
+     - -4.69 dBm
+     - 0.32 dBm
 
 In the high-gain mode the follower and the combiner limit together. The
 model took its intercepts from DC sweeps before, which read 2 dB above the
@@ -810,7 +818,38 @@ noise block (NFmin, the optimum source reflection and Rn over 50 ohm from
 impedances (50, 25 and 100 ohm, 50 ohm with 8 nH and with 5 pF in series;
 bench/noise_params.sp, run from sweeps/views.toml), fitted at each
 frequency to F = Fmin + Rn/Gs |Ys - Yopt|^2. The model's Touchstone files
-carry S-parameters and the 50 ohm noise figure only.
+carry S-parameters and the 50 ohm noise figure only. ``make views`` ran end
+to end on commit 8d7d9f0. The table below gives the largest NFmin and Rn
+over 300 MHz to 1 GHz that its noise-parameter runs printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NFmin, high gain
+     - Rn, high gain
+     - NFmin, low gain
+     - Rn, low gain
+   * - tt
+     - 2.11 dB
+     - 24.1 ohm
+     - 3.36 dB
+     - 30.2 ohm
+   * - ss_cold
+     - 2.04 dB
+     - 24.7 ohm
+     - 3.26 dB
+     - 32.5 ohm
+   * - ss_hot
+     - 2.78 dB
+     - 38.0 ohm
+     - 4.64 dB
+     - 54.7 ohm
+   * - ff_cold
+     - 1.64 dB
+     - 16.1 ohm
+     - 2.43 dB
+     - 18.3 ohm
 
 9. Verification status
 ----------------------
@@ -865,14 +904,17 @@ with ``make layout``. Each is caught as listed below.
      - LVS of pail_input
 
 signoff/pending lists every open item, and CI prints it. The stretch row
-iip3 is unmet (the model's IIP3 at 900 MHz, at worst -18.27 dBm at ff_cold
-in the design before the driver and the bias block were drawn, against
--10 dBm, after four recorded attempts); the stretch row iip3_low_stretch is
-unmet at ss_cold alone (-10.63 dBm against -10 dBm), where the model's
-low-gain IIP3 reads 2.4 dB below the transistor two-tone (section 6). The
-gain step, the sink reference, the power-down header and the drawn blocks
-have not had the design review that the specification asks for
-architecture changes. The transistor two-tone of ``make linearity``, the
+iip3 is unmet (the model's IIP3 at 900 MHz, at worst -17.59 dBm at ff_cold,
+against -10 dBm, after four recorded attempts); the stretch row
+iip3_low_stretch is unmet at ss_cold alone (-10.62 dBm against -10 dBm),
+where the model's low-gain IIP3 reads 2.3 dB below the transistor
+two-tone (section 6). With wiring resistance the gain step reads 11.81 dB
+at ss_hot, below the low-gain budget's 12 dB, and no row holds it there yet
+(section 6). The gain step, the sink reference, the power-down header and
+the drawn blocks have not had the design review that the specification asks
+for architecture changes. The transistor two-tone of ``make linearity``, the
 crossings of ``make crossings``, ``make stats`` and ``make views`` run
-outside CI; doc/linearity.rst and doc/crossings.rst give their last runs,
-on the design before the driver and the bias block were drawn.
+outside CI. doc/linearity.rst gives the two-tone of this design (commit
+8d7d9f0). doc/crossings.rst still gives the crossings of the design before
+the driver and the bias block were drawn, because ``make crossings`` has not
+been run since.

@@ -372,3 +372,33 @@ with the drawing of the driver and the bias block.
      - pail_rc holds the S11 and NF margin rows over ten mismatch samples
        at tt and ss_hot, and the supply changes were judged there first.
      - s11_margin_mismatch_rc and nf_margin_mismatch_rc in pail_rc.
+
+5. Review of the drawn periphery and the modes
+----------------------------------------------
+
+A review of the design with all four blocks drawn, the gain step and the
+power-down header ran six corners outside CI, twenty mismatch samples at
+ss_hot with wiring resistance, the model at ss_hot and the kit's full
+KLayout decks with antenna rules on pail_driver and pail_bias. It gives the
+findings R30 to R38. R37 is closed below. R30 to R36 and R38 are open, and
+no row of the specification fails on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - The model's combiner two-tone at ss_hot stops at its first 10 fs
+       step: the 1 F tone capacitors add about 1e14 S to the matrix and the
+       sparse solver loses its precision, so model_nf has no figure there.
+     - moderate
+     - The model's stage two-tone decks alone solve with KLU, which breaks
+       .noise and so stays out of its block and noise decks and of every
+       configuration's options (failure note 20).
+     - model_nf, model_nf_low and iip3_low in pail at every corner;
+       tests/test_model.py checks which decks use KLU.

@@ -39,18 +39,23 @@ above the empty bins. A 500 ns run at tt with its window 200 ns later moved
 the figures by 0.001 dB, so 100 ns of settling is enough. A run at -34 dBm
 a tone (tt, 900 MHz) dropped the gain by 0.7 dB and raised the IM3 products
 by 19.4 dB for the 6 dB step, so IIP3 read 1.1 dB lower there. The figures
-below are at -40 dBm a tone. One run of the deck takes about 2.5 minutes on
-one thread.
+below are at -40 dBm a tone. With all four blocks extracted, one run of the
+deck takes 15 to 30 minutes on one thread of a busy machine.
 
 2. Results
 ----------
 
 The figures are from ``make linearity``, which runs the linearity and
 linearity_low benches of sweeps/linearity.toml with ``signoff sim`` at the
-four corners of the locked limits file. In that configuration the drawn
-blocks (pail_input and pail_combiner) are simulated from their extracted
-layout, capacitance only, and pail_driver and pail_bias from their
-schematics. The table below gives the IIP3 per tone of the extracted core.
+four corners of the locked limits file, on commit 8d7d9f0. In that
+configuration the four drawn blocks are simulated from their extracted
+layout, capacitance only, and pail_bypass from its schematic. The table
+below gives the IIP3 per tone pair of the extracted blocks. In that run the
+low-gain runs at ss_cold and ff_cold ran past their time-out (30 minutes,
+three times the default bench's 10) on a machine busy with other
+simulations. They were run again with the bench's minutes raised to 40, by
+``signoff sim sweeps/linearity.toml linearity_low --corner ss_cold,ff_cold``,
+which gives their figures.
 
 .. list-table::
    :header-rows: 1
@@ -61,28 +66,28 @@ schematics. The table below gives the IIP3 per tone of the extracted core.
      - ss_hot
      - ff_cold
    * - High gain, 895 and 905 MHz (dBm)
-     - -17.13
-     - -15.26
-     - -15.95
-     - -18.17
+     - -16.53
+     - -14.61
+     - -15.34
+     - -17.54
    * - High gain, 395 and 405 MHz (dBm)
-     - -21.05
-     - -19.92
-     - -20.55
-     - -21.46
+     - -20.82
+     - -19.68
+     - -20.33
+     - -21.18
    * - Low gain, 895 and 905 MHz (dBm)
-     - -7.42
-     - -8.28
-     - -7.39
-     - -7.82
+     - -7.35
+     - -8.37
+     - -7.35
+     - -7.75
    * - Low gain, 395 and 405 MHz (dBm)
-     - -8.98
-     - -9.75
-     - -9.73
-     - -9.14
+     - -8.93
+     - -9.82
+     - -9.72
+     - -9.09
 
 The stretch row iip3_transistors (at least -10 dBm at 900 MHz) is missed by
-5.3 to 8.2 dB. The low-gain row iip3_low_transistors (at least -12 dBm) is
+4.6 to 7.5 dB. The low-gain row iip3_low_transistors (at least -12 dBm) is
 met at every corner. Both are stretch rows there and gate nothing.
 
 3. Model
@@ -91,7 +96,8 @@ met at every corner. Both are stretch rows there and gate nothing.
 The model bench of signoff/pail.toml computes IIP3 at 900 MHz from a
 two-tone of each stage alone and adds the stages with their phases
 (datasheet, section 7). The table below sets its figures beside the
-two-tone, both from the extracted core.
+two-tone, both from the extracted blocks, the model from the clean-clone
+run of ``bash .ci/run`` on commit 8d7d9f0.
 
 .. list-table::
    :header-rows: 1
@@ -104,35 +110,35 @@ two-tone, both from the extracted core.
      - Low gain, two-tone
      - Difference
    * - tt
-     - -17.11 dBm
-     - -17.13 dBm
-     - 0.02 dB
-     - -7.28 dBm
-     - -7.42 dBm
-     - 0.14 dB
+     - -16.47 dBm
+     - -16.53 dBm
+     - 0.06 dB
+     - -7.27 dBm
+     - -7.35 dBm
+     - 0.08 dB
    * - ss_cold
-     - -14.66 dBm
-     - -15.26 dBm
-     - 0.60 dB
-     - -10.63 dBm
-     - -8.28 dBm
-     - -2.35 dB
+     - -13.91 dBm
+     - -14.61 dBm
+     - 0.70 dB
+     - -10.62 dBm
+     - -8.37 dBm
+     - -2.25 dB
    * - ss_hot
-     - -15.81 dBm
-     - -15.95 dBm
-     - 0.14 dB
-     - -7.96 dBm
-     - -7.39 dBm
-     - -0.57 dB
+     - -15.18 dBm
+     - -15.34 dBm
+     - 0.16 dB
+     - -8.09 dBm
+     - -7.35 dBm
+     - -0.74 dB
    * - ff_cold
-     - -18.27 dBm
-     - -18.17 dBm
-     - -0.09 dB
-     - -7.96 dBm
-     - -7.82 dBm
-     - -0.13 dB
+     - -17.59 dBm
+     - -17.54 dBm
+     - -0.05 dB
+     - -8.00 dBm
+     - -7.75 dBm
+     - -0.25 dB
 
 The two agree within 1 dB at every corner and mode but one: the low-gain
-mode at ss_cold, where the model is 2.4 dB pessimistic. Its cause, the 10 MHz
+mode at ss_cold, where the model is 2.3 dB pessimistic. Its cause, the 10 MHz
 product that each stage hands to the next and that the stage runs leave
 out, is in doc/failures.rst (note 14). The miss is open in signoff/pending.

@@ -15,7 +15,7 @@ It reads device names, which extraction renumbers, so it runs on the
 schematics in ``signoff run signoff/pail_schematic.toml``. The drawn core is
 extracted with capacitance only, so its DC operating point is the
 schematic's. The table below gives the margin Vds - Vdsat in volts from that
-run.
+run, in the clean-clone run of ``bash .ci/run`` on commit 8d7d9f0.
 
 .. list-table::
    :header-rows: 1
@@ -31,30 +31,30 @@ run.
      - 0.298
      - 0.293
    * - xin.xmp1, xin.xmp2
-     - 0.355
-     - 0.302
-     - 0.228
-     - 0.477
+     - 0.352
+     - 0.301
+     - 0.225
+     - 0.474
    * - xcomb.xmn
      - 0.317
      - 0.364
-     - 0.303
-     - 0.324
+     - 0.302
+     - 0.323
    * - xcomb.xmp
-     - 0.374
-     - 0.333
-     - 0.259
-     - 0.482
+     - 0.371
+     - 0.331
+     - 0.257
+     - 0.479
    * - xdrv.xmfol
-     - 0.258
-     - 0.322
-     - 0.266
-     - 0.238
+     - 0.272
+     - 0.337
+     - 0.280
+     - 0.252
    * - xdrv.xmsink
-     - 0.344
-     - 0.206
-     - 0.201
-     - 0.483
+     - 0.337
+     - 0.198
+     - 0.195
+     - 0.477
 
 At the crossings (``make crossings``) the least margin is 0.164 V, at ss_hot
 with bcs passives.
@@ -82,7 +82,7 @@ by the row combiner_balance.
    * - vddh, behind the header (V)
      - 1.179
      - 1.061
-     - 1.057
+     - 1.056
      - 1.301
    * - vddf, the follower's drain (V)
      - 1.047
@@ -90,35 +90,35 @@ by the row combiner_balance.
      - 0.941
      - 1.150
    * - vddi (V)
-     - 1.101
-     - 1.011
-     - 0.990
-     - 1.208
+     - 1.096
+     - 1.007
+     - 0.986
+     - 1.203
    * - z (V)
+     - 0.514
+     - 0.513
+     - 0.510
      - 0.515
-     - 0.515
-     - 0.512
-     - 0.516
    * - out (V)
-     - 0.560
-     - 0.398
-     - 0.440
-     - 0.684
+     - 0.554
+     - 0.391
+     - 0.434
+     - 0.677
    * - input inverter current (mA)
-     - 1.98
-     - 1.19
-     - 1.57
-     - 2.54
+     - 1.96
+     - 1.17
+     - 1.55
+     - 2.51
    * - combiner current (mA)
-     - 1.20
-     - 0.71
-     - 0.94
-     - 1.54
+     - 1.18
+     - 0.70
+     - 0.93
+     - 1.52
    * - driver current (mA)
-     - 3.33
-     - 3.18
-     - 2.73
-     - 4.05
+     - 3.32
+     - 3.17
+     - 2.72
+     - 4.03
    * - combiner gm ratio
      - 1.00
      - 1.04
@@ -126,6 +126,6 @@ by the row combiner_balance.
      - 1.02
 
 The peak swing of z at -40 dBm is not printed by any bench. From the
-transient gain (21.8 to 26.2 dB over the corners in the aggressor bench) and
+transient gain (21.5 to 26.0 dB over the corners in the aggressor bench) and
 the driver's loss it is about 0.1 V peak, against at least 0.26 V of
 headroom on the combiner devices.

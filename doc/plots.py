@@ -81,7 +81,7 @@ def sparam_plot(layout):
         axis.semilogx(frequency, db20(table.complex("s_1_1")), "--", label=f"S11 {corner}")
     axis.axvspan(300, 1000, color="0.9")
     axis.set(xlim=(10, 10000), ylim=(-30, 30), xlabel="frequency (MHz)", ylabel="dB",
-             title="S21 and S11, extracted core, signoff run")
+             title="S21 and S11, extracted blocks, signoff run")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
     save(figure, "sparam.png")
@@ -94,7 +94,7 @@ def noise_plot(layout):
         axis.plot(table.scale / 1e6, noise_figure_db(table.real("inoise_spectrum")), label=corner)
     axis.axhline(4.0, color="k", linewidth=0.8)
     axis.set(xlabel="frequency (MHz)", ylabel="NF (dB, 290 K source)",
-             title="Noise figure, extracted core, signoff run")
+             title="Noise figure, extracted blocks, signoff run")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     save(figure, "noise.png")
@@ -116,7 +116,7 @@ def gain_step_plot(layout):
         axis.plot(x / MHZ, low_db, "--", color=color, label=f"low gain {corner}")
         step_axis.plot(x / MHZ, high_db - low_db, color=color, label=corner)
     step_axis.axhline(12.0, color="k", linewidth=0.8)
-    axis.set(ylabel="S21 (dB)", title="S21 in both modes, extracted core, signoff run")
+    axis.set(ylabel="S21 (dB)", title="S21 in both modes, extracted blocks, signoff run")
     step_axis.set(xlabel="frequency (MHz)", ylabel="step (dB)")
     for each in (axis, step_axis):
         each.grid(True, linewidth=0.3)
@@ -133,7 +133,7 @@ def mode_plot(layout):
                                    MODE_TONE, MODE_WINDOW, str(table.path))
         axis.plot(ends / NS, gain, label=corner)
     axis.set(xlabel="end of the 10 ns window (ns)", ylabel="gain of a 400 MHz tone (dB)",
-             title="gain_low high from 300 to 650 ns, extracted core, signoff run")
+             title="gain_low high from 300 to 650 ns, extracted blocks, signoff run")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     save(figure, "mode.png")
@@ -159,7 +159,7 @@ def psrr_plot(layout):
     axis.axvspan(300, 1000, color="0.9")
     axis.set(xlim=(10, 1200), ylim=(0, 90), xlabel="frequency (MHz)",
              ylabel="in-band S21 less supply gain (dB)",
-             title="Supply rejection, extracted core, signoff run")
+             title="Supply rejection, extracted blocks, signoff run")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8, loc="lower right")
     save(figure, "psrr.png")
@@ -187,7 +187,7 @@ def startup_plot(layout):
     axis.axvline(30, color="k", linewidth=1.2, label="limit")
     axis.set(xlim=(0, 40), xlabel="time from the start of the 20 us supply ramp (us)",
              ylabel="supply current (mA)",
-             title="Start-up supply current, extracted core, signoff run")
+             title="Start-up supply current, extracted blocks, signoff run")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8, loc="upper left")
     save(figure, "startup.png")
@@ -207,7 +207,7 @@ def wake_plot(layout):
                                    WAKE_TONE, WAKE_WINDOW, f"{table.path} wake-up burst")
         gain_axis.plot((ends - edge) / US, gain, color=lines[0].get_color(), label=corner)
     current_axis.set(ylabel="current into vdd (mA)",
-                     title="Wake-up after power_down falls at 0, extracted core, signoff run")
+                     title="Wake-up after power_down falls at 0, extracted blocks, signoff run")
     gain_axis.axvline(5, color="k", linewidth=1.2, label="limit")
     gain_axis.set(xlim=(-0.5, WAKE_BURST / US), ylim=(0, 30), xlabel="time from the fall of power_down (us)",
                   ylabel="gain of a 400 MHz tone (dB)")
@@ -243,7 +243,7 @@ def aggressor_plot(layout):
                       arrowprops={"arrowstyle": "-", "linewidth": 0.6})
     axis.set(xlim=(0, 2000), ylim=(-120, 0), xlabel="frequency (MHz)",
              ylabel="output power into 50 ohm (dBm)",
-             title="Output spectrum, logic toggling, extracted core, signoff run")
+             title="Output spectrum, logic toggling, extracted blocks, signoff run")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8, loc="upper right", markerscale=3)
     save(figure, "aggressor.png")
@@ -267,7 +267,7 @@ def model_plot(layout):
         axis.plot([row["frequency"] / MHZ for row in rows], [row["nf_db"] for row in rows], "o",
                   color=color, markersize=3, label=f"model {corner}")
     axis.set(xlabel="frequency (MHz)", ylabel="NF (dB, 290 K source)",
-             title="Model against transistors, extracted core, signoff run")
+             title="Model against transistors, extracted blocks, signoff run")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
     save(figure, "model.png")
