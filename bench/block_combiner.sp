@@ -24,10 +24,8 @@ XCIN3 x rfin cap_cmim w=71u l=71u
 XCIN4 x rfin cap_cmim w=71u l=71u
 
 * output DC block into 50 ohm
-XCOUT1 out rfout cap_cmim w=58u l=58u
-XCOUT2 out rfout cap_cmim w=58u l=58u
-XCOUT3 out rfout cap_cmim w=58u l=58u
-XCOUT4 out rfout cap_cmim w=58u l=58u
+XCOUT1 out rfout cap_cmim w=50u l=50u
+XCOUT2 out rfout cap_cmim w=50u l=50u
 RL     rfout 0   50
 
 * gain_low from a logic buffer, held low for high gain
@@ -39,8 +37,8 @@ Vpdc pdctl 0      dc 0
 Xpdc power_down pdctl vdd 0 sg13g2_buf_1
 
 Xin   x  y1 y2 vbp vddi 0             pail_input
-Xdut  y1 y2 z  vbc vzr  vddi 0        pail_combiner
-Xdrv  z  out vbg vbs vzr gain_low power_down vddf vdd 0 pail_driver
+Xdut  y1 y2 z  vbc vzr gain_low vddi 0        pail_combiner
+Xdrv  z  out vbg vbs power_down vddf 0  pail_driver
 Xbias vbp vbc vzr vbg vbs vddi power_down vdd 0       pail_bias
 Xbyp  vddi vddf power_down vdd 0                       pail_bypass
 

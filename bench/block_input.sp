@@ -27,7 +27,7 @@ Vpdc pdctl 0      dc 0
 Xpdc power_down pdctl vdd 0 sg13g2_buf_1
 
 Xdut  x  y1 y2 vbp vddi 0             pail_input
-Xcomb y1 y2 z  vbc vzr  vddi 0        pail_combiner
+Xcomb y1 y2 z  vbc vzr gain_low vddi 0        pail_combiner
 Xbias vbp vbc vzr vbg vbs vddi power_down vdd 0       pail_bias
 Xbyp  vddi vddf power_down vdd 0                       pail_bypass
 

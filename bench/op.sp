@@ -35,16 +35,16 @@ print @n.xdut.xin.xmn1.nsg13_lv_nmos[vds] @n.xdut.xin.xmn1.nsg13_lv_nmos[vdss] @
 print @n.xdut.xin.xmp1.nsg13_lv_pmos[vds] @n.xdut.xin.xmp1.nsg13_lv_pmos[vdss] @n.xdut.xin.xmp1.nsg13_lv_pmos[ids] >> op.txt
 print @n.xdut.xin.xmn2.nsg13_lv_nmos[vds] @n.xdut.xin.xmn2.nsg13_lv_nmos[vdss] @n.xdut.xin.xmn2.nsg13_lv_nmos[ids] >> op.txt
 print @n.xdut.xin.xmp2.nsg13_lv_pmos[vds] @n.xdut.xin.xmp2.nsg13_lv_pmos[vdss] @n.xdut.xin.xmp2.nsg13_lv_pmos[ids] >> op.txt
-print @n.xdut.xcomb.xmn.nsg13_lv_nmos[vds] @n.xdut.xcomb.xmn.nsg13_lv_nmos[vdss] @n.xdut.xcomb.xmn.nsg13_lv_nmos[ids] >> op.txt
-print @n.xdut.xcomb.xmp.nsg13_lv_pmos[vds] @n.xdut.xcomb.xmp.nsg13_lv_pmos[vdss] @n.xdut.xcomb.xmp.nsg13_lv_pmos[ids] >> op.txt
+print @n.xdut.xcomb.xmna.nsg13_lv_nmos[vds] @n.xdut.xcomb.xmna.nsg13_lv_nmos[vdss] @n.xdut.xcomb.xmna.nsg13_lv_nmos[ids] >> op.txt
+print @n.xdut.xcomb.xmnb.nsg13_lv_nmos[vds] @n.xdut.xcomb.xmnb.nsg13_lv_nmos[vdss] @n.xdut.xcomb.xmnb.nsg13_lv_nmos[ids] >> op.txt
+print @n.xdut.xcomb.xmpa.nsg13_lv_pmos[vds] @n.xdut.xcomb.xmpa.nsg13_lv_pmos[vdss] @n.xdut.xcomb.xmpa.nsg13_lv_pmos[ids] >> op.txt
+print @n.xdut.xcomb.xmpb.nsg13_lv_pmos[vds] @n.xdut.xcomb.xmpb.nsg13_lv_pmos[vdss] @n.xdut.xcomb.xmpb.nsg13_lv_pmos[ids] >> op.txt
 print @n.xdut.xdrv.xmfol.nsg13_lv_nmos[vds] @n.xdut.xdrv.xmfol.nsg13_lv_nmos[vdss] @n.xdut.xdrv.xmfol.nsg13_lv_nmos[ids] >> op.txt
 print @n.xdut.xdrv.xmsink.nsg13_lv_nmos[vds] @n.xdut.xdrv.xmsink.nsg13_lv_nmos[vdss] @n.xdut.xdrv.xmsink.nsg13_lv_nmos[ids] >> op.txt
-print @n.xdut.xdrv.xmstep.nsg13_lv_nmos[ids] >> op.txt
-print @n.xdut.xdrv.xmbufp1.nsg13_lv_pmos[ids] @n.xdut.xdrv.xmbufp2.nsg13_lv_pmos[ids] >> op.txt
 print @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids] @n.xdut.xbias.xmnc.nsg13_lv_nmos[ids] >> op.txt
 print @n.xdut.xbias.xmp4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzp.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbp.nsg13_lv_pmos[ids] @n.xdut.xbias.xmbq.nsg13_lv_pmos[ids] >> op.txt
 print @n.xdut.xbias.xmcd.nsg13_lv_pmos[ids] @n.xdut.xbias.xmsp.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmsg.nsg13_lv_pmos[ids] >> op.txt
-print @n.xdut.xcomb.xmn.nsg13_lv_nmos[gm] @n.xdut.xcomb.xmp.nsg13_lv_pmos[gm] >> op.txt
+print @n.xdut.xcomb.xmna.nsg13_lv_nmos[gm] @n.xdut.xcomb.xmnb.nsg13_lv_nmos[gm] @n.xdut.xcomb.xmpa.nsg13_lv_pmos[gm] @n.xdut.xcomb.xmpb.nsg13_lv_pmos[gm] >> op.txt
 meas tran z_dc    find v(xdut.z)    at=1u
 meas tran vddi_dc find v(xdut.vddi) at=1u
 meas tran vddh_dc find v(xdut.xbyp.vddh) at=1u

@@ -23,24 +23,25 @@ filters the core's own rail.
 Features, each the worst figure over the four corners and ten mismatch
 samples of the extracted blocks (section 4):
 
-- S21 of 15.9 dB or more and S11 of -10.4 dB or less from 300 MHz to 1 GHz
-- noise figure of 3.62 dB or less, 2.65 dB at the typical corner (290 K source)
-- supply rejection of 29.5 dB or more from 20 to 200 MHz and 46.4 dB or
-  more from 300 MHz to 1 GHz, with the bond wire (29.2 dB and 46.1 dB with
+- S21 of 17.0 dB or more, flat within 2.8 dB (2.9 dB with wiring
+  resistance), and S11 of -10.5 dB or less from 300 MHz to 1 GHz
+- noise figure of 3.63 dB or less, 2.66 dB at the typical corner (290 K source)
+- supply rejection of 39.4 dB or more from 20 to 200 MHz and 50.3 dB or
+  more from 300 MHz to 1 GHz, with the bond wire (39.3 dB and 50.2 dB with
   wiring resistance)
 - clock products of the logic on the shared rail at -119.5 dBm or less
   referred to the input, in 863 to 870 and 902 to 928 MHz
-- 11.76 mW from 1.2 V at the typical corner
-- a power-down that leaves 0.035 uA on the supply at tt and 0.05 uA or less
-  at every corner, and wakes within 1.7 us with 1.8 mV or less of droop
-  on the shared rail
-- bias start-up within 17.3 us of the start of a 20 us supply ramp
+- 11.71 mW from 1.2 V at the typical corner
+- a power-down that leaves 0.036 uA on the supply at tt and 0.051 uA or less
+  at the four corners, and wakes within 1.92 us with 1.6 mV or less of
+  droop on the shared rail
+- bias start-up within 17.4 us of the start of a 20 us supply ramp
 - unconditionally stable (mu at least 1.09 from 10 MHz to 10 GHz) in both modes
-- a low-gain mode, 13.2 dB or more below the high-gain mode, with NF of
-  5.23 dB or less and IIP3 of -10.7 dBm or more (model), settled within
-  50 ns of a gain_low edge
+- a low-gain mode, 14.8 dB or more below the high-gain mode (14.4 dB with
+  wiring resistance and mismatch), with NF of 7.44 dB or less and IIP3 of
+  -8.1 dBm or more (model), settled within 18 ns of a gain_low edge
 - a Python model of gain, noise and IIP3 whose noise figure agrees with the
-  transistors within 0.06 dB in both modes
+  transistors within 0.04 dB in both modes
 
 2. Block diagram and pins
 -------------------------
@@ -49,19 +50,19 @@ Every rail of PAIL sits behind a power-down header in the bypass cell
 pail_bypass, a 1000 um pmos of 2.1 ohm at tt, whose gate ramps over about
 1 us. Behind it, vddh holds 780 pF; the input stage, the combiner and the
 bias block run from vddi, 12.7 ohm and 1 nF further on, and the follower's
-drain from vddf, 40 ohm and 100 pF further on. The gain step, in the driver
-block, is a switched shunt from z to vzr (section 6). The input stage, the
+drain from vddf, 40 ohm and 100 pF further on. The gain step, in the
+combiner, cuts the sources of most of the summing pair (section 6). The input stage, the
 combiner, the driver and the bias block are drawn (section 8); pail_bypass,
 whose 1.9 nF of MOS capacitance the SoC places under its own supply grid,
 stays a schematic.
 
 ::
 
-            [pail_input, drawn]                    [pail_combiner, drawn]  [pail_driver, drawn]
+            [pail_input, drawn]                    [pail_combiner, drawn]        [pail_driver, drawn]
   rfin --Cin--> x --[inverter 1, Rf1]--> y1 --+
-                |                             +--[combiner, Rz]--> z --+--[follower]--> out --Cout--+--> rfout
-                x --[inverter 2, Rf2]--> y2 --+                        |                            |
-                                                            [gain step to vzr, gain_low high]    1 kohm to vss
+                |                             +--[summer a + b, Rz]--> z --[follower]--> out --Cout--+--> rfout
+                x --[inverter 2, Rf2]--> y2 --+        |                                             |
+                                     [footer and header of b, off with gain_low high]          1 kohm to vss
   [pail_bypass, schematic]
   vdd (die) --[header, power_down]-- vddh (780 pF) --+-- 12.7 ohm -- vddi (1 nF): core and bias
                                                      +-- 40 ohm ---- vddf (100 pF): follower's drain
@@ -80,7 +81,8 @@ The top-level subcircuit pail (netlist/pail.sp) has the pins listed below.
      - RF input, 50 ohm, DC-blocked by 30 pF on chip
    * - rfout
      - output
-     - RF output, 50 ohm, DC-blocked by 20 pF and shunted by 1 kohm on chip
+     - RF output, 50 ohm, DC-blocked by 7.5 pF and shunted by 1 kohm on
+       chip; S22 is about -4 dB at 300 MHz and -10 dB or better at 1 GHz
    * - vdd
      - supply
      - 1.2 V, shared with logic; 780 pF on die behind the header's 2.1 ohm
@@ -106,7 +108,8 @@ Every figure in this datasheet is taken with the supply fed from an ideal
 source at the package pin through 1.0 nH and 0.1 ohm of bond wire, with
 50 ohm ports and ideal ground. The corners below are those of the
 specification, and each row holds at every one of them. The mismatch samples
-are ten fixed seeds at tt, and with wiring resistance at tt and ss_hot.
+are ten fixed seeds at tt, and with wiring resistance twenty at tt and
+ss_hot (the gain step twenty at ss_cold and ss_hot).
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +142,9 @@ are ten fixed seeds at tt, and with wiring resistance at tt and ss_hot.
 
 The crossings that the locked corners leave out (ss at -20 C and 1.32 V, ff
 at 85 C and 1.08 V, each passive extreme against the other process) are in
-doc/crossings.rst. Every row holds there too.
+doc/crossings.rst, from the design before the driver and the bias block
+were drawn; ``make crossings`` has not been run on this design. The
+wake-up at three crossings is in section 6.
 
 4. Electrical characteristics
 -----------------------------
@@ -147,9 +152,8 @@ doc/crossings.rst. Every row holds there too.
 The table below gives every row of the sign-off with its limit and its
 least, typical and greatest figure over the corners (and over the mismatch
 samples for the mismatch rows, whose typical figure is their mean). Each
-figure comes from the named ``signoff run`` in one clean-clone run of
-``bash .ci/run`` on commit 8d7d9f0, whose circuits and layout are those of
-this release. "Extracted blocks" means that pail_input, pail_combiner,
+figure comes from the named ``signoff run`` on the circuits and layout of
+this release, the developers' run that preceded its clean-clone CI run. "Extracted blocks" means that pail_input, pail_combiner,
 pail_driver and pail_bias are simulated from their layout extracted by Magic
 (capacitance only) and pail_bypass from its schematic. "Blocks with wiring
 resistance" is the same with the four blocks extracted with resistance as
@@ -167,8 +171,8 @@ input_gain, combiner_gain, headroom, combiner_balance and bias_noise are
 the project's own budgets beside the specification's rows. The rows from
 gain_step to mode_change are taken in the low-gain mode or across its edges,
 and the rows from standby_typical to wake_current with power_down high or
-across its fall (section 6). The stretch rows iip3 and iip3_low_stretch
-gate nothing and are open in signoff/pending (section 9); the stretch rows
+across its fall (section 6). The stretch row iip3 gates nothing and is
+open in signoff/pending (section 9); the stretch rows iip3_low_stretch,
 spur_868_stretch and spur_915_stretch are met.
 
 5. Typical curves
@@ -176,7 +180,7 @@ spur_868_stretch and spur_915_stretch are met.
 
 Each curve below is drawn by ``make plots`` (doc/plots.py) from the run
 folders of the last ``make signoff``, on the extracted blocks at all four
-corners (the clean-clone run of commit 8d7d9f0).
+corners (the developers' run of this release).
 
 S21 and S11 from 10 MHz to 10 GHz (sparam bench):
 
@@ -241,31 +245,31 @@ command's run of that design.
      - 863 to 870 MHz, before
      - 902 to 928 MHz, before
    * - tt
-     - 0.093 dB
-     - -135.1 dBm
-     - -120.3 dBm
-     - -125.2 dBm
+     - 0.063 dB
+     - -137.2 dBm
+     - -120.2 dBm
+     - -125.0 dBm
      - -95.0 dBm
      - -99.1 dBm
    * - ss_cold
-     - 0.073 dB
-     - -130.9 dBm
-     - -121.7 dBm
-     - -125.9 dBm
+     - 0.053 dB
+     - -132.7 dBm
+     - -121.6 dBm
+     - -125.8 dBm
      - -95.2 dBm
      - -98.6 dBm
    * - ss_hot
-     - 0.086 dB
-     - -135.5 dBm
-     - -121.4 dBm
-     - -125.7 dBm
+     - 0.066 dB
+     - -137.4 dBm
+     - -121.3 dBm
+     - -125.6 dBm
      - -93.7 dBm
      - -97.0 dBm
    * - ff_cold
-     - 0.097 dB
-     - -135.6 dBm
-     - -119.6 dBm
-     - -125.0 dBm
+     - 0.060 dB
+     - -137.1 dBm
+     - -119.5 dBm
+     - -124.9 dBm
      - -96.2 dBm
      - -100.9 dBm
 
@@ -289,24 +293,24 @@ resonance with the die's decoupling.
      - With wiring resistance
    * - tt
      - 34.3 dB
-     - 46.4 dB
+     - 50.4 dB
      - 34.0 dB
-     - 46.2 dB
+     - 50.2 dB
    * - ss_cold
      - 33.5 dB
-     - 46.5 dB
+     - 50.6 dB
      - 33.3 dB
-     - 46.3 dB
+     - 50.4 dB
    * - ss_hot
      - 32.7 dB
-     - 46.5 dB
+     - 50.3 dB
      - 32.4 dB
-     - 46.3 dB
+     - 50.2 dB
    * - ff_cold
      - 35.7 dB
-     - 46.7 dB
+     - 50.7 dB
      - 35.4 dB
-     - 46.4 dB
+     - 50.6 dB
 
 6. Modes
 --------
@@ -326,19 +330,26 @@ strong wanted signal or a nearby transmitter.
      - Circuit
    * - low
      - high gain
-     - switch off; z loaded by Rz alone
+     - footer and header on; all of the summing pair drives z
    * - high
      - low gain
-     - 20 ohm rppd and a 900 um switch in series shunt z to vzr
+     - footer and header off; the always-on part, 13% of the pair's width,
+       drives z alone
 
-The switch (pail_driver.sp) sits between z and vzr, whose DC levels are
-equal, so no DC flows and the follower's level does not move. Its gate is
-driven by a two-inverter buffer on the die's vdd through 5 kohm, so that at
-RF it follows the channel. vzr carries eight MIM plates (50 pF), because it
-returns the shunt's current. The follower's sink takes a threshold-referenced
-current, Vgs across an rppd, which holds the output current at ss_cold
-within 5% of tt: 3.32 mA at tt, 3.17 mA at ss_cold, 2.72 mA at ss_hot and
-4.03 mA at ff_cold (op bench of signoff/pail_schematic.toml).
+The summing pair (pail_combiner.sp) is split into an always-on part (XMNa,
+XMPa) and a switched part (XMNb, XMPb) whose sources reach vss and vddi
+through a footer (200 um nmos) and a header (600 um pmos). Every gate keeps
+its bias in both modes and no switch touches y1, y2 or z, so z has the same
+load in both modes, the step is the ratio of the gm and is flat within 1 dB
+over the band, and a mode change settles in under 20 ns. The switches'
+on-resistance costs the high-gain mode 0.2 dB of S21 across the band, and a
+two-inverter buffer on vddi drives them, so in high gain the footer's gate
+sits at the filtered rail and the header's at vss. In low gain Rz and the
+driver follow a summer of 13% of the gm, so the low-gain NF is higher than
+in the design with a shunt on z. The follower's sink takes a
+threshold-referenced current, Vgs across an rppd, which holds the output
+current at ss_cold within 5% of tt (op bench of
+signoff/pail_schematic.toml).
 
 The table below gives both modes at every corner, from ``signoff run
 signoff/pail.toml`` on the extracted blocks, over 300 MHz to 1 GHz. The step
@@ -357,110 +368,171 @@ the 10 ns DFT window.
      - ss_hot
      - ff_cold
    * - S21, high gain, least
-     - 19.54 dB
-     - 17.76 dB
-     - 15.99 dB
-     - 22.30 dB
+     - 20.15 dB
+     - 18.69 dB
+     - 17.00 dB
+     - 22.40 dB
+   * - S21, high gain, flatness
+     - 1.94 dB
+     - 2.66 dB
+     - 2.79 dB
+     - 1.31 dB
    * - S21, low gain, least
-     - 4.91 dB
-     - 4.45 dB
-     - 2.70 dB
-     - 7.00 dB
+     - 5.14 dB
+     - 3.64 dB
+     - 2.11 dB
+     - 6.70 dB
    * - Gain step, least
-     - 14.63 dB
-     - 13.31 dB
-     - 13.29 dB
-     - 15.30 dB
+     - 15.01 dB
+     - 15.04 dB
+     - 14.89 dB
+     - 15.09 dB
    * - Gain step, flatness
-     - 2.26 dB
-     - 2.98 dB
-     - 2.99 dB
-     - 1.60 dB
+     - 0.74 dB
+     - 0.90 dB
+     - 0.85 dB
+     - 0.61 dB
    * - S11, low gain, greatest
-     - -14.10 dB
-     - -13.07 dB
-     - -11.79 dB
-     - -11.47 dB
+     - -13.00 dB
+     - -13.04 dB
+     - -11.86 dB
+     - -10.65 dB
    * - NF, high gain, greatest
-     - 2.65 dB
-     - 2.67 dB
-     - 3.62 dB
-     - 1.98 dB
-   * - NF, low gain, greatest
-     - 3.74 dB
-     - 3.73 dB
-     - 5.23 dB
+     - 2.66 dB
      - 2.69 dB
+     - 3.63 dB
+     - 1.99 dB
+   * - NF, low gain, greatest
+     - 5.28 dB
+     - 5.74 dB
+     - 7.44 dB
+     - 3.81 dB
    * - mu, low gain, least
-     - 1.109
-     - 1.101
-     - 1.102
-     - 1.120
+     - 1.107
+     - 1.098
+     - 1.097
+     - 1.119
    * - Mode change, gain_low rising
-     - 32.4 ns
-     - 49.8 ns
-     - 47.3 ns
-     - 24.9 ns
+     - 14.9 ns
+     - 17.4 ns
+     - 17.4 ns
+     - 14.9 ns
    * - Mode change, gain_low falling
-     - 17.3 ns
-     - 12.2 ns
-     - 14.7 ns
-     - 17.3 ns
+     - 14.8 ns
+     - 17.2 ns
+     - 17.2 ns
+     - 12.3 ns
 
-With wiring resistance (signoff/pail_rc.toml) the low-gain S11 is at most
--11.55 dB (ss_hot) and the low-gain NF at most 5.05 dB (ss_hot). The gain
-step falls to 11.81 dB at ss_hot and 11.83 dB at ss_cold there, because the
-low-gain S21 reads 1.3 dB higher with wiring resistance while the high-gain
-S21 falls by 0.15 dB. That is
-below the 12 dB of the low-gain budget, no row of signoff/pail_rc.toml holds
-it yet, and it stands open in signoff/pending. The switch's off-state
-capacitance on z costs the high-gain mode about 1.5 dB of S21 at ss_hot,
-and leaves the combiner's own row in signoff/pail_combiner.toml at 7.61 dB
-against its 7.2 dB at ss_hot.
+With wiring resistance (signoff/pail_rc.toml) the gain step is 14.61 dB or
+more at every corner and 14.44 dB in the worst of twenty samples at ss_cold
+and ss_hot, the low-gain S11 at most -10.87 dB (ff_cold) and the low-gain
+NF at most 7.52 dB (ss_hot). The table below sets the high-gain band with
+wiring resistance against the design with the shunt on z (commit d3af882,
+``signoff sim signoff/pail_rc.toml`` on a clone of it): the band's flatness
+(greatest less least S21 from 300 MHz to 1 GHz), the least S21, the
+greatest NF and S11, and the gain step.
 
-The table below gives IIP3 at 900 MHz in both modes: the model (section 7)
-from ``signoff run signoff/pail.toml`` and the transistor two-tone from
-``make linearity`` (doc/linearity.rst), both on the extracted blocks. The
-high-gain two-tone is at -40 dBm a tone and the low-gain one at -30 dBm.
+.. list-table::
+   :header-rows: 1
+
+   * - With wiring resistance
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Flatness, before
+     - 5.24 dB
+     - 6.29 dB
+     - 6.31 dB
+     - 4.16 dB
+   * - Flatness
+     - 2.04 dB
+     - 2.76 dB
+     - 2.89 dB
+     - 1.31 dB
+   * - S21, least, before
+     - 19.43 dB
+     - 17.61 dB
+     - 15.85 dB
+     - 22.21 dB
+   * - S21, least
+     - 20.07 dB
+     - 18.59 dB
+     - 16.90 dB
+     - 22.40 dB
+   * - NF, greatest, before
+     - 2.72 dB
+     - 2.74 dB
+     - 3.71 dB
+     - 2.05 dB
+   * - NF, greatest
+     - 2.74 dB
+     - 2.76 dB
+     - 3.72 dB
+     - 2.06 dB
+   * - S11, greatest, before
+     - -12.53 dB
+     - -11.19 dB
+     - -10.24 dB
+     - -13.19 dB
+   * - S11, greatest
+     - -13.14 dB
+     - -11.26 dB
+     - -10.30 dB
+     - -12.63 dB
+   * - Gain step, least, before
+     - 12.90 dB
+     - 11.83 dB
+     - 11.81 dB
+     - 13.39 dB
+   * - Gain step, least
+     - 14.67 dB
+     - 14.77 dB
+     - 14.61 dB
+     - 14.66 dB
+
+The table below gives IIP3 at 900 MHz in both modes from the model
+(section 7), ``signoff run signoff/pail.toml``, on the extracted blocks of
+this design, beside the transistor two-tone of ``make linearity``
+(doc/linearity.rst), which was last run on commit 8d7d9f0, the design with
+the shunt on z, and has not been run on this one. The high-gain two-tone is
+at -40 dBm a tone and the low-gain one at -30 dBm.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - High gain, model
-     - High gain, transistors
+     - High gain, transistors (8d7d9f0)
      - Low gain, model
-     - Low gain, transistors
+     - Low gain, transistors (8d7d9f0)
    * - tt
-     - -16.47 dBm
+     - -17.14 dBm
      - -16.53 dBm
-     - -7.27 dBm
+     - -3.77 dBm
      - -7.35 dBm
    * - ss_cold
-     - -13.91 dBm
+     - -15.12 dBm
      - -14.61 dBm
-     - -10.62 dBm
+     - -8.10 dBm
      - -8.37 dBm
    * - ss_hot
-     - -15.18 dBm
+     - -16.32 dBm
      - -15.34 dBm
-     - -8.09 dBm
+     - -6.15 dBm
      - -7.35 dBm
    * - ff_cold
-     - -17.59 dBm
+     - -17.81 dBm
      - -17.54 dBm
-     - -8.00 dBm
+     - -4.21 dBm
      - -7.75 dBm
 
-The model reads the low-gain mode 2.3 dB below the transistors at ss_cold,
-beyond the 1 dB it holds at every other corner and mode. Each of its stage
-runs is driven by clean tones, so it leaves out the 10 MHz difference
-product that one stage hands to the next. A split of the transistor
-two-tone at ss_cold by stage (doc/failures.rst, note 14, on the design
-before the power-down, commit 3dda9ac) puts the stage at
-z, which holds the switch, at -8.92 dBm against the model's -10.44 dBm, and
-the follower at -1.54 dBm against +1.07 dBm. The miss is open in
-signoff/pending.
+The model's low-gain IIP3 read 2.3 dB below the transistors at ss_cold on
+the earlier design, beyond the 1 dB it held at every other corner and mode,
+because each of its stage runs is driven by clean tones and leaves out the
+10 MHz difference product that one stage hands to the next (failure note
+14). Whether that holds for this design needs the transistor two-tone,
+which stays open in signoff/pending.
 
 Power-down
 ~~~~~~~~~~
@@ -468,10 +540,13 @@ Power-down
 power_down high turns XMHDR, the header between the die's vdd and vddh, off
 (pail_bypass.sp). Behind it sit every MOS bypass capacitor (780 pF on vddh,
 the 1 nF core bypass on vddi and 100 pF on vddf), whose gates leak 35 uA a
-nF at tt, the reference and every bias line. A pmos switch opens the
-follower's gate filter from vdd, and an nmos holds the follower's gate at
-vss. Only the logic buffers of power_down and gain_low stay on vdd, at their
-leakage. When power_down falls, the header's gate falls through 400 kohm
+nF at tt, the reference and every bias line. XMDIS, a 4 um nmos, empties
+vddi, and vddh and vddf through their filters, within about 2 us, so every
+wake-up starts from empty rails, as the bench's does after its supply ramp
+(failure note 23). A pmos switch opens the follower's gate filter from vdd,
+and an nmos holds the follower's gate at vss, which pulls rfout down by up
+to 85 mV at ff_cold as PAIL enters power-down. Only the logic buffers of
+power_down and gain_low stay on vdd, at their leakage. When power_down falls, the header's gate falls through 400 kohm
 over about 1 us, so that the 1.9 nF behind it charge at a few mA above the
 operating current, and the reference starts again as vddi rises, its
 start-up leg armed (below).
@@ -487,7 +562,8 @@ start-up leg armed (below).
      - header on, 2.1 ohm at tt and 2.9 ohm at ss_hot
    * - high
      - off
-     - header off; follower's gate at vss; vbg's filter open from vdd
+     - header off and rails emptied; follower's gate at vss; vbg's filter
+       open from vdd
 
 The table below gives the power-down figures at every corner. Standby is
 the current into PAIL's vdd pin, without the bench's logic buffers, as the
@@ -515,45 +591,45 @@ instead of its current.
      - ss_hot
      - ff_cold
    * - Standby current
-     - 0.0353 uA
+     - 0.0355 uA
      - 0.23 nA
-     - 0.0502 uA
-     - 0.0405 uA
+     - 0.0505 uA
+     - 0.0411 uA
    * - Standby, largest 1 us mean through the ramp
-     - 0.289 uA
-     - 0.0671 uA
-     - 0.358 uA
-     - 0.281 uA
+     - 0.295 uA
+     - 0.0678 uA
+     - 0.365 uA
+     - 0.287 uA
    * - Wake-up to within 1 dB
-     - 0.55 us
-     - 1.44 us
-     - 0.98 us
-     - 1.66 us
+     - 0.57 us
+     - 1.92 us
+     - 1.20 us
+     - 0.39 us
    * - Droop of the die vdd
-     - 1.15 mV
-     - 0.76 mV
-     - 0.83 mV
-     - 1.76 mV
+     - 1.07 mV
+     - 0.74 mV
+     - 0.82 mV
+     - 1.62 mV
    * - Current 20 us after the edge
-     - 9.801 mA
-     - 7.035 mA
-     - 7.838 mA
-     - 12.462 mA
+     - 9.756 mA
+     - 7.006 mA
+     - 7.798 mA
+     - 12.410 mA
    * - Cold start at the same time
-     - 9.801 mA
-     - 7.034 mA
-     - 7.837 mA
-     - 12.461 mA
+     - 9.756 mA
+     - 7.005 mA
+     - 7.798 mA
+     - 12.409 mA
    * - Difference
-     - 0.0031%
-     - 0.0060%
-     - 0.0022%
      - 0.0029%
+     - 0.0065%
+     - 0.0023%
+     - 0.0027%
    * - Start-up leg's gate, highest after the edge
-     - 61 mV
-     - 86 mV
-     - 52 mV
-     - 62 mV
+     - 59 mV
+     - 80 mV
+     - 51 mV
+     - 60 mV
 
 The start-up leg's gate stays below 90 mV after every wake-up, far below
 the leg's threshold: the reference starts from vddi's rise under the header
@@ -567,10 +643,42 @@ started, the leg carries at most 0.0003% of the reference's current
 (startup_leg row of signoff/pail_schematic.toml, on the schematic, which
 reads device currents).
 
-At ff, 85 C and 1.32 V, outside the locked corners, standby is 3.12 uA
-(``signoff sim sweeps/crossings.toml standby --corner ff_hot_low_bcs --at
-vdd=1.32``), against 331 uA that the 1 nF core bypass alone would leak
-there. The crossings' standby row is in doc/crossings.rst.
+Standby is 0.051 uA or less at the four locked corners. At ff, 85 C and
+1.32 V, inside the specified range but outside the locked corners, it is
+3.12 uA (a scratch copy of the standby bench on the design before this
+gain step), against 331 uA that the 1 nF core bypass alone would leak
+there; with gain_low high in power-down it is 0.036 uA at tt and 0.041 uA
+at ff_cold (schematic).
+
+The bench wakes PAIL from a supply ramp. The table below gives the wake-up
+at tt, ff_cold and the slowest crossing (ss, -20 C, 1.32 V) in that
+sequence, after a run and 6 us of power-down, and with gain_low rising at
+the same edge as power_down falls, from scratch copies of the powerdown
+bench on the schematic (``signoff sim --schematic``); the wake-up is judged
+against the settled gain of the mode that follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wake-up to within 1 dB, schematic
+     - tt
+     - ss, -20 C, 1.32 V
+     - ff_cold
+   * - From the supply ramp (the bench)
+     - 0.57 us
+     - 0.74 us
+     - 0.39 us
+   * - After a run and 6 us of power-down
+     - 0.53 us
+     - 2.55 us
+     - 1.32 us
+   * - gain_low rising as power_down falls
+     - 1.24 us
+     - 2.62 us
+     - 1.66 us
+
+The slower wake-ups come from the inverters' pmos gates, which take their
+bias through 100 kohm (design review R38 and failure note 23).
 
 7. Model and its agreement
 --------------------------
@@ -606,7 +714,7 @@ gain_low is held at its mode's level, as a supply is.
 
 The same bench runs the whole circuit's .noise and prints nf_error_db, the
 larger magnitude of the model's error at 400 and 900 MHz, and
-nf_error_low_db in the low-gain mode (at most 0.051 dB). The table below
+nf_error_low_db in the low-gain mode (at most 0.032 dB). The table below
 gives the high-gain figures at each corner, from ``signoff run
 signoff/pail.toml``.
 
@@ -620,28 +728,28 @@ signoff/pail.toml``.
      - Transistors, 900 MHz
      - nf_error_db
    * - tt
-     - 2.441 dB
-     - 2.431 dB
-     - 2.620 dB
-     - 2.590 dB
+     - 2.458 dB
+     - 2.447 dB
+     - 2.634 dB
+     - 2.603 dB
      - 0.030 dB
    * - ss_cold
-     - 2.417 dB
-     - 2.406 dB
-     - 2.640 dB
-     - 2.608 dB
+     - 2.434 dB
+     - 2.423 dB
+     - 2.655 dB
+     - 2.623 dB
      - 0.032 dB
    * - ss_hot
-     - 3.274 dB
-     - 3.261 dB
-     - 3.567 dB
-     - 3.530 dB
+     - 3.300 dB
+     - 3.288 dB
+     - 3.585 dB
+     - 3.548 dB
      - 0.037 dB
    * - ff_cold
-     - 1.861 dB
-     - 1.853 dB
-     - 1.968 dB
-     - 1.944 dB
+     - 1.871 dB
+     - 1.863 dB
+     - 1.977 dB
+     - 1.952 dB
      - 0.025 dB
 
 The model's noise figure over the band, against the transistors' (model
@@ -676,35 +784,37 @@ whole against the transistor two-tone.
      - Combiner, low gain
      - Follower, low gain
    * - tt
-     - -3.19 dBm
-     - -11.50 dBm
-     - -14.64 dBm
-     - -4.39 dBm
-     - -4.40 dBm
-     - 0.59 dBm
-   * - ss_cold
-     - -3.45 dBm
-     - -7.54 dBm
-     - -12.87 dBm
-     - -4.79 dBm
-     - -10.36 dBm
-     - 1.01 dBm
-   * - ss_hot
-     - -4.08 dBm
-     - -10.50 dBm
-     - -13.03 dBm
-     - -5.82 dBm
-     - -4.63 dBm
-     - 0.80 dBm
-   * - ff_cold
-     - -4.14 dBm
-     - -12.90 dBm
-     - -15.61 dBm
-     - -3.98 dBm
-     - -4.69 dBm
+     - -3.16 dBm
+     - -12.77 dBm
+     - -15.02 dBm
+     - -4.13 dBm
+     - -2.34 dBm
      - 0.32 dBm
+   * - ss_cold
+     - -4.08 dBm
+     - -10.03 dBm
+     - -13.56 dBm
+     - -3.56 dBm
+     - -9.40 dBm
+     - 1.77 dBm
+   * - ss_hot
+     - -3.86 dBm
+     - -12.41 dBm
+     - -13.83 dBm
+     - -6.08 dBm
+     - -1.54 dBm
+     - 1.30 dBm
+   * - ff_cold
+     - -3.96 dBm
+     - -13.55 dBm
+     - -15.56 dBm
+     - -3.53 dBm
+     - 0.12 dBm
+     - -0.07 dBm
 
-In the high-gain mode the follower and the combiner limit together. The
+In the high-gain mode the follower and the combiner limit together. In the
+low-gain mode the combiner's summer of 13% of the gm limits at ss_cold and
+the input stage elsewhere. The
 model took its intercepts from DC sweeps before, which read 2 dB above the
 transistors at ss_cold (doc/failures.rst, note 14). The four recorded
 trades of gain, current and linearity are in notes 8 and 15.
@@ -778,22 +888,22 @@ abstracts.
      - c
      - rc
    * - pail_input
-     - 0.684 (Metal3 drain track)
+     - 0.685 (Metal3 drain track)
      - gain x to y1 at 900 MHz, at least 15.5 dB
-     - 17.05 dB
-     - 16.82 dB
+     - 18.88 dB
+     - 18.67 dB
    * - pail_combiner
-     - 0.423 (Metal1 source strip)
+     - 0.596 (Metal3 z track of the pmos b row)
      - gain y1 to z at 900 MHz, at least 7.2 dB
-     - 7.63 dB
-     - 7.61 dB
+     - 7.73 dB
+     - 7.73 dB
    * - pail_driver
-     - 0.685 (Metal3 sink drain track)
+     - 0.672 (Metal1 follower source strip)
      - gain z to rfout at 900 MHz, at least -7.5 dB
-     - -7.15 dB
-     - -7.26 dB
+     - -7.41 dB
+     - -7.496 dB
    * - pail_bias
-     - 0.410 (Metal4 supply tracks)
+     - 0.552 (Via2 of the reference's vss)
      - current from vddi, 0.9 to 2.0 mA
      - 1.168 mA
      - 1.147 mA
@@ -819,8 +929,10 @@ impedances (50, 25 and 100 ohm, 50 ohm with 8 nH and with 5 pF in series;
 bench/noise_params.sp, run from sweeps/views.toml), fitted at each
 frequency to F = Fmin + Rn/Gs |Ys - Yopt|^2. The model's Touchstone files
 carry S-parameters and the 50 ohm noise figure only. ``make views`` ran end
-to end on commit 8d7d9f0. The table below gives the largest NFmin and Rn
-over 300 MHz to 1 GHz that its noise-parameter runs printed.
+to end on commit 8d7d9f0, the design with the shunt on z, and has not been
+run on this design, so the files and the table below are that design's. The
+table gives the largest NFmin and Rn over 300 MHz to 1 GHz that its
+noise-parameter runs printed.
 
 .. list-table::
    :header-rows: 1
@@ -868,7 +980,7 @@ following.
    * - signoff/pail.toml
      - the specification's rows, project rows in both modes, in power-down and on the clock products, and five planted faults, with all four drawn blocks extracted (capacitance only)
    * - signoff/pail_rc.toml
-     - S21, S11, NF and supply rejection with the margins, S11 and NF over ten mismatch samples at tt and ss_hot, and the low-gain S11 and NF, with all four drawn blocks extracted with resistance
+     - S21 with its margin and the band's flatness, S11, NF and supply rejection with the margins, S11 and NF over twenty mismatch samples at tt and ss_hot, the gain step (over twenty samples at ss_cold and ss_hot) and the low-gain S11 and NF, with all four drawn blocks extracted with resistance
    * - signoff/pail_input.toml, pail_combiner.toml, pail_driver.toml, pail_bias.toml
      - DRC, LVS, LEF and each block's own row with wiring resistance; pail_input also a layout fault
    * - signoff/pail_schematic.toml
@@ -893,9 +1005,9 @@ with ``make layout``. Each is caught as listed below.
    * - reference_width
      - reference rppd XRS drawn 4 um wide instead of 8 um (layout/bias.tcl)
      - nf (above 4.0 dB at ss_hot)
-   * - gain_polarity
-     - gain-step switch's gate resistor drawn from the buffer's first inverter (layout/driver.tcl)
-     - s21 (the default mode becomes the low-gain one)
+   * - gain_step_units
+     - unit counts of the combiner's always-on and switched parts swapped (layout/core.tcl)
+     - gain_step (about 1 dB)
    * - vbg_switch
      - the follower's gate filter drawn from vdd, its power-down switch left open (layout/bias.tcl)
      - standby_typical (15 uA at tt, through the filter and the gate's pull-down)
@@ -904,17 +1016,17 @@ with ``make layout``. Each is caught as listed below.
      - LVS of pail_input
 
 signoff/pending lists every open item, and CI prints it. The stretch row
-iip3 is unmet (the model's IIP3 at 900 MHz, at worst -17.59 dBm at ff_cold,
-against -10 dBm, after four recorded attempts); the stretch row
-iip3_low_stretch is unmet at ss_cold alone (-10.62 dBm against -10 dBm),
-where the model's low-gain IIP3 reads 2.3 dB below the transistor
-two-tone (section 6). With wiring resistance the gain step reads 11.81 dB
-at ss_hot, below the low-gain budget's 12 dB, and no row holds it there yet
-(section 6). The gain step, the sink reference, the power-down header and
-the drawn blocks have not had the design review that the specification asks
-for architecture changes. The transistor two-tone of ``make linearity``, the
-crossings of ``make crossings``, ``make stats`` and ``make views`` run
-outside CI. doc/linearity.rst gives the two-tone of this design (commit
-8d7d9f0). doc/crossings.rst still gives the crossings of the design before
-the driver and the bias block were drawn, because ``make crossings`` has not
-been run since.
+iip3 is unmet (the model's IIP3 at 900 MHz against -10 dBm, after four
+recorded attempts), and the model's low-gain agreement with a transistor
+two-tone of this design is open (section 6). The stretch row
+iip3_low_stretch is met. The
+findings of the design reviews that are still open stand there too: the
+antenna on vbp (R32), the bias block's matching (R35), the power's margin
+over mismatch (R42), the time of CI (R43) and the combiner's balance at a
+hot fast crossing (R44). The kit's full KLayout deck with antenna rules was
+run on the redrawn pail_combiner and pail_driver and shows only the rules on
+the whole die's density; signoff does not run it. The transistor two-tone of
+``make linearity``, the crossings of ``make crossings`` and ``make views``
+were not run on this design: doc/linearity.rst and the views are those of
+commit 8d7d9f0, and doc/crossings.rst those of the design before the driver
+and the bias block were drawn. ``make stats`` ran on this design.

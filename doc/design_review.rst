@@ -380,8 +380,10 @@ A review of the design with all four blocks drawn, the gain step and the
 power-down header ran six corners outside CI, twenty mismatch samples at
 ss_hot with wiring resistance, the model at ss_hot and the kit's full
 KLayout decks with antenna rules on pail_driver and pail_bias. It gives the
-findings R30 to R38. R37 is closed below. R30 to R36 and R38 are open, and
-no row of the specification fails on them.
+findings R30 to R38. R30, R31, R34, R36, R37 and R38 are closed below, with
+the flat band, the gain step moved into the combiner and the redrawn driver.
+R32, R33 and R35 (antennas, block densities and the bias block's matching)
+are open, and no row of the specification fails on them.
 
 .. list-table::
    :header-rows: 1
@@ -402,3 +404,170 @@ no row of the specification fails on them.
        configuration's options (failure note 20).
      - model_nf, model_nf_low and iip3_low in pail at every corner;
        tests/test_model.py checks which decks use KLU.
+   * - R30
+     - In high gain S21 fell 6.15 dB from 300 MHz to 1 GHz at ss_hot (5.05 dB
+       at tt, capacitance extraction; 6.31 dB with wiring resistance): the
+       gain step's 900 um switch hung its drain junction 20 ohm from z, the
+       node that sets the upper pole, and the input stage's y nodes droop
+       another 4 dB.
+     - serious
+     - The step moved into the combiner: gain_low cuts the sources of 87%
+       of the summing pair through a footer and a header, so z keeps its
+       load in both modes and the step is the ratio of the gm. Rz went from
+       212 to 181 ohm, and the output DC block from 20 to 7.5 pF, a
+       high-pass near 300 MHz that costs no noise (failure notes 21 and 22).
+       With wiring resistance at ss_hot the band is 2.89 dB from flat, its
+       least S21 16.90 dB and z over y1 falls 0.7 dB.
+     - s21_flatness and s21_margin in pail, s21_flatness_rc and
+       s21_margin_rc in pail_rc, every corner; gain_step_rc and
+       gain_step_mismatch_rc.
+   * - R31
+     - Twenty samples at ss_hot with wiring resistance read NF up to
+       3.767 dB against the 3.8 dB project row and S11 up to -10.12 dB
+       against -10 dB, while CI drew ten.
+     - moderate
+     - The margin rows of pail_rc draw twenty samples at tt and ss_hot, and
+       the redesign of R30 was judged there first: the worst of twenty
+       reads NF 3.75 dB and S11 -10.20 dB.
+     - nf_margin_mismatch_rc and s11_margin_mismatch_rc in pail_rc.
+   * - R34
+     - In the driver, 2.9 of the follower's 4.18 mA at ff_cold ran through a
+       0.772 um Metal4 band into the out riser, with no row in the
+       current-density table.
+     - moderate
+     - The driver is redrawn without the step: the out riser, 3.5 um of
+       Metal4, spans the follower's whole Metal5 plate through one array of
+       70 Via4 cuts, and vddf leaves the follower at both row ends. Every
+       segment from a device to its pin has a path.
+     - ``make density`` in CI: the riser 0.576, its plate 0.423 and its
+       Via4 array 0.144 of their limits at ff_cold.
+   * - R36
+     - XCcpl's bottom plate lay on the follower's gate with no shield.
+     - low
+     - A Metal1 comb on vddf under the plate. It adds 34 fF to the gate and
+       0.015 dB of loss at 900 MHz.
+     - pail_driver's extraction and its driver_gain row.
+   * - R38
+     - At ss, -20 C, 1.32 V the wake-up overshot (27.3 against 25.8 dB,
+       11.1 against 9.0 mA) and took 2.91 us.
+     - low
+     - vbp's filter was the slow line: 20 kohm into 9.8 pF held vbp 0.2 V
+       low 0.8 us into the wake-up, and the input pmos gates followed it
+       through 100 kohm. XRF is now 5 kohm (pole near 3 MHz). The bench's
+       wake-up on the extracted blocks reads 0.57, 1.92, 1.20 and 0.39 us
+       at tt, ss_cold, ss_hot and ff_cold (0.55, 1.44, 0.98 and 1.66 us
+       before, with the shunt on z). On the schematic the wake-up from the
+       bench's sequence takes 0.57 us (tt),
+       0.74 us (ss at -20 C and 1.32 V) and 0.39 us (ff_cold). After 6 us
+       of power-down it takes 0.53, 2.55 and 1.32 us, and with gain_low
+       rising as power_down falls 1.24, 2.62 and 1.66 us.
+     - wake in pail at every corner; the crossings above are runs of a
+       scratch configuration on the schematic, recorded in the datasheet.
+
+6. Review of the modes
+----------------------
+
+The gain step, the threshold-referenced sink, the power-down header with its
+rail filters and the drawn driver and bias block were reviewed on copies of
+the design before the flat-band work, by three reviewers who had no part in
+them and worked side by side, each on one kind of fault: steady operation in
+each mode, limits and mode changes, and the plan's budgets. Each read the
+specification, the plan, the netlists, benches and layout scripts, then ran
+short schematic and extracted runs and the kit's full KLayout deck on copies.
+They report the findings R39 to R47. The review found R32 (the antenna on
+vbp) again; it stays with R32 above. The faults that the reviewers suspected
+but did not show are listed after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - The old step's switch had 0.145 V of overdrive at ss_cold, so its
+       resistance followed vzr's mismatch (4.2 to 9.7 ohm over ten samples)
+       and the step spread from 12.83 to 13.53 dB there; with wiring
+       resistance it read 11.81 dB at ss_hot.
+     - moderate
+     - The step is now the ratio of the summing pair's gm, which no switch
+       resistance sets (R30): 14.43 dB or more with wiring resistance.
+     - gain_step_rc at every corner and gain_step_mismatch_rc over twenty
+       samples at ss_cold and ss_hot, in pail_rc.
+   * - R40
+     - With gain_low high in power-down, the old step's 270 um2 gate sat at
+       vdd and leaked: standby 0.127 against 0.035 uA at tt, 2.86 uA at ff,
+       85 C, 1.08 V. The standby bench holds gain_low low.
+     - low
+     - The step's gate on the raw vdd is gone. The new step's buffer runs on
+       vddi, which the header cuts and XMDIS empties in power-down.
+     - standby and standby_typical in pail (gain_low low). A scratch copy
+       of the standby bench with gain_low high reads 0.036 uA at tt and
+       0.041 uA at ff_cold on the schematic; it is not a bench of CI.
+   * - R41
+     - The datasheet gave a standby of 0.05 uA or less at every corner,
+       while ff, 85 C, 1.32 V reads 3.12 uA, inside the specified range.
+     - low
+     - The datasheet gives the standby at the locked corners and names the
+       hot fast crossing's figure.
+     - doc/datasheet.rst, section 6.
+   * - R42
+     - Power is 11.76 mW against 12 mW at tt. Over ten samples on the
+       extracted blocks it reads 11.20 to 11.81 mW (sigma 0.21 mW), and on
+       the schematic five of ten samples exceed 12 mW. The bias block draws
+       1.32 mA against the plan's 0.5 mA.
+     - serious
+     - Open: the replicas of the bias block (vzr, vbc and vbs) at one unit
+       each instead of three save about 0.85 mW. This belongs with the
+       bias block's redraw for R35.
+     - signoff/pending (power_margin).
+   * - R43
+     - A clean-clone CI takes 77 minutes against the specification's aim of
+       30; the aggressor, mode and power-down benches alone take some 150
+       CPU-minutes.
+     - serious
+     - Open: shorter windows, fewer devices in the extracted transients and
+       benches that share no work.
+     - signoff/pending (ci_time).
+   * - R44
+     - At ff, 85 C, 1.32 V, inside the range but no locked corner, the
+       combiner's gm ratio is 0.9095 nominal and falls to 0.879 over ten
+       samples; 6 of 40 samples at four such crossings fall outside 0.9 to
+       1.1.
+     - moderate
+     - Open: the vbc diode at a lower current density, or a longer
+       combiner pmos.
+     - signoff/pending (combiner_balance_crossing).
+   * - R45
+     - A wake-up after a short power-down was slower than the bench's, which
+       wakes from a supply ramp: after 8 us of power-down at ss, -20 C,
+       1.32 V it took 5.08 us against the 5 us row, because vddi stayed at
+       0.2 to 0.5 V while the bias plates fell to vss.
+     - serious
+     - XMDIS empties vddi, and through the rail filters vddh and vddf, in
+       power-down, so every wake-up starts from empty rails; with R38's
+       fix it takes 2.55 us after 6 us of power-down on the schematic
+       (failure note 23).
+     - A scratch run of the sequence (run, 6 us of power-down, wake) at tt,
+       ss at -20 C and 1.32 V, and ff_cold, recorded in the datasheet; the
+       locked wake row still judges the bench's sequence.
+   * - R46
+     - Entering power-down, XMoff pulls the follower's gate to vss while the
+       sink still runs, and rfout dips by 85 mV at ff_cold.
+     - low
+     - None: the output is not in use while power_down is high.
+     - Stated in the datasheet's section 6.
+   * - R47
+     - The wake-up draws 12.6 against 9.8 mA at tt 1 us after the edge.
+     - low
+     - Partly R38's: the vbp line now settles within the wake-up. The vdd
+       droop stays at 2.1 mV or less.
+     - wake_droop and wake_current in pail.
+
+Suspected and not shown: the sink's unit current is a difference of three
+mirrored currents, which amplifies the pmos mismatch about 2.7 times
+(no run); power_down held at an intermediate level drives XMoff and XMSG
+from the pin without a buffer (no run).

@@ -446,3 +446,63 @@ out of the model's block decks, its whole-circuit noise deck and every
 configuration's options. ``signoff sim signoff/pail.toml model`` at the four
 corners reads model_nf 0.025 to 0.037 dB and model_nf_low 0.041 to
 0.051 dB.
+
+21. The gain step's switch set the band's top
+---------------------------------------------
+
+With the gain step on z, a 900 um switch behind 20 ohm, the high-gain S21
+fell 6.31 dB from 300 MHz to 1 GHz at ss_hot with wiring resistance, and the
+863 to 928 MHz bands got 4 to 6 dB less gain than the implant band. The
+switch's drain junction was the largest load on z, the node that sets the
+upper pole, and a shunt deep enough for a 12 dB step cannot shrink: any
+resistance put in front of the junction has to come off the switch. The step
+moved to the summing pair instead. gain_low cuts the sources of 87% of each
+half through a footer and a header, so z sees the same load in both modes
+and the step is the ratio of the gm, 14.4 dB or more with wiring resistance.
+z over y1 then falls only 0.7 dB across the band at ss_hot. The rest of the
+droop is the input stage's: y over x falls 4.1 dB, mostly from the
+combiner's gate and Miller load on y1 and y2, and widening the input stage's
+band raises S11 at 1 GHz. The output DC block went from 20 to 7.5 pF, a
+high-pass with the load near 300 MHz that costs no noise. This first attempt
+left the band 3.10 dB from flat at ss_hot with wiring resistance (2.96 dB at
+ss_cold) and S11 at -10.11 dB, 0.01 dB from its margin row in the worst of
+twenty samples. A smaller output DC block flattens further but takes the
+driver's own gain row below -7.5 dB at 900 MHz (6.9 pF gave -7.54 dB). The
+second attempt lowered Rz from 212 to 181 ohm, which raises z's pole and
+lowers the Miller load on the y nodes: 2.89 dB from flat at ss_hot, S11
+-10.30 dB nominal and -10.20 dB in the worst of twenty samples, NF 3.75 dB
+in the worst sample, and the least S21 16.90 dB. 171 ohm took the
+combiner's own gain row below 7.2 dB.
+
+22. A gate-switched gain step that did not settle
+-------------------------------------------------
+
+The step was first drawn on the summing pair's gates: the switched part's
+gates were AC-coupled and took their bias through 20 kohm from vzr and vbc
+in high gain, and from the rails in low gain. The mode bench, whose window
+is 350 ns after each edge, found the gain 2.35 dB from settled at its end
+after gain_low fell (schematic, tt). Bringing the gates back from the rails
+took 1.7 pC from vbc, which sits behind 20 kohm in the bias block: vbc rose
+from 0.50 to 0.66 V, the pmos half came up late, and the nmos half pulled z
+and vzr down while it did. A local diode in place of vbc left vbc still but
+not the imbalance. Cutting the sources instead keeps every gate at its bias,
+and both halves turn on within about 10 ns. The footer and header cost 0.2 dB
+of S21 and 0.014 dB of NF at ss_hot through their on-resistance; half their
+width cost 0.35 and 0.02 dB.
+
+23. A slow wake-up after a short power-down
+-------------------------------------------
+
+The power-down bench wakes PAIL from a supply ramp with power_down high,
+which leaves every rail and plate at vss. After a run and a short
+power-down, vddi stayed at 0.2 to 0.5 V for hundreds of microseconds while
+vbp, the input pmos gates and the combiner's gp fell to vss, and the wake-up
+at ss, -20 C, 1.32 V took 5.08 us after 8 us of power-down, against the 5 us
+row (schematic). The overshoot of the wake-up itself (R38) came from vbp's
+filter: 20 kohm into 9.8 pF held vbp 0.2 V low 0.8 us after the edge, and
+the inverters' pmos gates followed it through 100 kohm. XMDIS now empties
+vddi, and vddh and vddf through their filters, while power_down is high,
+and XRF is 5 kohm. The bench's sequence then takes 0.74 us at that crossing
+and the run-and-power-down sequence 2.55 us. 25 kohm for XRB1 and XRB2 took
+the latter to 1.58 us but the bench's own sequence from 0.74 to 1.48 us, and
+added 0.01 dB of NF, so they stay at 100 kohm.

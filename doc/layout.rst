@@ -58,7 +58,7 @@ except XMP3's well on ref_degen and XMSG's on vdd.
    * - pail_combiner
      - y1
      - Metal5
-     - pad at the left edge, level with the nmos row
+     - pad at the left edge, level with the nmos rows
    * - pail_combiner
      - y2
      - TopMetal1
@@ -66,7 +66,11 @@ except XMP3's well on ref_degen and XMSG's on vdd.
    * - pail_combiner
      - z
      - Metal5
-     - pad on the drain riser above the nmos row
+     - pad on the drain riser between the a and b rows
+   * - pail_combiner
+     - gain_low
+     - Metal5
+     - pad beside the gain_low buffer, lower right
    * - pail_combiner
      - vbc, vzr
      - Metal5
@@ -80,17 +84,13 @@ except XMP3's well on ref_degen and XMSG's on vdd.
      - TopMetal1
      - top plate of XCcpl
    * - pail_driver
-     - vzr
-     - Metal5
-     - source plate of the gain-step switch
-   * - pail_driver
      - vss, vddf
      - Metal5
-     - strap over the ring's middle tap row with the sink's plate, strap above the ring
+     - strap over the ring's lower side, strap above the ring
    * - pail_driver
-     - vbg, vbs, gain_low, power_down, vdd
+     - vbg, vbs, power_down
      - Metal5
-     - pads beside XRbias, the sink row, the buffer and XMoff
+     - pads beside XRbias, right of the ring by the sink row, and by XMoff
    * - pail_bias
      - vbp, vbc, vbs, vbg, vzr
      - TopMetal1
@@ -116,17 +116,24 @@ feedback resistors Rf1 and Rf2 below the nmos row, side by side between two
 dummies. A p+ guard ring surrounds the nmos row and the resistors, with a tap
 row between the two, and an n-well ring surrounds the pmos row.
 
-pail_combiner is drawn the same way at a smaller scale: the nmos row (gate
-on y1) with Rz below it in a p+ ring, the pmos row (gate on gp) above it in
-an n-well ring, and the MIM to the right.
+pail_combiner is drawn the same way at a smaller scale, with each pair
+split in two rows on either side of the z riser: the always-on part (a) and
+the switched part (b). The nmos rows (gates on y1) sit in a p+ ring with Rz
+and the footer below them, the pmos rows (gates on gp) in an n-well ring
+with the header above them, and the MIM to the right. ns and ps, the b
+rows' sources, reach their switch through a 3 um Metal4 riser and a Metal5
+landing each; the gain_low buffer sits in the lower right corner of the p+
+ring in a small n-well of its own.
 
-pail_driver holds XCcpl (60 x 60 um) on the left, a column with XRbias and
-XMoff, and one p+ ring with three nmos rows: the gain-step switch at the
-bottom, the sink, and the follower above the sink's left half, with a tap
-row between each pair. XRstep lies under the ring, XRgate and the gain_low
-buffer beside its right side. The sink's drain riser rises into the
-follower's lower source band, which is node out, and the follower's drain
-riser rises through the ring's top to the vddf strap.
+pail_driver holds XCcpl (60 x 60 um) on the left, with z's pin on its top
+plate and a Metal1 shield on vddf under its bottom plate, a column with
+XRbias and XMoff, and one p+ ring with two nmos rows: the sink at the bottom
+and the follower above the sink's left half, with a tap row between them.
+The out riser, 3.5 um of Metal4, stands past the follower's right end over
+the sink row and spans the follower's whole Metal5 source plate through one
+array of 70 Via4 cuts, so no current runs along a narrow band of the plate.
+The follower's drain track leaves the row at both ends into two risers up
+to the vddf strap.
 
 pail_bias holds its fifteen MIM plates (vzr 8, vbp 2, vbs 2, vbg 2, vbc 1)
 in a grid of five columns and three rows, whose bottom plates form one vss
@@ -209,9 +216,10 @@ pin also has an entry path: the cell's whole current crossing its strap.
 ``make density`` runs the operating-point bench at the four corners, reads
 each window's metal width or cut count from the GDS, and fails if any path
 exceeds 0.75 of its limit at any corner. The currents are the schematic's
-drain currents. The highest ratio is 0.69 at ff_cold, on the Metal3 drain
-tracks beside the y2 riser of pail_input and on the sink's drain track of
-pail_driver; pail_combiner peaks at 0.42 and pail_bias at 0.41.
+drain currents. The highest ratio is 0.685 at ff_cold, on the Metal3 drain
+track beside the y2 riser of pail_input; pail_driver peaks at 0.67 (the
+follower's source strips), pail_combiner at 0.60 (the z track of the pmos b
+row) and pail_bias at 0.55.
 
 .. include:: current_density.rst
 
@@ -245,15 +253,25 @@ each end shield.
      - 5.0 x 0.2
      - 2 x 15
      - ABBA repeated, one AB pair in the middle
-   * - combiner nmos, combiner pmos
-     - 12, 30
-     - 5.25 x 0.3, 3.75 x 0.15
-     - 6, 15
+   * - combiner nmos, a and b
+     - 2, 14
+     - 4 x 0.3
+     - 1, 7
+     - one row a device
+   * - combiner pmos, a and b
+     - 4, 26
+     - 3.75 x 0.15
+     - 2, 13
+     - one row a device
+   * - combiner footer, header
+     - 20, 60
+     - 10 x 0.13
+     - 10, 30
      - one device each
-   * - driver follower, sink, gain-step switch
-     - 20, 50, 90
-     - 5 x 0.2, 4 x 0.5, 10 x 0.3
-     - 10, 25, 45
+   * - driver follower, sink
+     - 20, 50
+     - 5 x 0.2, 4 x 0.5
+     - 10, 25
      - one device each
    * - bias reference nmos (XMN1 = A, XMN2 = B, XMNC = C)
      - 16, 16, 12
@@ -284,7 +302,7 @@ samples (failure note 19).
 
 The resistors have dummies as well. Rf1 and Rf2 stand between two dummy
 rppd strips, in the order dummy, Rf1, Rf2, dummy at a pitch of 4 um. Rz is
-three parallel rppd units of 2 x 4.65 um (2.3 squares each, 212 ohm in
+three parallel rppd units of 2 x 3.95 um (two squares each, 181 ohm in
 all), so its value follows the sheet and not the contact heads, between two
 dummies at a pitch of 3 um. The dummies are placed from the same generated
 cell in the same orientation, and their ends reach the ring through Metal1
@@ -294,8 +312,10 @@ a shorted device and the schematic does not carry it.
 5. Shields and abstracts
 ------------------------
 
-The bottom plates of the coupling MIMs sit on the high-impedance pmos gates
-g1, g2 and gp. A Metal1 shield on vddi lies under each of these plates, a
+The bottom plates of the coupling MIMs sit on the high-impedance gates g1,
+g2, gp and the follower's gate. A Metal1 shield on vddi lies under each of
+the core's plates, and one on vddf, the follower's filtered drain rail,
+under XCcpl, a
 comb of 5 um fingers from a spine, because the kit asks for slots in Metal1
 wider than 30 um. It puts the plates' capacitance to the substrate onto
 vddi instead, and it is counted in the extraction that every row simulates:
@@ -321,7 +341,8 @@ narrowest margin is pail_bias's vddi pad, 2 um wide for 1.3 mA at ff_cold.
 signoff/pail_rc.toml runs the sparam, noise, lowgain, noise_low and psrr
 benches with all four drawn blocks extracted with resistance, against the
 specification's limits and the margins of signoff/pail.toml, and S11 and NF
-over ten mismatch samples at tt and ss_hot. Each block's own row is also
+over twenty mismatch samples at tt and ss_hot, the gain step over twenty at
+ss_cold and ss_hot, and the high-gain band's flatness and least S21. Each block's own row is also
 simulated with resistance in its own configuration. The table below gives
 the worst of each block's row over tt, ss_hot and ff_cold from its
 capacitance-only extraction (``signoff sim`` on a copy of its configuration
@@ -337,16 +358,16 @@ configuration); the worst is at ss_hot for every block.
      - rc
    * - pail_input
      - gain x to y1 at 900 MHz (at least 15.5 dB)
-     - 17.05 dB
-     - 16.82 dB
+     - 18.88 dB
+     - 18.67 dB
    * - pail_combiner
      - gain y1 to z at 900 MHz (at least 7.2 dB)
-     - 7.63 dB
-     - 7.61 dB
+     - 7.73 dB
+     - 7.73 dB
    * - pail_driver
      - gain z to rfout at 900 MHz (at least -7.5 dB)
-     - -7.15 dB
-     - -7.26 dB
+     - -7.41 dB
+     - -7.496 dB
    * - pail_bias
      - current from vddi (0.9 to 2.0 mA)
      - 1.168 mA
@@ -373,7 +394,7 @@ match, and size, pins and obstructions of the LEF.
 
 The planted fault ``layout_finger`` leaves one two-finger unit of XMP2 out of
 the pmos row. ``signoff run signoff/pail_input.toml`` builds it with ``make
-layout``, and LVS fails. The faults of the driver and the bias block
-(gain_polarity, reference_width, startup_gate and vbg_switch) are patches
+layout``, and LVS fails. The faults of the combiner and the bias block
+(gain_step_units, reference_width, startup_gate and vbg_switch) are patches
 of their layout scripts, built with ``make layout`` and caught by
 ``signoff run signoff/pail.toml`` (datasheet, section 9).

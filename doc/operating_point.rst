@@ -15,7 +15,7 @@ It reads device names, which extraction renumbers, so it runs on the
 schematics in ``signoff run signoff/pail_schematic.toml``. The drawn core is
 extracted with capacitance only, so its DC operating point is the
 schematic's. The table below gives the margin Vds - Vdsat in volts from that
-run, in the clean-clone run of ``bash .ci/run`` on commit 8d7d9f0.
+run, on the circuits of this release.
 
 .. list-table::
    :header-rows: 1
@@ -27,24 +27,24 @@ run, in the clean-clone run of ``bash .ci/run`` on commit 8d7d9f0.
      - ff_cold
    * - xin.xmn1, xin.xmn2
      - 0.300
-     - 0.367
+     - 0.366
      - 0.298
      - 0.293
    * - xin.xmp1, xin.xmp2
-     - 0.352
+     - 0.353
      - 0.301
-     - 0.225
+     - 0.226
      - 0.474
-   * - xcomb.xmn
-     - 0.317
-     - 0.364
-     - 0.302
-     - 0.323
-   * - xcomb.xmp
-     - 0.371
-     - 0.331
-     - 0.257
-     - 0.479
+   * - xcomb.xmna, xcomb.xmnb
+     - 0.334
+     - 0.385
+     - 0.319
+     - 0.341
+   * - xcomb.xmpa, xcomb.xmpb
+     - 0.355
+     - 0.311
+     - 0.242
+     - 0.462
    * - xdrv.xmfol
      - 0.272
      - 0.337
@@ -56,8 +56,9 @@ run, in the clean-clone run of ``bash .ci/run`` on commit 8d7d9f0.
      - 0.195
      - 0.477
 
-At the crossings (``make crossings``) the least margin is 0.164 V, at ss_hot
-with bcs passives.
+At the crossings (``make crossings``, on the design before the driver and
+the bias block were drawn) the least margin was 0.164 V, at ss_hot with bcs
+passives; it has not been run on this design.
 
 2. DC levels and currents
 -------------------------
@@ -90,15 +91,15 @@ by the row combiner_balance.
      - 0.941
      - 1.150
    * - vddi (V)
-     - 1.096
-     - 1.007
+     - 1.097
+     - 1.008
      - 0.986
-     - 1.203
+     - 1.204
    * - z (V)
-     - 0.514
-     - 0.513
-     - 0.510
-     - 0.515
+     - 0.529
+     - 0.533
+     - 0.525
+     - 0.531
    * - out (V)
      - 0.554
      - 0.391
@@ -106,26 +107,26 @@ by the row combiner_balance.
      - 0.677
    * - input inverter current (mA)
      - 1.96
-     - 1.17
+     - 1.18
      - 1.55
      - 2.51
    * - combiner current (mA)
-     - 1.18
-     - 0.70
-     - 0.93
-     - 1.52
+     - 1.11
+     - 0.65
+     - 0.87
+     - 1.43
    * - driver current (mA)
      - 3.32
      - 3.17
      - 2.72
      - 4.03
    * - combiner gm ratio
-     - 1.00
-     - 1.04
-     - 0.96
+     - 0.99
      - 1.02
+     - 0.95
+     - 1.01
 
 The peak swing of z at -40 dBm is not printed by any bench. From the
-transient gain (21.5 to 26.0 dB over the corners in the aggressor bench) and
-the driver's loss it is about 0.1 V peak, against at least 0.26 V of
+transient gain (19.7 to 23.3 dB over the corners in the aggressor bench) and
+the driver's loss it is about 0.1 V peak, against at least 0.24 V of
 headroom on the combiner devices.

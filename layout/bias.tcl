@@ -335,7 +335,7 @@ set x [expr {[dict get $sink_unit right] + 4.0}]
 set top 0.0
 foreach {name kind w l bottom_net top_net} {
     bias_rbt_rppd  rppd  2.0 46.0 vss        vtr
-    bias_rf_rhigh  rhigh 1.0 13.0 vbp        ref_gate_p
+    bias_rf_rhigh  rhigh 1.0 3.25 vbp        ref_gate_p
     bias_rc_rhigh  rhigh 1.0 13.0 vbc        vbc_diode
     bias_rg_rppd   rppd  1.0 76.0 vbg        vbg_s
 } {

@@ -24,6 +24,12 @@ US = 1e-6
 MILLIWATT = 1e-3
 MILLIVOLT = 1e-3
 
+# the combiner's always-on and switched parts, nmos then pmos
+COMBINER_PAIR = (
+    ("n.xdut.xcomb.xmna.nsg13_lv_nmos", "n.xdut.xcomb.xmnb.nsg13_lv_nmos"),
+    ("n.xdut.xcomb.xmpa.nsg13_lv_pmos", "n.xdut.xcomb.xmpb.nsg13_lv_pmos"),
+)
+
 START_FRACTION = 0.9
 # XMSU's gate settles within 15 mV of vss once the reference runs; 0.15 V
 # is still far below its threshold
@@ -65,8 +71,11 @@ def sparam_figures(path):
     mu_x, mu_y = band(frequency, mu, 10 * MHZ, 10e9, f"{path} mu")
     worst = np.argmin(mu_y)
 
+    gain = band(frequency, db20(s21), BAND_LOW, BAND_HIGH, f"{path} S21")[1]
+
     result = Result()
-    result.add("s21_min_db", band(frequency, db20(s21), BAND_LOW, BAND_HIGH, f"{path} S21")[1].min())
+    result.add("s21_min_db", gain.min())
+    result.add("s21_flatness_db", gain.max() - gain.min())
     result.add("s11_max_db", band(frequency, db20(s11), BAND_LOW, BAND_HIGH, f"{path} S11")[1].max())
     result.add("mu_min", mu_y[worst])
     result.add("mu_min_freq_mhz", mu_x[worst] / MHZ)
@@ -766,13 +775,16 @@ def op(folder):
         raise MeasureError(f"{path}: v(xdut.z) missing")
     worst = min(rows, key=lambda row: row[3])
 
-    # combiner weights: nmos gm over pmos gm
+    # combiner weights: nmos gm over pmos gm, each summed over its two parts
     gm = []
-    for device in ("n.xdut.xcomb.xmn.nsg13_lv_nmos", "n.xdut.xcomb.xmp.nsg13_lv_pmos"):
-        value = devices.get(device, {}).get("gm")
-        if value is None or value <= 0:
-            raise MeasureError(f"{path}: no positive gm for {device}")
-        gm.append(value)
+    for side in COMBINER_PAIR:
+        total = 0.0
+        for device in side:
+            value = devices.get(device, {}).get("gm")
+            if value is None or value <= 0:
+                raise MeasureError(f"{path}: no positive gm for {device}")
+            total += value
+        gm.append(total)
 
     result = Result()
     width = max(len(row[0]) for row in rows)

@@ -23,18 +23,21 @@ XCIN4 x rfin cap_cmim w=71u l=71u
 * Blocks
 * ------------------------------------------------------------------------------
 Xin   x  y1 y2 vbp vddi vss         pail_input
-Xcomb y1 y2 z  vbc vzr vddi vss     pail_combiner
-Xdrv  z  out vbg vbs vzr gain_low power_down vddf vdd vss  pail_driver
+Xcomb y1 y2 z  vbc vzr gain_low vddi vss     pail_combiner
+Xdrv  z  out vbg vbs power_down vddf vss  pail_driver
 Xbias vbp vbc vzr vbg vbs vddi power_down vdd vss       pail_bias
 Xbyp  vddi vddf power_down vdd vss                       pail_bypass
 
 * ------------------------------------------------------------------------------
-* Output DC block, 20 pF
+* Output DC block, 7.5 pF
 * ------------------------------------------------------------------------------
-XCOUT1 out rfout cap_cmim w=58u l=58u              $ four 5.0 pF plates, 20 pF
-XCOUT2 out rfout cap_cmim w=58u l=58u
-XCOUT3 out rfout cap_cmim w=58u l=58u
-XCOUT4 out rfout cap_cmim w=58u l=58u
+* Two 3.75 pF plates, 7.5 pF. With the 50 ohm load the block is a high-pass
+* near 300 MHz, which takes 1.5 dB off the band's low end and nothing in
+* noise, so the high-gain band stays within 3 dB at ss_hot. 20 pF left 4.0 dB;
+* a smaller plate costs the driver's own gain row at 900 MHz. S22 is -4 dB at
+* 300 MHz and -10 dB or better at 1 GHz.
+XCOUT1 out rfout cap_cmim w=50u l=50u
+XCOUT2 out rfout cap_cmim w=50u l=50u
 
 * Pad-side shunt: a little loss at the output port keeps abs(S22) below 1
 * behind Cout at low frequency, where S12 is too small to matter, so mu
@@ -49,7 +52,7 @@ XCWRFOUT rfout vss cparasitic c=200f               $ Cout bottom plate to substr
 XCWX     x     vss cparasitic c=40f
 XCWY1    y1    vss cparasitic c=20f
 XCWY2    y2    vss cparasitic c=20f
-XCWZ     z     vss cparasitic c=40f                $ z runs on to the gain step
+XCWZ     z     vss cparasitic c=40f                $ z from the combiner to the driver
 XCWOUT   out   vss cparasitic c=30f
 XCWVBP   vbp   vss cparasitic c=20f
 XCWVBC   vbc   vss cparasitic c=20f

@@ -28,7 +28,7 @@ XMSU    ref_gate_p    startup_gate  vss   vss   sg13_lv_nmos w=1u   l=1u   ng=1 
 * vbp filter
 * ==============================================================================
 
-XRF     ref_gate_p  vbp   vss   rhigh        w=1u   l=13u   b=0  $ 20 kohm, pole near 0.8 MHz with XCBP
+XRF     ref_gate_p  vbp   vss   rhigh        w=1u   l=3.25u b=0  $ 5 kohm, pole near 3 MHz with XCBP; 20 kohm held vbp 0.2 V low 0.8 us into a wake-up
 XCBP1   vbp         vss   cap_cmim           w=57u  l=57u        $ two 4.9 pF plates to vss: tied to vddi, vbp followed its rise at a wake-up and took 4 us to come back
 XCBP2   vbp         vss   cap_cmim           w=57u  l=57u
 
@@ -38,9 +38,9 @@ XCBP2   vbp         vss   cap_cmim           w=57u  l=57u
 
 XMZP    vzr   vbp   vddi  vddi  sg13_lv_pmos w=15u  l=0.2u ng=3  $ three pmos units, 180 uA at tt
 XMZN    vzr   vzr   vss   vss   sg13_lv_nmos w=10.5u l=0.3u ng=2 $ core nmos at 1:10
-* vzr also returns the gain step's shunt current, so it carries eight plates:
-* with 25 pF its reactance was comparable to the switch at tt and ff_cold, and
-* the low-gain S21 fell 8 dB across the band.
+* The eight plates date from the gain step's shunt on z, which returned its
+* current into vzr. Rz's foot alone needs far less; they stay until the bias
+* block is redrawn.
 XCZ1    vzr   vss   cap_cmim                 w=65u  l=65u        $ eight 6.3 pF plates, 8 ohm at 400 MHz
 XCZ2    vzr   vss   cap_cmim                 w=65u  l=65u
 XCZ3    vzr   vss   cap_cmim                 w=65u  l=65u

@@ -22,6 +22,12 @@ XMpd2n  pd    pd_n        vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XRramp  pd    hg    vss   rhigh        w=0.5u    l=120u    b=0       $ 400 kohm
 XMHDR   vddh  hg    vdd   vdd   sg13_lv_pmos w=1000u l=0.13u ng=100  $ 2.1 ohm at tt, 2.9 ohm at ss_hot
 
+* Discharge of the rails in power-down, so that every wake-up starts from
+* empty rails, as after the supply ramp. Left to leakage, vddi stayed at 0.2
+* to 0.5 V for hundreds of us while the bias plates fell to vss, and a wake
+* after 5 to 10 us of power-down took twice as long.
+XMDIS   vddi  pd    vss   vss   sg13_lv_nmos w=4u    l=0.13u ng=1           $ 1.9 nF behind it empty within about 2 us
+
 * ==============================================================================
 * Rail filters and bypass
 * ==============================================================================

@@ -147,6 +147,26 @@ def test_sparam_s21_min_in_band(tmp_path, first, last):
     assert figures("sparam", tmp_path)["s21_min_db"] == pytest.approx(12.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("first, last", [(21.0, 16.0), (16.0, 21.0)])
+def test_sparam_flatness_in_band(tmp_path, first, last):
+    # a peak mid-band and a deeper dip outside the band must not count
+    s21 = np.full(FREQUENCY.size, db(18.0), complex)
+    s21[FREQUENCY == 300 * MHZ] = db(first)
+    s21[FREQUENCY == 1e9] = -db(last) * 1j
+    s21[np.argmin(abs(FREQUENCY - 600 * MHZ))] = db(19.5)
+    s21[FREQUENCY < 250 * MHZ] = db(30)
+    s21[FREQUENCY > 1.1e9] = db(3)
+    two_port(tmp_path, s21=s21)
+    result = figures("sparam", tmp_path)
+    assert result["s21_flatness_db"] == pytest.approx(5.0, abs=1e-6)
+    assert result["s21_min_db"] == pytest.approx(16.0, abs=1e-6)
+
+
+def test_sparam_flat_gain_has_no_spread(tmp_path):
+    two_port(tmp_path, s21=10.0)
+    assert figures("sparam", tmp_path)["s21_flatness_db"] == pytest.approx(0.0, abs=1e-9)
+
+
 @pytest.mark.parametrize("first, last", [(-8.0, -11.0), (-11.0, -8.0)])
 def test_sparam_s11_max_in_band(tmp_path, first, last):
     s11 = at(300 * MHZ, db(first), db(-20))
@@ -193,7 +213,8 @@ def test_sparam_command_line(tmp_path):
     done = run("sparam", tmp_path)
     assert done.returncode == 0, done.stderr
     lines = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert set(lines) == {"s21_min_db", "s11_max_db", "mu_min", "mu_min_freq_mhz", "s12_max_low_db"}
+    assert set(lines) == {"s21_min_db", "s21_flatness_db", "s11_max_db", "mu_min", "mu_min_freq_mhz",
+                          "s12_max_low_db"}
     assert float(lines["s21_min_db"]) == pytest.approx(20.0)
 
 
@@ -993,8 +1014,10 @@ PMOS = """@n.xdut.xin.xmp1.nsg13_lv_pmos[vds] = -4.0000000000e-01
 OTHER = """@n.xdut.xbias.xmn2.nsg13_lv_nmos[vds] = 1.0000000000e-02
 v(xdut.z) = 5.1000000000e-01
 """
-GM = """@n.xdut.xcomb.xmn.nsg13_lv_nmos[gm] = 1.2000000000e-02
-@n.xdut.xcomb.xmp.nsg13_lv_pmos[gm] = 1.0000000000e-02
+GM = """@n.xdut.xcomb.xmna.nsg13_lv_nmos[gm] = 2.0000000000e-03
+@n.xdut.xcomb.xmnb.nsg13_lv_nmos[gm] = 1.0000000000e-02
+@n.xdut.xcomb.xmpa.nsg13_lv_pmos[gm] = 1.5000000000e-03
+@n.xdut.xcomb.xmpb.nsg13_lv_pmos[gm] = 8.5000000000e-03
 """
 
 
@@ -1010,8 +1033,10 @@ def test_op_least_margin(tmp_path, text):
 
 
 def test_op_combiner_ratio_is_nmos_over_pmos(tmp_path):
-    swapped = """@n.xdut.xcomb.xmn.nsg13_lv_nmos[gm] = 1.0000000000e-02
-@n.xdut.xcomb.xmp.nsg13_lv_pmos[gm] = 1.2000000000e-02
+    swapped = """@n.xdut.xcomb.xmna.nsg13_lv_nmos[gm] = 1.5000000000e-03
+@n.xdut.xcomb.xmnb.nsg13_lv_nmos[gm] = 8.5000000000e-03
+@n.xdut.xcomb.xmpa.nsg13_lv_pmos[gm] = 2.0000000000e-03
+@n.xdut.xcomb.xmpb.nsg13_lv_pmos[gm] = 1.0000000000e-02
 """
     (tmp_path / "op.txt").write_text(NMOS + PMOS + OTHER + swapped)
     assert figures("op", tmp_path)["combiner_gm_ratio"] == pytest.approx(1 / 1.2)
@@ -1021,8 +1046,9 @@ def test_op_combiner_ratio_is_nmos_over_pmos(tmp_path):
     (NMOS + PMOS + GM, "v(xdut.z)"),
     (OTHER + GM, "both vds and vdss"),
     (NMOS + OTHER + GM + "@n.xdut.xin.xmn1.nsg13_lv_nmos[vdss] = abc\n", "name = value"),
-    (NMOS + PMOS + OTHER + GM.splitlines()[0] + "\n", "gm for n.xdut.xcomb.xmp"),
-], ids=["no z", "no vdss", "garbled", "no pmos gm"])
+    (NMOS + PMOS + OTHER + "\n".join(GM.splitlines()[:3]) + "\n", "gm for n.xdut.xcomb.xmpb"),
+    (NMOS + PMOS + OTHER + "\n".join(GM.splitlines()[1:]) + "\n", "gm for n.xdut.xcomb.xmna"),
+], ids=["no z", "no vdss", "garbled", "no switched pmos gm", "no always-on nmos gm"])
 def test_op_failures(tmp_path, text, reason):
     (tmp_path / "op.txt").write_text(text)
     assert_fails("op", tmp_path, reason)

@@ -452,13 +452,16 @@ def test_control_levels():
 @pytest.mark.parametrize("mode, level", [("high", "{0*vdd}"), ("low", "{1*vdd}")])
 def test_block_deck_holds_gain_low_at_a_rail(mode, level):
     _, _, blocks = top_level(ROOT / "netlist" / "pail.sp")
-    deck = block_deck("pail_driver", blocks, mode)
+    deck = block_deck("pail_combiner", blocks, mode)
     dut = next(line for line in deck.splitlines() if line.startswith("Xdut"))
-    assert dut.split()[1:] == ["p_z", "p_out", "p_vbg", "p_vbs", "p_vzr", "gain_low", "power_down", "p_vddf",
-                               "p_vdd", "0", "pail_driver"]
+    assert dut.split()[1:] == ["p_y1", "p_y2", "p_z", "p_vbc", "p_vzr", "gain_low", "p_vddi", "0",
+                               "pail_combiner"]
     assert f"Vgain_low gain_low_level 0 dc {level}" in deck
-    assert "Vpower_down power_down_level 0 dc {0*vdd}" in deck
-    assert "Lp_gain_low" not in deck and "Lp_power_down" not in deck and "Lp_vzr" in deck
+    assert "Lp_gain_low" not in deck and "Lp_vzr" in deck
+
+    driver = block_deck("pail_driver", blocks, mode)
+    assert "Vpower_down power_down_level 0 dc {0*vdd}" in driver
+    assert "Lp_power_down" not in driver
 
 
 def test_two_tone_decks_alone_use_klu():
