@@ -1005,9 +1005,9 @@ with ``make layout``. Each is caught as listed below.
    * - reference_width
      - reference rppd XRS drawn 4 um wide instead of 8 um (layout/bias.tcl)
      - nf (above 4.0 dB at ss_hot)
-   * - gain_step_units
-     - unit counts of the combiner's always-on and switched parts swapped (layout/core.tcl)
-     - gain_step (about 1 dB)
+   * - header_gate
+     - the header's gate riser drawn onto hg, the buffer's first inverter, instead of its second (layout/core.tcl)
+     - gain_step (about -12 dB at tt: the pmos b part is off in high gain and on in low gain)
    * - vbg_switch
      - the follower's gate filter drawn from vdd, its power-down switch left open (layout/bias.tcl)
      - standby_typical (15 uA at tt, through the filter and the gate's pull-down)

@@ -395,6 +395,6 @@ match, and size, pins and obstructions of the LEF.
 The planted fault ``layout_finger`` leaves one two-finger unit of XMP2 out of
 the pmos row. ``signoff run signoff/pail_input.toml`` builds it with ``make
 layout``, and LVS fails. The faults of the combiner and the bias block
-(gain_step_units, reference_width, startup_gate and vbg_switch) are patches
+(header_gate, reference_width, startup_gate and vbg_switch) are patches
 of their layout scripts, built with ``make layout`` and caught by
 ``signoff run signoff/pail.toml`` (datasheet, section 9).

@@ -170,9 +170,9 @@ Six planted faults are caught by `signoff run`: C_core on vdd instead of
 vddi fails the supply rejection row, the start-up pull-up's gate on the
 wrong node fails the start-up row (at ss_cold, from the zero-current state),
 the reference resistor drawn 4 um wide instead of 8 um fails the noise
-figure row at ss_hot and moves the model, the unit counts of the combiner's
-always-on and switched parts swapped in the layout script fail the gain
-step, the follower's gate filter fed
+figure row at ss_hot and moves the model, the header of the gain step
+driven from the buffer's first inverter instead of its second fails the
+gain step, the follower's gate filter fed
 from vdd without its power-down switch fails the standby row at tt, and one
 pmos unit of inverter 2 left out of the layout fails LVS of pail_input. The crossings of the operating range are in doc/crossings.rst.
 
