@@ -82,14 +82,18 @@ The top-level subcircuit pail (netlist/pail.sp) has the pins listed below.
    * - rfout
      - output
      - RF output, 50 ohm, DC-blocked by 7.5 pF and shunted by 1 kohm on
-       chip; S22 is about -4 dB at 300 MHz and -10 dB or better at 1 GHz
+       chip. S22 is about -4 dB at 300 MHz and, at 1 GHz, worse than
+       -10 dB at tt and ff_cold
    * - vdd
      - supply
      - 1.2 V, shared with logic; 780 pF on die behind the header's 2.1 ohm
        (tt) while PAIL is on
    * - vss
      - ground
-     - exposed pad
+     - exposed pad, which must join the board's ground directly. Every
+       figure is simulated with vss on an ideal ground, and a few tenths of
+       a nanohenry between vss and the board's ground take mu below 1 and
+       S11 above -9 dB at ff_cold
    * - gain_low
      - input
      - 1.2 V CMOS from the SoC's logic, no static current; high selects the
@@ -106,10 +110,11 @@ The top-level subcircuit pail (netlist/pail.sp) has the pins listed below.
 
 Every figure in this datasheet is taken with the supply fed from an ideal
 source at the package pin through 1.0 nH and 0.1 ohm of bond wire, with
-50 ohm ports and ideal ground. The corners below are those of the
-specification, and each row holds at every one of them. The mismatch samples
-are ten fixed seeds at tt, and with wiring resistance twenty at tt and
-ss_hot (the gain step twenty at ss_cold and ss_hot).
+50 ohm ports and vss on an ideal ground (pin vss, section 2). The corners
+below are those of the specification, and each row holds at every one of
+them. The mismatch samples are ten fixed seeds at tt, and with wiring
+resistance twenty at tt and ss_hot (the gain step twenty at ss_cold and
+ss_hot).
 
 .. list-table::
    :header-rows: 1

@@ -34,8 +34,8 @@ Xbyp  vddi vddf power_down vdd vss                       pail_bypass
 * Two 3.75 pF plates, 7.5 pF. With the 50 ohm load the block is a high-pass
 * near 300 MHz, which takes 1.5 dB off the band's low end and nothing in
 * noise, so the high-gain band stays within 3 dB at ss_hot. 20 pF left 4.0 dB;
-* a smaller plate costs the driver's own gain row at 900 MHz. S22 is -4 dB at
-* 300 MHz and -10 dB or better at 1 GHz.
+* a smaller plate costs the driver's own gain row at 900 MHz. S22 is about
+* -4 dB at 300 MHz and, at 1 GHz, worse than -10 dB at tt and ff_cold.
 XCOUT1 out rfout cap_cmim w=50u l=50u
 XCOUT2 out rfout cap_cmim w=50u l=50u
 

@@ -70,8 +70,8 @@ width, and a part whose sources a footer and a header cut when gain_low is
 high. Every gate keeps its bias and no switch touches y1, y2 or z, so the
 step is the ratio of the gm, flat within 1 dB over the band, and settles in
 tens of nanoseconds. The output DC block, 7.5 pF into the 50 ohm load, is a
-high-pass near 300 MHz that levels the band at no cost in noise; S22 is
-about -4 dB at 300 MHz and -10 dB or better at 1 GHz.
+high-pass near 300 MHz that levels the band at no cost in noise. S22 is
+about -4 dB at 300 MHz and, at 1 GHz, worse than -10 dB at tt and ff_cold.
 
 ## 2. Results
 
