@@ -38,7 +38,7 @@ samples of the extracted blocks (section 4):
 - bias start-up within 17.4 us of the start of a 20 us supply ramp
 - unconditionally stable (mu at least 1.09 from 10 MHz to 10 GHz) in both modes
 - a low-gain mode, 14.8 dB or more below the high-gain mode (14.4 dB with
-  wiring resistance and mismatch), with NF of 7.44 dB or less and IIP3 of
+  wiring resistance and mismatch), with NF of 7.43 dB or less and IIP3 of
   -8.1 dBm or more (model), settled within 18 ns of a gain_low edge
 - a Python model of gain, noise and IIP3 whose noise figure agrees with the
   transistors within 0.04 dB in both modes
@@ -373,19 +373,19 @@ the 10 ns DFT window.
      - ss_hot
      - ff_cold
    * - S21, high gain, least
-     - 20.15 dB
-     - 18.69 dB
-     - 17.00 dB
+     - 20.16 dB
+     - 18.70 dB
+     - 17.01 dB
      - 22.40 dB
    * - S21, high gain, flatness
      - 1.94 dB
-     - 2.66 dB
+     - 2.65 dB
      - 2.79 dB
-     - 1.31 dB
+     - 1.32 dB
    * - S21, low gain, least
      - 5.14 dB
-     - 3.64 dB
-     - 2.11 dB
+     - 3.65 dB
+     - 2.12 dB
      - 6.70 dB
    * - Gain step, least
      - 15.01 dB
@@ -398,19 +398,19 @@ the 10 ns DFT window.
      - 0.85 dB
      - 0.61 dB
    * - S11, low gain, greatest
-     - -13.00 dB
+     - -12.98 dB
      - -13.04 dB
      - -11.86 dB
-     - -10.65 dB
+     - -10.63 dB
    * - NF, high gain, greatest
      - 2.66 dB
      - 2.69 dB
      - 3.63 dB
      - 1.99 dB
    * - NF, low gain, greatest
-     - 5.28 dB
-     - 5.74 dB
-     - 7.44 dB
+     - 5.27 dB
+     - 5.73 dB
+     - 7.43 dB
      - 3.81 dB
    * - mu, low gain, least
      - 1.107
@@ -430,8 +430,8 @@ the 10 ns DFT window.
 
 With wiring resistance (signoff/pail_rc.toml) the gain step is 14.61 dB or
 more at every corner and 14.44 dB in the worst of twenty samples at ss_cold
-and ss_hot, the low-gain S11 at most -10.87 dB (ff_cold) and the low-gain
-NF at most 7.52 dB (ss_hot). The table below sets the high-gain band with
+and ss_hot, the low-gain S11 at most -10.86 dB (ff_cold) and the low-gain
+NF at most 7.51 dB (ss_hot). The table below sets the high-gain band with
 wiring resistance against the design with the shunt on z (commit d3af882,
 ``signoff sim signoff/pail_rc.toml`` on a clone of it): the band's flatness
 (greatest less least S21 from 300 MHz to 1 GHz), the least S21, the
@@ -451,7 +451,7 @@ greatest NF and S11, and the gain step.
      - 6.31 dB
      - 4.16 dB
    * - Flatness
-     - 2.04 dB
+     - 2.03 dB
      - 2.76 dB
      - 2.89 dB
      - 1.31 dB
@@ -462,9 +462,9 @@ greatest NF and S11, and the gain step.
      - 22.21 dB
    * - S21, least
      - 20.07 dB
-     - 18.59 dB
-     - 16.90 dB
-     - 22.40 dB
+     - 18.60 dB
+     - 16.91 dB
+     - 22.41 dB
    * - NF, greatest, before
      - 2.72 dB
      - 2.74 dB
@@ -482,9 +482,9 @@ greatest NF and S11, and the gain step.
      - -13.19 dB
    * - S11, greatest
      - -13.14 dB
-     - -11.26 dB
-     - -10.30 dB
-     - -12.63 dB
+     - -11.28 dB
+     - -10.31 dB
+     - -12.61 dB
    * - Gain step, least, before
      - 12.90 dB
      - 11.83 dB
@@ -512,22 +512,22 @@ at -40 dBm a tone and the low-gain one at -30 dBm.
      - Low gain, model
      - Low gain, transistors (8d7d9f0)
    * - tt
-     - -17.14 dBm
+     - -17.15 dBm
      - -16.53 dBm
-     - -3.77 dBm
+     - -3.78 dBm
      - -7.35 dBm
    * - ss_cold
-     - -15.12 dBm
+     - -15.13 dBm
      - -14.61 dBm
      - -8.10 dBm
      - -8.37 dBm
    * - ss_hot
      - -16.32 dBm
      - -15.34 dBm
-     - -6.15 dBm
+     - -6.16 dBm
      - -7.35 dBm
    * - ff_cold
-     - -17.81 dBm
+     - -17.82 dBm
      - -17.54 dBm
      - -4.21 dBm
      - -7.75 dBm
@@ -735,18 +735,18 @@ signoff/pail.toml``.
    * - tt
      - 2.458 dB
      - 2.447 dB
-     - 2.634 dB
+     - 2.633 dB
      - 2.603 dB
      - 0.030 dB
    * - ss_cold
-     - 2.434 dB
+     - 2.433 dB
      - 2.423 dB
-     - 2.655 dB
-     - 2.623 dB
+     - 2.654 dB
+     - 2.622 dB
      - 0.032 dB
    * - ss_hot
      - 3.300 dB
-     - 3.288 dB
+     - 3.287 dB
      - 3.585 dB
      - 3.548 dB
      - 0.037 dB
@@ -789,32 +789,32 @@ whole against the transistor two-tone.
      - Combiner, low gain
      - Follower, low gain
    * - tt
-     - -3.16 dBm
+     - -3.17 dBm
      - -12.77 dBm
-     - -15.02 dBm
-     - -4.13 dBm
-     - -2.34 dBm
-     - 0.32 dBm
+     - -15.03 dBm
+     - -4.14 dBm
+     - -2.35 dBm
+     - 0.31 dBm
    * - ss_cold
-     - -4.08 dBm
-     - -10.03 dBm
-     - -13.56 dBm
-     - -3.56 dBm
-     - -9.40 dBm
+     - -4.10 dBm
+     - -10.05 dBm
+     - -13.57 dBm
+     - -3.57 dBm
+     - -9.41 dBm
      - 1.77 dBm
    * - ss_hot
-     - -3.86 dBm
-     - -12.41 dBm
-     - -13.83 dBm
-     - -6.08 dBm
-     - -1.54 dBm
-     - 1.30 dBm
+     - -3.87 dBm
+     - -12.42 dBm
+     - -13.84 dBm
+     - -6.09 dBm
+     - -1.55 dBm
+     - 1.29 dBm
    * - ff_cold
-     - -3.96 dBm
+     - -3.97 dBm
      - -13.55 dBm
-     - -15.56 dBm
+     - -15.57 dBm
      - -3.53 dBm
-     - 0.12 dBm
+     - 0.11 dBm
      - -0.07 dBm
 
 In the high-gain mode the follower and the combiner limit together. In the
@@ -895,8 +895,8 @@ abstracts.
    * - pail_input
      - 0.685 (Metal3 drain track)
      - gain x to y1 at 900 MHz, at least 15.5 dB
-     - 18.88 dB
-     - 18.67 dB
+     - 18.90 dB
+     - 18.69 dB
    * - pail_combiner
      - 0.596 (Metal3 z track of the pmos b row)
      - gain y1 to z at 900 MHz, at least 7.2 dB
@@ -1029,9 +1029,9 @@ findings of the design reviews that are still open stand there too: the
 antenna on vbp (R32), the bias block's matching (R35), the power's margin
 over mismatch (R42), the time of CI (R43) and the combiner's balance at a
 hot fast crossing (R44). The kit's full KLayout deck with antenna rules was
-run on the redrawn pail_combiner and pail_driver and shows only the rules on
-the whole die's density; signoff does not run it. The transistor two-tone of
-``make linearity``, the crossings of ``make crossings`` and ``make views``
-were not run on this design: doc/linearity.rst and the views are those of
+run on all four drawn blocks and shows only the rules on the whole die's
+density, and in pail_bias Ant.b as well (R32); signoff does not run it. The
+transistor two-tone of ``make linearity``, the crossings of ``make
+crossings`` and ``make views`` were not run on this design: doc/linearity.rst and the views are those of
 commit 8d7d9f0, and doc/crossings.rst those of the design before the driver
 and the bias block were drawn. ``make stats`` ran on this design.

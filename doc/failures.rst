@@ -506,3 +506,23 @@ and XRF is 5 kohm. The bench's sequence then takes 0.74 us at that crossing
 and the run-and-power-down sequence 2.55 us. 25 kohm for XRB1 and XRB2 took
 the latter to 1.58 us but the bench's own sequence from 0.74 to 1.48 us, and
 added 0.01 dB of NF, so they stay at 100 kohm.
+
+24. Supply bands at the narrow-line space from the drain tracks
+---------------------------------------------------------------
+
+The supply bands of a transistor row were placed from the contacted width of
+its fingers alone. In pail_input's pmos row (5 um fingers) that put the
+Metal3 bands, 0.77 um wide, 0.21 um from the outer drain tracks, 1.1 um
+wide, over the row's 37.5 um. That is the narrow-line space; beside a line
+wider than 0.39 um over a run of more than 1 um the kit asks 0.24 um
+(M3.e). The kit's KLayout deck, in signoff's drc and in its own runner with
+antennas, reported nothing there: its Mn.e is a separation of the metal
+from its own wide part, and the same separation in KLayout's Python module
+returned no pair on that layout, where a flat space check at 0.24 um found
+the two. The bands now stand the wide-line space plus a grid step, 0.245 um,
+off the outer track wherever the contacted width would put them nearer; in
+that row they are 0.735 um wide, with the same via cuts. The same flat space
+check, at 0.22 um beside Metal1 wider than 0.3 um and 0.24 um beside Metal2
+to Metal5 wider than 0.39 um, finds nothing in the four blocks. That check
+is a one-off script on KLayout's Python module, not one of the project's
+checks.

@@ -177,7 +177,9 @@ Supplies of the transistor rows. Each source strip runs the whole finger
 width in Metal1 and meets a supply band along each long side of its row
 through its own via column. In the band, Metal2, Metal3 and Metal4 run the
 row's length, joined by via arrays, under a Metal5 plate that covers the
-whole row. In the core a Metal5 trunk, 5 um wide, at each row end takes the
+whole row. Each band stands at least 0.245 um off the outer drain track,
+the kit's space beside a line wider than 0.39 um plus a grid step (failure
+note 24). In the core a Metal5 trunk, 5 um wide, at each row end takes the
 plate to a Metal5 strap, 4 um wide, over the ring's outer side. In the driver
 the vss strap over the middle tap row runs up into the sink's plate, so the
 sink's current falls into it along the whole row.
@@ -358,8 +360,8 @@ configuration); the worst is at ss_hot for every block.
      - rc
    * - pail_input
      - gain x to y1 at 900 MHz (at least 15.5 dB)
-     - 18.88 dB
-     - 18.67 dB
+     - 18.90 dB
+     - 18.69 dB
    * - pail_combiner
      - gain y1 to z at 900 MHz (at least 7.2 dB)
      - 7.73 dB

@@ -451,7 +451,7 @@ set header_edges [mos_row [dict create top $cell prefix combiner_header kind sg1
 # The riser ends on the band's Metal4, and a Metal5 landing over the riser
 # joins XMNb's plate through a via array as wide as the riser.
 set nb_band_outer [expr {$yn - [dict get $nb_edges band_high]}]
-set nb_band_inner [expr {$yn - ($combiner_nmos_finger - 0.14) * $coverage / 200.0 + 0.1 - 0.25}]
+set nb_band_inner [expr {$yn - [dict get $nb_edges band_low]}]
 set footer_plate_top [expr {$yf + [dict get $footer_edges band_high]}]
 set ns_land_low [expr {$footer_plate_top + 0.5}]
 rect m4 [expr {$ns_x - $s_riser_half}] [expr {$yf + [lindex $strack 0] + 0.06}] [expr {$ns_x + $s_riser_half}] $nb_band_inner
@@ -468,7 +468,7 @@ current_path combiner_landing_ns Metal5 [expr {$ns_x - $s_riser_half - 0.01}] [e
 # Node ps: header track down to XMPb's upper band
 # ------------------------------------------------------------------------------
 set pb_band_outer [expr {$yp + [dict get $pb_edges band_high]}]
-set pb_band_inner [expr {$yp + ($combiner_pmos_finger - 0.14) * $coverage / 200.0 - 0.1 + 0.25}]
+set pb_band_inner [expr {$yp + [dict get $pb_edges band_low]}]
 set header_plate_bottom [expr {$yh - [dict get $header_edges band_high]}]
 set ps_land_high [expr {$header_plate_bottom - 0.5}]
 rect m4 [expr {$ps_x - $s_riser_half}] $pb_band_inner [expr {$ps_x + $s_riser_half}] [expr {$yh + [lindex $strack 1] - 0.06}]

@@ -16,6 +16,7 @@ set trunk_w            5.0      ;# Metal5 supply trunk at each row end
 set strap_w            4.0      ;# Metal5 supply strap over a tap ring side
 set drain_riser_w      2.0      ;# Metal4 drain riser between the rows, 2.5 mA
 set track_w            1.1      ;# Metal3 drain track, half a row's current each way within 0.75 of the limit
+set wide_space         0.24     ;# Metal2 to Metal5 space beside a line wider than 0.39 um over a run of more than 1 um (Mn.e)
 set ring_w             0.8      ;# tap ring contact width
 set row_dummies        2        ;# dummy fingers at each end of a transistor row
 set ring_gap           1.2      ;# tap ring to the nearest device metal
@@ -183,7 +184,7 @@ proc centroid_order {units} {
 # Transistor row
 # ==============================================================================
 # Units of two fingers share their drain. Source strips are shared between
-# neighbours, and one dummy finger closes each end.
+# neighbours, and the row's dummy fingers close each end.
 #
 # Drains climb to Metal3 tracks over the contacted middle of the row, only
 # under their own track, because full-height Metal2 on every strip nearly
@@ -204,7 +205,14 @@ proc mos_row {row} {
     set pitch [expr {$l + 0.38}]
     set half_w [expr {$w / 2.0}]
     set contacted [expr {($w - 0.14) * $::coverage / 200.0}]
-    set band_low [expr {$contacted - 0.1 + 0.25}]
+    # The supply bands clear the contacted middle by 0.15 um and the outer
+    # drain track by the wide-line space, rounded up by a grid step.
+    set track_outer 0.0
+    dict for {net span} $tracks {
+        lassign $span low high
+        set track_outer [expr {max($track_outer, abs($low), abs($high))}]
+    }
+    set band_low [expr {max($contacted + 0.15, $track_outer + $::wide_space + 0.005)}]
     set band_high [expr {$half_w - 0.12}]
     set source_end [expr {$half_w - 0.05}]
 
@@ -435,7 +443,7 @@ proc mos_row {row} {
         }
     }
     return [dict create left $x_left right $x_right g_first $g_first g_last $g_last \
-        strap_low $strap_low strap_high $strap_high band_high $band_high half_w $half_w]
+        strap_low $strap_low strap_high $strap_high band_low $band_low band_high $band_high half_w $half_w]
 }
 
 # Drain tracks over the middle of a row, listed from the top. Each is as

@@ -96,13 +96,13 @@ the schematics, because they read device names.
 
 | Row | Limit | Extracted blocks | With wiring resistance | Corner |
 |---|---|---|---|---|
-| S21, 300 MHz to 1 GHz | at least 12 dB (project row 15 dB) | 17.00 dB | 16.90 dB | ss_hot |
+| S21, 300 MHz to 1 GHz | at least 12 dB (project row 15 dB) | 17.01 dB | 16.91 dB | ss_hot |
 | S21 flatness, greatest less least, 300 MHz to 1 GHz (project row) | at most 3 dB | 2.79 dB | 2.89 dB | ss_hot |
-| S11, 300 MHz to 1 GHz | at most -9 dB (project row -10 dB) | -10.51 dB | -10.30 dB | ss_hot |
+| S11, 300 MHz to 1 GHz | at most -9 dB (project row -10 dB) | -10.52 dB | -10.31 dB | ss_hot |
 | NF, 300 MHz to 1 GHz, 290 K source | at most 4.0 dB (project row 3.8 dB) | 3.63 dB | 3.72 dB | ss_hot |
 | NF at tt | at most 3.5 dB | 2.66 dB | 2.74 dB | tt |
-| Supply rejection, 20 to 200 MHz | at least 20 dB | 39.45 dB | 39.29 dB | ss_hot |
-| Supply rejection, 300 MHz to 1 GHz (project rows) | at least 40 dB | 50.33 dB | 50.20 dB | ss_hot |
+| Supply rejection, 20 to 200 MHz | at least 20 dB | 39.46 dB | 39.30 dB | ss_hot |
+| Supply rejection, 300 MHz to 1 GHz (project rows) | at least 40 dB | 50.34 dB | 50.21 dB | ss_hot |
 | Clock products, 863 to 870 MHz, referred to the input (project row; -110 dBm stretch) | at most -105 dBm | -119.5 dBm | | ff_cold |
 | Clock products, 902 to 928 MHz, referred to the input (project row; -110 dBm stretch) | at most -105 dBm | -124.9 dBm | | ff_cold |
 | Stability factor mu, 10 MHz to 10 GHz | above 1 (project row 1.02) | 1.096 | 1.096 | ss_hot |
@@ -111,15 +111,15 @@ the schematics, because they read device names.
 | Power at 1.2 V | at most 12 mW | 11.71 mW | | tt |
 | Gain error, logic toggling | at most 1 dB | 0.066 dB | | ss_hot |
 | Transient gain, logic toggling | at least 12 dB | 19.73 dB | | ss_hot |
-| S21, mismatch samples | at least 12 dB | 19.88 dB | | tt sample 1 |
+| S21, mismatch samples | at least 12 dB | 19.89 dB | | tt sample 1 |
 | NF, mismatch samples | at most 4.0 dB | 2.67 dB | | tt sample 9 |
-| S11, twenty mismatch samples with wiring resistance (project row) | at most -10 dB | | -10.20 dB | ss_hot sample 12 |
+| S11, twenty mismatch samples with wiring resistance (project row) | at most -10 dB | | -10.22 dB | ss_hot sample 12 |
 | NF, twenty mismatch samples with wiring resistance (project row) | at most 3.8 dB | | 3.75 dB | ss_hot sample 12 |
 | Model NF against the transistors, 400 and 900 MHz | at most 0.5 dB | 0.037 dB | | ss_hot |
-| IIP3 at 900 MHz, model (stretch, open) | at least -10 dBm | -17.81 dBm | | ff_cold |
+| IIP3 at 900 MHz, model (stretch, open) | at least -10 dBm | -17.82 dBm | | ff_cold |
 | Gain step, high-gain S21 less low-gain S21 (project rows) | at least 12 dB | 14.89 dB | 14.61 dB (14.44 dB, twenty samples) | ss_hot |
-| S11, low gain (project rows) | at most -9 dB and -10 dB | -10.65 dB | -10.87 dB | ff_cold |
-| NF, low gain (project row) | at most 8 dB | 7.44 dB | 7.52 dB | ss_hot |
+| S11, low gain (project rows) | at most -9 dB and -10 dB | -10.63 dB | -10.86 dB | ff_cold |
+| NF, low gain (project row) | at most 8 dB | 7.43 dB | 7.51 dB | ss_hot |
 | mu, low gain (project row) | at least 1.02 | 1.097 | | ss_hot |
 | IIP3 at 900 MHz, low gain, model (project row; -10 dBm stretch, met) | at least -12 dBm | -8.10 dBm | | ss_cold |
 | Model NF against the transistors, low gain (project row) | at most 0.5 dB | 0.032 dB | | ss_cold |
@@ -161,7 +161,7 @@ wiring capacitance from `make stats`.
 
 | Cell | Size | Wiring capacitance | Row | Worst |
 |---|---|---|---|---|
-| pail_input | 111.2 x 107.6 um | 529.7 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 18.67 dB |
+| pail_input | 111.2 x 107.6 um | 526.4 fF | gain x to y1 at 900 MHz, at least 15.5 dB | 18.69 dB |
 | pail_combiner | 107.9 x 53.2 um | 422.3 fF | gain y1 to z at 900 MHz, at least 7.2 dB | 7.73 dB |
 | pail_driver | 129.5 x 61.2 um | 325.3 fF | gain z to rfout at 900 MHz, at least -7.5 dB | -7.496 dB |
 | pail_bias | 341.0 x 309.2 um | 710.0 fF | current from vddi, 0.9 to 2.0 mA | 1.147 mA |
