@@ -1032,6 +1032,7 @@ hot fast crossing (R44). The kit's full KLayout deck with antenna rules was
 run on all four drawn blocks and shows only the rules on the whole die's
 density, and in pail_bias Ant.b as well (R32); signoff does not run it. The
 transistor two-tone of ``make linearity``, the crossings of ``make
-crossings`` and ``make views`` were not run on this design: doc/linearity.rst and the views are those of
-commit 8d7d9f0, and doc/crossings.rst those of the design before the driver
-and the bias block were drawn. ``make stats`` ran on this design.
+crossings`` and ``make views`` were not run on this design: doc/linearity.rst
+and the views are those of commit 8d7d9f0, and doc/crossings.rst those of
+the design before the driver and the bias block were drawn. ``make stats``
+ran on this design.

@@ -206,7 +206,7 @@ proc mos_row {row} {
     set half_w [expr {$w / 2.0}]
     set contacted [expr {($w - 0.14) * $::coverage / 200.0}]
     # The supply bands clear the contacted middle by 0.15 um and the outer
-    # drain track by the wide-line space, rounded up by a grid step.
+    # drain track by the wide-line space plus a grid step.
     set track_outer 0.0
     dict for {net span} $tracks {
         lassign $span low high
